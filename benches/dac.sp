@@ -1,0 +1,435 @@
+* onager-bridge dac bench: plate capacitance, DAC weights and V_CM
+* ============================================================================
+* dac.sp                   plate capacitance, DAC weights and V_CM
+* ============================================================================
+.include build/exc_switch.spice
+.include build/top_switch.spice
+.include build/dac_array.spice
+.include build/dac_driver.spice
+.include build/fia.spice
+.include build/latch.spice
+.include netlist/comparator.spice
+.include netlist/onager_analog.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and bench sensor, bridge balanced
+* ----------------------------------------------------------------------------
+.param vexc_v = {vdd}
+.param c_arm  = 1p
+.param c_par  = 0.5p
+* held pair sits near the floating pair's V_CM; the weights barely move with it
+.param vhold  = {0.48*vdd}
+.param dvstep = 10m
+
+vdd  vdd  0 {vdd}
+vexc vexc 0 {vexc_v}
+vss  vss  0 0
+
+* ----------------------------------------------------------------------------
+* Control through kit buffers, 2 ns edges from a 1 kOhm source
+* ----------------------------------------------------------------------------
+.subckt ctl_buf IN OUT VDD VSS
+rsrc IN mid 1k
+xbuf mid VSS VSS VDD VDD OUT sky130_fd_sc_hd__buf_2
+.ends ctl_buf
+
+vhi  s_hi 0 {vdd}
+vlo  s_lo 0 0
+xhi  s_hi c_hi vdd vss ctl_buf
+xlo  s_lo c_lo vdd vss ctl_buf
+
+* reset released at 1 us; floating pair excited at 1.6 us
+vrst  s_rst  0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+velo  s_elo  0 pwl(0 {vdd} 1.3u {vdd} 1.302u 0)
+vehi  s_ehi  0 pwl(0 0 1.6u 0 1.602u {vdd})
+xrst  s_rst  c_rst  vdd vss ctl_buf
+xelo  s_elo  c_elo  vdd vss ctl_buf
+xehi  s_ehi  c_ehi  vdd vss ctl_buf
+
+* held pair toggles each bit away from CODE = 512 for 200 ns, MSB first
+vc9  s_c9  0 pwl(0 {vdd} 2.6u {vdd} 2.602u 0 2.8u 0 2.802u {vdd})
+vcn9  s_cn9  0 pwl(0 0 2.6u 0 2.602u {vdd} 2.8u {vdd} 2.802u 0)
+xc9  s_c9  c9  vdd vss ctl_buf
+xcn9  s_cn9  cn9  vdd vss ctl_buf
+vc8  s_c8  0 pwl(0 0 3.0u 0 3.002u {vdd} 3.2u {vdd} 3.202u 0)
+vcn8  s_cn8  0 pwl(0 {vdd} 3.0u {vdd} 3.002u 0 3.2u 0 3.202u {vdd})
+xc8  s_c8  c8  vdd vss ctl_buf
+xcn8  s_cn8  cn8  vdd vss ctl_buf
+vc7  s_c7  0 pwl(0 0 3.4u 0 3.402u {vdd} 3.6u {vdd} 3.602u 0)
+vcn7  s_cn7  0 pwl(0 {vdd} 3.4u {vdd} 3.402u 0 3.6u 0 3.602u {vdd})
+xc7  s_c7  c7  vdd vss ctl_buf
+xcn7  s_cn7  cn7  vdd vss ctl_buf
+vc6  s_c6  0 pwl(0 0 3.8u 0 3.802u {vdd} 4.0u {vdd} 4.002u 0)
+vcn6  s_cn6  0 pwl(0 {vdd} 3.8u {vdd} 3.802u 0 4.0u 0 4.002u {vdd})
+xc6  s_c6  c6  vdd vss ctl_buf
+xcn6  s_cn6  cn6  vdd vss ctl_buf
+vc5  s_c5  0 pwl(0 0 4.2u 0 4.202u {vdd} 4.4u {vdd} 4.402u 0)
+vcn5  s_cn5  0 pwl(0 {vdd} 4.2u {vdd} 4.202u 0 4.4u 0 4.402u {vdd})
+xc5  s_c5  c5  vdd vss ctl_buf
+xcn5  s_cn5  cn5  vdd vss ctl_buf
+vc4  s_c4  0 pwl(0 0 4.6u 0 4.602u {vdd} 4.8u {vdd} 4.802u 0)
+vcn4  s_cn4  0 pwl(0 {vdd} 4.6u {vdd} 4.602u 0 4.8u 0 4.802u {vdd})
+xc4  s_c4  c4  vdd vss ctl_buf
+xcn4  s_cn4  cn4  vdd vss ctl_buf
+vc3  s_c3  0 pwl(0 0 5.0u 0 5.002u {vdd} 5.2u {vdd} 5.202u 0)
+vcn3  s_cn3  0 pwl(0 {vdd} 5.0u {vdd} 5.002u 0 5.2u 0 5.202u {vdd})
+xc3  s_c3  c3  vdd vss ctl_buf
+xcn3  s_cn3  cn3  vdd vss ctl_buf
+vc2  s_c2  0 pwl(0 0 5.4u 0 5.402u {vdd} 5.6u {vdd} 5.602u 0)
+vcn2  s_cn2  0 pwl(0 {vdd} 5.4u {vdd} 5.402u 0 5.6u 0 5.602u {vdd})
+xc2  s_c2  c2  vdd vss ctl_buf
+xcn2  s_cn2  cn2  vdd vss ctl_buf
+vc1  s_c1  0 pwl(0 0 5.8u 0 5.802u {vdd} 6.0u {vdd} 6.002u 0)
+vcn1  s_cn1  0 pwl(0 {vdd} 5.8u {vdd} 5.802u 0 6.0u 0 6.002u {vdd})
+xc1  s_c1  c1  vdd vss ctl_buf
+xcn1  s_cn1  cn1  vdd vss ctl_buf
+vc0  s_c0  0 pwl(0 0 6.2u 0 6.202u {vdd} 6.4u {vdd} 6.402u 0)
+vcn0  s_cn0  0 pwl(0 {vdd} 6.2u {vdd} 6.202u 0 6.4u 0 6.402u {vdd})
+xc0  s_c0  c0  vdd vss ctl_buf
+xcn0  s_cn0  cn0  vdd vss ctl_buf
+
+* ----------------------------------------------------------------------------
+* Floating pair: reset, release and excitation, as in a conversion
+* ----------------------------------------------------------------------------
+xf vdd vexc vss exc_f top_pf top_nf c_rst c_ehi c_elo c_lo
++ c_hi c_lo c_lo c_lo c_lo c_lo c_lo c_lo c_lo c_lo
++ c_lo c_hi c_hi c_hi c_hi c_hi c_hi c_hi c_hi c_hi
++ cmp_pf cmp_nf onager_analog
+carm_pf exc_f top_pf {c_arm}
+carm_nf exc_f top_nf {c_arm}
+cpar_pf top_pf 0 {c_par}
+cpar_nf top_nf 0 {c_par}
+
+* ----------------------------------------------------------------------------
+* Held pair: plates held by the meters, electrode held low
+* ----------------------------------------------------------------------------
+xh vdd vexc vss exc_h top_ph top_nh c_rst c_lo c_hi c_lo
++ c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
++ cn9 cn8 cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0
++ cmp_ph cmp_nh onager_analog
+carm_ph exc_h top_ph {c_arm}
+carm_nh exc_h top_nh {c_arm}
+cpar_ph top_ph 0 {c_par}
+cpar_nh top_nh 0 {c_par}
+* plates follow the reset switch to VSS, then ramp to vhold and step by dvstep at 2 us
+vmp top_ph 0 pwl(0 0 1.1u 0 1.4u {vhold} 2u {vhold} 2.01u {vhold+dvstep})
+vmn top_nh 0 pwl(0 0 1.1u 0 1.4u {vhold} 2u {vhold} 2.01u {vhold+dvstep})
+
+.options method=gear reltol=1e-5 abstol=1e-15 chgtol=1e-18
+.tran 1n 6.6u
+
+.control
+run
+meas tran v_cm_p find v(top_pf) at=2.5u
+meas tran v_cm_n find v(top_nf) at=2.5u
+meas tran q_cp integ i(vmp) from=1.95u to=2.5u
+meas tran q_cn integ i(vmn) from=1.95u to=2.5u
+meas tran q_p9 integ i(vmp) from=2.58u to=2.78u
+meas tran va_p9 find v(xh.bp9) at=2.58u
+meas tran vb_p9 find v(xh.bp9) at=2.78u
+meas tran q_n9 integ i(vmn) from=2.58u to=2.78u
+meas tran va_n9 find v(xh.bn9) at=2.58u
+meas tran vb_n9 find v(xh.bn9) at=2.78u
+meas tran q_p8 integ i(vmp) from=2.98u to=3.18u
+meas tran va_p8 find v(xh.bp8) at=2.98u
+meas tran vb_p8 find v(xh.bp8) at=3.18u
+meas tran q_n8 integ i(vmn) from=2.98u to=3.18u
+meas tran va_n8 find v(xh.bn8) at=2.98u
+meas tran vb_n8 find v(xh.bn8) at=3.18u
+meas tran q_p7 integ i(vmp) from=3.38u to=3.58u
+meas tran va_p7 find v(xh.bp7) at=3.38u
+meas tran vb_p7 find v(xh.bp7) at=3.58u
+meas tran q_n7 integ i(vmn) from=3.38u to=3.58u
+meas tran va_n7 find v(xh.bn7) at=3.38u
+meas tran vb_n7 find v(xh.bn7) at=3.58u
+meas tran q_p6 integ i(vmp) from=3.78u to=3.98u
+meas tran va_p6 find v(xh.bp6) at=3.78u
+meas tran vb_p6 find v(xh.bp6) at=3.98u
+meas tran q_n6 integ i(vmn) from=3.78u to=3.98u
+meas tran va_n6 find v(xh.bn6) at=3.78u
+meas tran vb_n6 find v(xh.bn6) at=3.98u
+meas tran q_p5 integ i(vmp) from=4.18u to=4.38u
+meas tran va_p5 find v(xh.bp5) at=4.18u
+meas tran vb_p5 find v(xh.bp5) at=4.38u
+meas tran q_n5 integ i(vmn) from=4.18u to=4.38u
+meas tran va_n5 find v(xh.bn5) at=4.18u
+meas tran vb_n5 find v(xh.bn5) at=4.38u
+meas tran q_p4 integ i(vmp) from=4.58u to=4.78u
+meas tran va_p4 find v(xh.bp4) at=4.58u
+meas tran vb_p4 find v(xh.bp4) at=4.78u
+meas tran q_n4 integ i(vmn) from=4.58u to=4.78u
+meas tran va_n4 find v(xh.bn4) at=4.58u
+meas tran vb_n4 find v(xh.bn4) at=4.78u
+meas tran q_p3 integ i(vmp) from=4.98u to=5.18u
+meas tran va_p3 find v(xh.bp3) at=4.98u
+meas tran vb_p3 find v(xh.bp3) at=5.18u
+meas tran q_n3 integ i(vmn) from=4.98u to=5.18u
+meas tran va_n3 find v(xh.bn3) at=4.98u
+meas tran vb_n3 find v(xh.bn3) at=5.18u
+meas tran q_p2 integ i(vmp) from=5.38u to=5.58u
+meas tran va_p2 find v(xh.bp2) at=5.38u
+meas tran vb_p2 find v(xh.bp2) at=5.58u
+meas tran q_n2 integ i(vmn) from=5.38u to=5.58u
+meas tran va_n2 find v(xh.bn2) at=5.38u
+meas tran vb_n2 find v(xh.bn2) at=5.58u
+meas tran q_p1 integ i(vmp) from=5.78u to=5.98u
+meas tran va_p1 find v(xh.bp1) at=5.78u
+meas tran vb_p1 find v(xh.bp1) at=5.98u
+meas tran q_n1 integ i(vmn) from=5.78u to=5.98u
+meas tran va_n1 find v(xh.bn1) at=5.78u
+meas tran vb_n1 find v(xh.bn1) at=5.98u
+meas tran q_p0 integ i(vmp) from=6.18u to=6.38u
+meas tran va_p0 find v(xh.bp0) at=6.18u
+meas tran vb_p0 find v(xh.bp0) at=6.38u
+meas tran q_n0 integ i(vmn) from=6.18u to=6.38u
+meas tran va_n0 find v(xh.bn0) at=6.18u
+meas tran vb_n0 find v(xh.bn0) at=6.38u
+let failed = 0
+if length(v_cm_p) = 0
+  let failed = failed + 1
+end
+if length(v_cm_n) = 0
+  let failed = failed + 1
+end
+if length(q_cp) = 0
+  let failed = failed + 1
+end
+if length(q_cn) = 0
+  let failed = failed + 1
+end
+if length(q_p9) = 0
+  let failed = failed + 1
+end
+if length(va_p9) = 0
+  let failed = failed + 1
+end
+if length(vb_p9) = 0
+  let failed = failed + 1
+end
+if length(q_n9) = 0
+  let failed = failed + 1
+end
+if length(va_n9) = 0
+  let failed = failed + 1
+end
+if length(vb_n9) = 0
+  let failed = failed + 1
+end
+if length(q_p8) = 0
+  let failed = failed + 1
+end
+if length(va_p8) = 0
+  let failed = failed + 1
+end
+if length(vb_p8) = 0
+  let failed = failed + 1
+end
+if length(q_n8) = 0
+  let failed = failed + 1
+end
+if length(va_n8) = 0
+  let failed = failed + 1
+end
+if length(vb_n8) = 0
+  let failed = failed + 1
+end
+if length(q_p7) = 0
+  let failed = failed + 1
+end
+if length(va_p7) = 0
+  let failed = failed + 1
+end
+if length(vb_p7) = 0
+  let failed = failed + 1
+end
+if length(q_n7) = 0
+  let failed = failed + 1
+end
+if length(va_n7) = 0
+  let failed = failed + 1
+end
+if length(vb_n7) = 0
+  let failed = failed + 1
+end
+if length(q_p6) = 0
+  let failed = failed + 1
+end
+if length(va_p6) = 0
+  let failed = failed + 1
+end
+if length(vb_p6) = 0
+  let failed = failed + 1
+end
+if length(q_n6) = 0
+  let failed = failed + 1
+end
+if length(va_n6) = 0
+  let failed = failed + 1
+end
+if length(vb_n6) = 0
+  let failed = failed + 1
+end
+if length(q_p5) = 0
+  let failed = failed + 1
+end
+if length(va_p5) = 0
+  let failed = failed + 1
+end
+if length(vb_p5) = 0
+  let failed = failed + 1
+end
+if length(q_n5) = 0
+  let failed = failed + 1
+end
+if length(va_n5) = 0
+  let failed = failed + 1
+end
+if length(vb_n5) = 0
+  let failed = failed + 1
+end
+if length(q_p4) = 0
+  let failed = failed + 1
+end
+if length(va_p4) = 0
+  let failed = failed + 1
+end
+if length(vb_p4) = 0
+  let failed = failed + 1
+end
+if length(q_n4) = 0
+  let failed = failed + 1
+end
+if length(va_n4) = 0
+  let failed = failed + 1
+end
+if length(vb_n4) = 0
+  let failed = failed + 1
+end
+if length(q_p3) = 0
+  let failed = failed + 1
+end
+if length(va_p3) = 0
+  let failed = failed + 1
+end
+if length(vb_p3) = 0
+  let failed = failed + 1
+end
+if length(q_n3) = 0
+  let failed = failed + 1
+end
+if length(va_n3) = 0
+  let failed = failed + 1
+end
+if length(vb_n3) = 0
+  let failed = failed + 1
+end
+if length(q_p2) = 0
+  let failed = failed + 1
+end
+if length(va_p2) = 0
+  let failed = failed + 1
+end
+if length(vb_p2) = 0
+  let failed = failed + 1
+end
+if length(q_n2) = 0
+  let failed = failed + 1
+end
+if length(va_n2) = 0
+  let failed = failed + 1
+end
+if length(vb_n2) = 0
+  let failed = failed + 1
+end
+if length(q_p1) = 0
+  let failed = failed + 1
+end
+if length(va_p1) = 0
+  let failed = failed + 1
+end
+if length(vb_p1) = 0
+  let failed = failed + 1
+end
+if length(q_n1) = 0
+  let failed = failed + 1
+end
+if length(va_n1) = 0
+  let failed = failed + 1
+end
+if length(vb_n1) = 0
+  let failed = failed + 1
+end
+if length(q_p0) = 0
+  let failed = failed + 1
+end
+if length(va_p0) = 0
+  let failed = failed + 1
+end
+if length(vb_p0) = 0
+  let failed = failed + 1
+end
+if length(q_n0) = 0
+  let failed = failed + 1
+end
+if length(va_n0) = 0
+  let failed = failed + 1
+end
+if length(vb_n0) = 0
+  let failed = failed + 1
+end
+if failed > 0
+  echo "dac: $&failed measures failed"
+  quit 1
+end
+let v_cm = (v_cm_p + v_cm_n) / 2
+let ctop_p_pf = abs(q_cp) / dvstep * 1e12
+let ctop_n_pf = abs(q_cn) / dvstep * 1e12
+let ctop_pf = max(ctop_p_pf, ctop_n_pf)
+echo "v_cm = $&v_cm"
+echo "vexc = $&vexc_v"
+echo "ctop_p_pf = $&ctop_p_pf"
+echo "ctop_n_pf = $&ctop_n_pf"
+echo "ctop_pf = $&ctop_pf"
+let w_p9_ff = abs(q_p9 / (vb_p9 - va_p9)) * 1e15
+echo "w_p9_ff = $&w_p9_ff"
+let w_n9_ff = abs(q_n9 / (vb_n9 - va_n9)) * 1e15
+echo "w_n9_ff = $&w_n9_ff"
+let w_p8_ff = abs(q_p8 / (vb_p8 - va_p8)) * 1e15
+echo "w_p8_ff = $&w_p8_ff"
+let w_n8_ff = abs(q_n8 / (vb_n8 - va_n8)) * 1e15
+echo "w_n8_ff = $&w_n8_ff"
+let w_p7_ff = abs(q_p7 / (vb_p7 - va_p7)) * 1e15
+echo "w_p7_ff = $&w_p7_ff"
+let w_n7_ff = abs(q_n7 / (vb_n7 - va_n7)) * 1e15
+echo "w_n7_ff = $&w_n7_ff"
+let w_p6_ff = abs(q_p6 / (vb_p6 - va_p6)) * 1e15
+echo "w_p6_ff = $&w_p6_ff"
+let w_n6_ff = abs(q_n6 / (vb_n6 - va_n6)) * 1e15
+echo "w_n6_ff = $&w_n6_ff"
+let w_p5_ff = abs(q_p5 / (vb_p5 - va_p5)) * 1e15
+echo "w_p5_ff = $&w_p5_ff"
+let w_n5_ff = abs(q_n5 / (vb_n5 - va_n5)) * 1e15
+echo "w_n5_ff = $&w_n5_ff"
+let w_p4_ff = abs(q_p4 / (vb_p4 - va_p4)) * 1e15
+echo "w_p4_ff = $&w_p4_ff"
+let w_n4_ff = abs(q_n4 / (vb_n4 - va_n4)) * 1e15
+echo "w_n4_ff = $&w_n4_ff"
+let w_p3_ff = abs(q_p3 / (vb_p3 - va_p3)) * 1e15
+echo "w_p3_ff = $&w_p3_ff"
+let w_n3_ff = abs(q_n3 / (vb_n3 - va_n3)) * 1e15
+echo "w_n3_ff = $&w_n3_ff"
+let w_p2_ff = abs(q_p2 / (vb_p2 - va_p2)) * 1e15
+echo "w_p2_ff = $&w_p2_ff"
+let w_n2_ff = abs(q_n2 / (vb_n2 - va_n2)) * 1e15
+echo "w_n2_ff = $&w_n2_ff"
+let w_p1_ff = abs(q_p1 / (vb_p1 - va_p1)) * 1e15
+echo "w_p1_ff = $&w_p1_ff"
+let w_n1_ff = abs(q_n1 / (vb_n1 - va_n1)) * 1e15
+echo "w_n1_ff = $&w_n1_ff"
+let w_p0_ff = abs(q_p0 / (vb_p0 - va_p0)) * 1e15
+echo "w_p0_ff = $&w_p0_ff"
+let w_n0_ff = abs(q_n0 / (vb_n0 - va_n0)) * 1e15
+echo "w_n0_ff = $&w_n0_ff"
+.endc
+.end
