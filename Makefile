@@ -28,7 +28,20 @@ cells/dac_array.sch: cells/gen_dac_array.py
 # ----------------------------------------------------------------------------
 # SAR logic
 # ----------------------------------------------------------------------------
-cosim:
+COSIM_SRC := rtl/sar_cosim.v rtl/sar_logic.sv
+
+cosim: build/sar_cosim.so
+
+# vlnggen names its library after the first .v source and may quit with
+# status 0 on a failure, so the library and the d_cosim pin order are checked
+build/sar_cosim.so: $(COSIM_SRC) | build
+	rm -rf $@ build/sar_cosim_obj_dir
+	cd build && ngspice vlnggen $(COSIM_SRC:%=../%) > sar_cosim.log 2>&1 \
+	  || { cat sar_cosim.log; exit 1; }
+	@test -f $@ || { cat build/sar_cosim.log; echo "vlnggen wrote no $@"; exit 1; }
+	@test "$$(grep -o 'pins_[a-z]*' build/sar_cosim_obj_dir/outputs.h | tr '\n' ' ')" \
+	  = "pins_digital pins_analog " \
+	  || { echo "d_cosim output order differs from netlist/sar_logic_cosim.spice"; rm -f $@; exit 1; }
 
 synth:
 
