@@ -43,7 +43,10 @@ build/sar_cosim.so: $(COSIM_SRC) | build
 	  = "pins_digital pins_analog " \
 	  || { echo "d_cosim output order differs from netlist/sar_logic_cosim.spice"; rm -f $@; exit 1; }
 
-synth:
+synth: build/sar_logic_hd.spice
+
+build/sar_logic_hd.spice: synth/synth.sh synth/spice_netlist.py rtl/sar_logic.sv | build
+	synth/synth.sh
 
 # ----------------------------------------------------------------------------
 # Runs
