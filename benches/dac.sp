@@ -102,9 +102,11 @@ cpar_pf top_pf 0 {c_par}
 cpar_nf top_nf 0 {c_par}
 
 * ----------------------------------------------------------------------------
-* Held pair: plates held by the meters, electrode held low
+* Held pair: plates held by the meters, electrode held at VEXC
 * ----------------------------------------------------------------------------
-xh vdd vexc vss exc_h top_ph top_nh c_rst c_lo c_hi c_lo
+* the slew-limited pull-down would settle the electrode too slowly, so the
+* fast high-side gate holds it
+xh vdd vexc vss exc_h top_ph top_nh c_rst c_hi c_lo c_lo
 + c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 + cn9 cn8 cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0
 + cmp_ph cmp_nh onager_analog
@@ -115,6 +117,9 @@ cpar_nh top_nh 0 {c_par}
 * plates follow the reset switch to VSS, then ramp to vhold and step by dvstep at 2 us
 vmp top_ph 0 pwl(0 0 1.1u 0 1.4u {vhold} 2u {vhold} 2.01u {vhold+dvstep})
 vmn top_nh 0 pwl(0 0 1.1u 0 1.4u {vhold} 2u {vhold} 2.01u {vhold+dvstep})
+
+.csparam dvstep = {dvstep}
+.csparam vexc_v = {vexc_v}
 
 .options method=gear reltol=1e-5 abstol=1e-15 chgtol=1e-18
 .tran 1n 6.6u

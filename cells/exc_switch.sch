@@ -41,14 +41,14 @@ C {lab_pin.sym} 220 -270 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 -300 0 0 {name=l16 lab=VSS}
 T {minimum size} 250 -320 0 0 0.2 0.2 {}
 T {loads one gate} 250 -305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M5 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l17 lab=VEXC}
 C {lab_pin.sym} 580 -100 0 0 {name=l18 lab=EXC_HI_B}
 C {lab_pin.sym} 620 -70 0 0 {name=l19 lab=EXC}
 C {lab_pin.sym} 620 -100 0 0 {name=l20 lab=VEXC}
 T {sized to settle EXC on 2 pF} 650 -120 0 0 0.2 0.2 {}
-T {well inside 312 ns} 650 -105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {well inside 312 ns, L = 0.5 against leakage at ff_hot} 650 -105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M6 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l21 lab=EXC}
 C {lab_pin.sym} 580 100 0 0 {name=l22 lab=EXC_HI}
 C {lab_pin.sym} 620 130 0 0 {name=l23 lab=VEXC}
@@ -62,10 +62,10 @@ C {lab_pin.sym} 1020 -70 0 0 {name=l27 lab=EXC}
 C {lab_pin.sym} 1020 -100 0 0 {name=l28 lab=VEXC}
 T {long channel limits the current,} 1050 -120 0 0 0.2 0.2 {}
 T {helps only above |VTP|} 1050 -105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M8 L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M8 L=6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=l29 lab=EXC}
 C {lab_pin.sym} 980 100 0 0 {name=l30 lab=EXC_LO}
 C {lab_pin.sym} 1020 130 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 1020 100 0 0 {name=l32 lab=VSS}
-T {long channel limits the fall to a few uA} 1050 80 0 0 0.2 0.2 {}
-T {so grounded plates dip under 0.1 V} 1050 95 0 0 0.2 0.2 {}
+T {L = 5 settles EXC within 3 cycles} 1050 80 0 0 0.2 0.2 {}
+T {and keeps grounded plates within 0.1 V} 1050 95 0 0 0.2 0.2 {}

@@ -27,7 +27,7 @@ C {lab_pin.sym} 220 130 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 220 100 0 0 {name=l8 lab=VSS}
 T {minimum size} 250 80 0 0 0.2 0.2 {}
 T {loads two gates only} 250 95 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M3 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M3 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 580 -100 0 0 {name=l10 lab=RST_B}
 C {lab_pin.sym} 620 -70 0 0 {name=l11 lab=TOP}
@@ -35,13 +35,13 @@ C {lab_pin.sym} 620 -100 0 0 {name=l12 lab=VDD}
 T {long channel against leakage,} 650 -120 0 0 0.2 0.2 {}
 T {matches M4 so its junction leak} 650 -105 0 0 0.2 0.2 {}
 T {half cancels that of M4} 650 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M4 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M4 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l13 lab=TOP}
 C {lab_pin.sym} 580 100 0 0 {name=l14 lab=RST}
 C {lab_pin.sym} 620 130 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 620 100 0 0 {name=l16 lab=VSS}
 T {long channel against leakage at ff_hot,} 650 80 0 0 0.2 0.2 {}
-T {wide enough to reset 2.1 pF in one cycle} 650 95 0 0 0.2 0.2 {}
+T {wide so a falling EXC dips the plates little} 650 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=M5 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l17 lab=BREF}
 C {lab_pin.sym} 980 -100 0 0 {name=l18 lab=RST_B}

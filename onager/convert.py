@@ -1,0 +1,351 @@
+# ============================================================================
+# convert.py               five conversions against the measured DAC
+# ============================================================================
+import math
+import os
+import re
+import subprocess
+import sys
+
+from onager import dac, dac_figures, spicelog
+
+# ----------------------------------------------------------------------------
+# Frame timing
+# ----------------------------------------------------------------------------
+CLOCK_PERIOD = 625e-9
+FIRST_EDGE = 312.5e-9
+RESET_RELEASE = 1.4e-6
+CYCLES = 16
+CONVERSIONS = 5
+
+# The release is caught by the first rising edge after it and passes two
+# synchroniser stages, so cycles 14 and 15 follow and cycle 0 of the first
+# frame starts on the fifth edge.
+RELEASE_TO_FRAME_EDGES = 4
+
+C_ARM = 1e-12
+C_PARASITIC = 0.5e-12
+
+# Codes of the mid-range imbalances: 600 keeps bits 4 and 3, 383 and 767 end
+# in long carries on either side of the reset code.
+BENCH_CODES = (600, 383, 767)
+
+PLATE_NODES = {"top_p": "v(top_p)", "top_n": "v(top_n)",
+               "bridge_p": "v(xa.bridge_p)", "bridge_n": "v(xa.bridge_n)"}
+
+
+def rising_edge(index):
+    return FIRST_EDGE + index * CLOCK_PERIOD
+
+
+def first_frame_start():
+    edges_before = math.floor((RESET_RELEASE - FIRST_EDGE) / CLOCK_PERIOD) + 1
+    return rising_edge(edges_before + RELEASE_TO_FRAME_EDGES)
+
+
+def cycle_start(conversion, cycle):
+    """Rising edge that starts a cycle of a conversion (0 is the first)."""
+    return first_frame_start() + (conversion * CYCLES + cycle) * CLOCK_PERIOD
+
+
+# ----------------------------------------------------------------------------
+# Bench imbalances
+# ----------------------------------------------------------------------------
+def mid_bin_imbalance(weights_p, weights_n, code, v_cm, vexc):
+    """Imbalance halfway between the two balance points around a code."""
+    low = dac.balance_imbalance(weights_p, weights_n, code, v_cm, vexc)
+    high = dac.balance_imbalance(weights_p, weights_n, code + 1, v_cm, vexc)
+    return (low + high) / 2
+
+
+def bench_imbalances(weights_p, weights_n, v_cm, vexc):
+    """The five imbalances in run order; the first follows reset."""
+    middle = [mid_bin_imbalance(weights_p, weights_n, code, v_cm, vexc)
+              for code in BENCH_CODES]
+    return [500e-15, middle[0], -500e-15, middle[1], middle[2]]
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+
+
+def weight_deck(bench_text, header, netlist, root):
+    """The dac bench with signoff's header and cells in place of its own."""
+    lines = bench_text.splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match:
+            path = match.group(1)
+            if path.startswith("build/"):
+                continue
+            if not os.path.isabs(path):
+                line = f".include {os.path.join(root, path)}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def cosim_netlist(text, library):
+    """The d_cosim subcircuit pointed at the built library."""
+    literal = 'simulation="build/sar_cosim.so"'
+    if text.count(literal) != 1:
+        raise ValueError(f"the cosim netlist must name {literal} exactly once")
+    return text.replace(literal, f'simulation="{library}"')
+
+
+def control_pwl(imbalances):
+    """Arm control in volts per picofarad, changed in cycle 0 of each frame."""
+    points = [(0.0, imbalances[0])]
+    for conversion in range(1, len(imbalances)):
+        change = cycle_start(conversion, 0) + CLOCK_PERIOD / 2
+        points.append((change, imbalances[conversion - 1]))
+        points.append((change + 10e-9, imbalances[conversion]))
+    return " ".join(f"{time:.6e} {value / 1e-12:.9f}" for time, value in points)
+
+
+def change_times(count):
+    return [cycle_start(conversion, 0) + CLOCK_PERIOD / 2 + 5e-9
+            for conversion in range(1, count)]
+
+
+def conversion_deck(header, netlist, root, cosim_path, pdk_root, imbalances):
+    bits = " ".join(f"code{bit}" for bit in reversed(range(dac.BITS)))
+    bits_n = " ".join(f"code_n{bit}" for bit in reversed(range(dac.BITS)))
+    douts = " ".join(f"dout{bit}" for bit in reversed(range(dac.BITS)))
+    stop = cycle_start(len(imbalances) - 1, CYCLES - 1) + CLOCK_PERIOD
+    lines = [
+        "* onager-bridge convert bench: five conversions with the SAR in d_cosim",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(root, 'netlist/comparator.spice')}",
+        f".include {os.path.join(root, 'netlist/onager_analog.spice')}",
+        f".include {cosim_path}",
+        f".include {pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+        "",
+        "vdd  vdd  0 {vdd}",
+        "vexc vexc 0 {vdd}",
+        "vss  vss  0 0",
+        "",
+        "* clock and reset from 1 kOhm with 1 ns edges",
+        f"vclk s_clk 0 pulse(0 {{vdd}} {FIRST_EDGE:.6e} 1n 1n "
+        f"{CLOCK_PERIOD / 2 - 1e-9:.6e} {CLOCK_PERIOD:.6e})",
+        "rclk s_clk clk 1k",
+        f"vrst s_rst 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 1e-9:.6e} {{vdd}})",
+        "rrst s_rst rst_n 1k",
+        "",
+        "* sensor arms C_A +- dC; dC moves only while EXC and both plates sit at VSS",
+        f"vdc dc 0 pwl({control_pwl(imbalances)})",
+        f"carm_p exc top_p q='({C_ARM:.6e} + 1e-12*v(dc))*v(exc,top_p)'",
+        f"carm_n exc top_n q='({C_ARM:.6e} - 1e-12*v(dc))*v(exc,top_n)'",
+        f"cpar_p top_p 0 {C_PARASITIC:.6e}",
+        f"cpar_n top_n 0 {C_PARASITIC:.6e}",
+        "",
+        f"xa vdd vexc vss exc top_p top_n rst_top exc_hi exc_lo comp_clk {bits} {bits_n}",
+        "+ cmp_p cmp_n onager_analog",
+        f"xl clk rst_n cmp_p rst_top exc_hi exc_lo comp_clk {bits} {bits_n} {douts} done",
+        "+ vdd vss sar_logic_cosim",
+        "* CMP_N sees the same kit input as CMP_P",
+        "xload_n cmp_n vss vss vdd vdd cmp_n_load sky130_fd_sc_hd__buf_1",
+        "",
+        ".save v(top_p) v(top_n) v(xa.bridge_p) v(xa.bridge_n) v(exc) v(rst_top) v(done)",
+        ".save " + " ".join(f"v(dout{bit})" for bit in range(dac.BITS)),
+        f".tran 1n {stop:.6e} 0 2n",
+        "",
+        ".control",
+        "run",
+    ]
+    lines += measures(len(imbalances))
+    lines += ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measures(count):
+    """Measures of the run, each echoed as 'name = value'."""
+    out = []
+
+    def measure(name, expression):
+        out.append(f"meas tran {name} {expression}")
+        out.append(f"if length({name}) = 0")
+        out.append(f"  echo \"convert: measure {name} failed\"")
+        out.append("  quit 1")
+        out.append("end")
+        out.append(f"echo \"{name} = $&{name}\"")
+
+    for conversion in range(count):
+        index = conversion + 1
+        read = cycle_start(conversion, 12) + CLOCK_PERIOD / 2
+        before = cycle_start(conversion, 11) + CLOCK_PERIOD / 2
+        # plates sit at the balance, so their mean is the V_CM of the gain
+        settle = cycle_start(conversion, 12) + CLOCK_PERIOD / 2 - 20e-9
+        measure(f"done_{index}", f"find v(done) at={read:.6e}")
+        measure(f"done_before_{index}", f"find v(done) at={before:.6e}")
+        for bit in range(dac.BITS):
+            measure(f"dout{bit}_{index}", f"find v(dout{bit}) at={read:.6e}")
+        measure(f"vp_{index}", f"find v(top_p) at={settle:.6e}")
+        measure(f"vn_{index}", f"find v(top_n) at={settle:.6e}")
+        tail_from = cycle_start(conversion, 12)
+        tail_to = cycle_start(conversion, 15) + CLOCK_PERIOD
+        for node, vector in PLATE_NODES.items():
+            measure(f"{node}_tail_min_{index}",
+                    f"min {vector} from={tail_from:.6e} to={tail_to:.6e}")
+
+    for number, time in enumerate(change_times(count), start=2):
+        measure(f"change_exc_{number}", f"find v(exc) at={time:.6e}")
+        measure(f"change_rst_{number}", f"find v(rst_top) at={time:.6e}")
+        measure(f"change_top_p_{number}", f"find v(top_p) at={time:.6e}")
+        measure(f"change_top_n_{number}", f"find v(top_n) at={time:.6e}")
+
+    start = cycle_start(0, 0)
+    stop = cycle_start(count - 1, CYCLES - 1) + CLOCK_PERIOD
+    for node, vector in PLATE_NODES.items():
+        measure(f"{node}_min", f"min {vector} from={start:.6e} to={stop:.6e}")
+        measure(f"{node}_max", f"max {vector} from={start:.6e} to={stop:.6e}")
+    return out
+
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+def read_code(values, index, vdd):
+    names = [f"dout{bit}_{index}" for bit in range(dac.BITS)]
+    levels = spicelog.require(values, names, "the conversion run")
+    code = 0
+    for bit, level in enumerate(levels):
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise ValueError(f"DOUT{bit} of conversion {index} sits at {level:.3f} V")
+        if level >= 0.9 * vdd:
+            code |= 1 << bit
+    return code
+
+
+def check_frame(values, count, vdd):
+    """DONE in cycle 12 only, and every dC change inside the reset window."""
+    for index in range(1, count + 1):
+        done, before = spicelog.require(
+            values, [f"done_{index}", f"done_before_{index}"], "the conversion run")
+        if done < 0.9 * vdd or before > 0.1 * vdd:
+            raise ValueError(f"DONE of conversion {index} is not high in cycle 12 "
+                             "alone, so the frame timing of the bench is wrong")
+    for number in range(2, count + 1):
+        exc, rst, top_p, top_n = spicelog.require(
+            values, [f"change_exc_{number}", f"change_rst_{number}",
+                     f"change_top_p_{number}", f"change_top_n_{number}"],
+            "the conversion run")
+        if rst < 0.9 * vdd or max(abs(exc), abs(top_p), abs(top_n)) > 0.02:
+            raise ValueError(f"dC of conversion {number} changes while EXC is at "
+                             f"{exc:.3f} V and the plates at {top_p:.3f} V and "
+                             f"{top_n:.3f} V")
+
+
+def results(values, weights_p, weights_n, vexc, imbalances, vdd):
+    """Codes, expected codes and the worst error, in run order."""
+    count = len(imbalances)
+    check_frame(values, count, vdd)
+    rows = []
+    for index, dc in enumerate(imbalances, start=1):
+        code = read_code(values, index, vdd)
+        v_p, v_n = spicelog.require(values, [f"vp_{index}", f"vn_{index}"],
+                                    "the conversion run")
+        v_cm = (v_p + v_n) / 2
+        expected = dac.ideal_code(weights_p, weights_n, dc, v_cm, vexc, C_ARM)
+        unclipped = dac.unclipped_code(weights_p, weights_n, dc, v_cm, vexc)
+        rows.append({"dc_ff": dc * 1e15, "code": code, "expected": expected,
+                     "unclipped": unclipped, "v_cm": v_cm,
+                     "error": abs(code - expected)})
+    return rows, max(row["error"] for row in rows)
+
+
+def extremes(values, count):
+    """Lowest and highest level of each plate and bridge node."""
+    out = {}
+    for node in PLATE_NODES:
+        low, high = spicelog.require(values, [f"{node}_min", f"{node}_max"],
+                                     "the conversion run")
+        tails = spicelog.require(values, [f"{node}_tail_min_{index}"
+                                          for index in range(1, count + 1)],
+                                 "the conversion run")
+        out[node] = (low, high, min(tails))
+    return out
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+def run_ngspice(folder, name, deck):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as init:
+        init.write("set num_threads=1\nset ngbehavior=hsa\n")
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(log_path, "w") as log:
+        status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    with open(log_path) as log:
+        text = log.read()
+    if status != 0:
+        raise RuntimeError(f"ngspice {name} exited with {status}; see {log_path}")
+    return spicelog.figures(text)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RuntimeError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def main():
+    try:
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        folder = environment("SIGNOFF_DIR")
+        vdd = float(environment("SIGNOFF_VDD"))
+        root = os.getcwd()
+        pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+        with open(os.path.join(root, "benches/dac.sp")) as bench:
+            deck = weight_deck(bench.read(), header, netlist, root)
+        weight_values = run_ngspice(os.path.join(folder, "weights"), "dac", deck)
+        weights_p, weights_n, v_cm, vexc = dac_figures.read_bench(
+            weight_values, "the weight run")
+        imbalances = bench_imbalances(weights_p, weights_n, v_cm, vexc)
+
+        library = os.path.join(root, "build/sar_cosim.so")
+        if not os.path.isfile(library):
+            raise RuntimeError(f"{library} is missing; run make cosim")
+        with open(os.path.join(root, "netlist/sar_logic_cosim.spice")) as source:
+            cosim = cosim_netlist(source.read(), library)
+        run_folder = os.path.join(folder, "conversions")
+        os.makedirs(run_folder, exist_ok=True)
+        cosim_path = os.path.join(run_folder, "sar_logic_cosim.spice")
+        with open(cosim_path, "w") as handle:
+            handle.write(cosim)
+        deck = conversion_deck(header, netlist, root, cosim_path, pdk_root, imbalances)
+        values = run_ngspice(run_folder, "convert", deck)
+
+        rows, worst = results(values, weights_p, weights_n, vexc, imbalances, vdd)
+        levels = extremes(values, len(imbalances))
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 1
+
+    for index, row in enumerate(rows, start=1):
+        print(f"dc_{index}_ff = {row['dc_ff']:.3f}")
+        print(f"code_{index} = {row['code']}")
+        print(f"expected_{index} = {row['expected']}")
+        print(f"unclipped_{index} = {row['unclipped']:.2f}")
+        print(f"v_cm_{index}_v = {row['v_cm']:.4f}")
+    for node, (low, high, tail) in levels.items():
+        print(f"{node}_min_v = {low:.4f}")
+        print(f"{node}_max_v = {high:.4f}")
+        print(f"{node}_tail_min_v = {tail:.4f}")
+    print(f"code_error_lsb = {worst}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,174 @@
+# ============================================================================
+# test_convert.py          frame timing and judging of the convert bench
+# ============================================================================
+import pytest
+
+from onager import convert, dac
+
+VDD = 1.8
+C_U = 16.4e-15
+WEIGHTS = [C_U / 32 * 2 ** bit for bit in range(5)] + [C_U * 2 ** bit for bit in range(5)]
+V_CM = 0.87
+
+
+# ----------------------------------------------------------------------------
+# Frame timing
+# ----------------------------------------------------------------------------
+def test_first_frame_starts_on_fifth_edge_after_release():
+    # edges at 0.3125, 0.9375, 1.5625 us; release at 1.4 us is caught at 1.5625
+    assert convert.first_frame_start() == pytest.approx(1.5625e-6 + 4 * 625e-9)
+
+
+def test_cycles_are_one_clock_apart_and_frames_sixteen():
+    assert convert.cycle_start(0, 1) - convert.cycle_start(0, 0) == pytest.approx(625e-9)
+    assert convert.cycle_start(1, 0) - convert.cycle_start(0, 0) == pytest.approx(10e-6)
+
+
+def test_imbalance_changes_inside_cycle_zero():
+    for number, time in enumerate(convert.change_times(5), start=1):
+        start = convert.cycle_start(number, 0)
+        assert start < time < start + 625e-9
+
+
+def test_control_steps_from_old_to_new_value():
+    text = convert.control_pwl([500e-15, -200e-15])
+    values = [float(item) for item in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels == pytest.approx([0.5, 0.5, -0.2])
+    assert times[0] == 0
+    assert times[2] - times[1] == pytest.approx(10e-9)
+
+
+# ----------------------------------------------------------------------------
+# Bench imbalances
+# ----------------------------------------------------------------------------
+def test_mid_bin_imbalance_codes_to_its_code():
+    for code in convert.BENCH_CODES:
+        dc = convert.mid_bin_imbalance(WEIGHTS, WEIGHTS, code, V_CM, VDD)
+        assert dac.ideal_code(WEIGHTS, WEIGHTS, dc, V_CM, VDD, convert.C_ARM) == code
+
+
+def test_bench_keeps_bits_four_and_three_and_both_ends():
+    dcs = convert.bench_imbalances(WEIGHTS, WEIGHTS, V_CM, VDD)
+    assert dcs[0] == pytest.approx(500e-15)
+    assert dcs[2] == pytest.approx(-500e-15)
+    code = dac.ideal_code(WEIGHTS, WEIGHTS, dcs[1], V_CM, VDD, convert.C_ARM)
+    assert code & 0b11000 == 0b11000
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def test_weight_deck_drops_cell_copies_and_roots_upper_levels():
+    bench = ("* title\n.include build/fia.spice\n.include netlist/comparator.spice\n"
+             ".include /opt/lib.spice\nr1 a 0 1k\n")
+    deck = convert.weight_deck(bench, "/run/header.spice", "/run/cells.spice", "/project")
+    lines = deck.splitlines()
+    assert lines[:3] == ["* title", ".include /run/header.spice", ".include /run/cells.spice"]
+    assert "build/fia.spice" not in deck
+    assert ".include /project/netlist/comparator.spice" in lines
+    assert ".include /opt/lib.spice" in lines
+
+
+def test_cosim_library_path_is_replaced_once():
+    text = '.model sar d_cosim simulation="build/sar_cosim.so"\n'
+    assert 'simulation="/p/build/sar_cosim.so"' in convert.cosim_netlist(text, "/p/build/sar_cosim.so")
+
+
+def test_cosim_netlist_without_library_fails():
+    with pytest.raises(ValueError, match="exactly once"):
+        convert.cosim_netlist(".model sar d_cosim\n", "/p/lib.so")
+
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+def run_values(codes, v_cm=V_CM, exc=0.0):
+    values = {}
+    for index, code in enumerate(codes, start=1):
+        values[f"done_{index}"] = VDD
+        values[f"done_before_{index}"] = 0.0
+        for bit in range(dac.BITS):
+            values[f"dout{bit}_{index}"] = VDD if (code >> bit) & 1 else 0.0
+        values[f"vp_{index}"] = v_cm + 0.01
+        values[f"vn_{index}"] = v_cm - 0.01
+    for number in range(2, len(codes) + 1):
+        values[f"change_exc_{number}"] = exc
+        values[f"change_rst_{number}"] = VDD
+        values[f"change_top_p_{number}"] = 0.001
+        values[f"change_top_n_{number}"] = 0.001
+    return values
+
+
+def expected_codes(dcs):
+    return [dac.ideal_code(WEIGHTS, WEIGHTS, dc, V_CM, VDD, convert.C_ARM) for dc in dcs]
+
+
+def test_codes_read_from_dout_levels():
+    values = run_values([600])
+    assert convert.read_code(values, 1, VDD) == 600
+
+
+def test_worst_error_in_either_order():
+    dcs = convert.bench_imbalances(WEIGHTS, WEIGHTS, V_CM, VDD)
+    expected = expected_codes(dcs)
+    for shifts in ([3, 0, -1, 0, 0], [0, 1, 0, 0, -3]):
+        codes = [code + shift for code, shift in zip(expected, shifts)]
+        rows, worst = convert.results(run_values(codes), WEIGHTS, WEIGHTS, VDD, dcs, VDD)
+        assert worst == 3
+        assert [row["expected"] for row in rows] == expected
+
+
+def test_gain_taken_from_run_common_mode():
+    dcs = [300e-15]
+    exact = expected_codes(dcs)[0]
+    rows, _ = convert.results(run_values([exact], v_cm=1.2), WEIGHTS, WEIGHTS, VDD, dcs, VDD)
+    # a higher V_CM lowers the gain 1 - V_CM/VEXC, so fewer codes per fF
+    assert rows[0]["expected"] < exact
+    assert rows[0]["v_cm"] == pytest.approx(1.2)
+
+
+def test_positive_imbalance_codes_above_reset():
+    dcs = [500e-15, -500e-15]
+    codes = expected_codes(dcs)
+    assert codes[0] > 1000 and codes[1] < 24
+
+
+def test_undecided_output_level_fails():
+    values = run_values([600])
+    values["dout3_1"] = 0.9
+    with pytest.raises(ValueError, match="DOUT3"):
+        convert.read_code(values, 1, VDD)
+
+
+def test_missing_measure_fails():
+    values = run_values([600, 383])
+    del values["vp_2"]
+    with pytest.raises(ValueError, match="vp_2"):
+        convert.results(values, WEIGHTS, WEIGHTS, VDD, [0.0, 0.0], VDD)
+
+
+def test_done_outside_cycle_twelve_fails():
+    values = run_values([600])
+    values["done_before_1"] = VDD
+    with pytest.raises(ValueError, match="frame timing"):
+        convert.results(values, WEIGHTS, WEIGHTS, VDD, [0.0], VDD)
+
+
+def test_imbalance_change_with_excitation_high_fails():
+    values = run_values([600, 383], exc=0.5)
+    with pytest.raises(ValueError, match="changes while EXC"):
+        convert.results(values, WEIGHTS, WEIGHTS, VDD, [0.0, 0.0], VDD)
+
+
+def test_extremes_pick_lowest_tail():
+    values = {}
+    for node in convert.PLATE_NODES:
+        values[f"{node}_min"] = -0.05
+        values[f"{node}_max"] = 1.1
+        for index in range(1, 3):
+            values[f"{node}_tail_min_{index}"] = -0.01 * index
+    values["top_p_tail_min_1"] = -0.2
+    levels = convert.extremes(values, 2)
+    assert levels["top_p"] == (-0.05, 1.1, -0.2)
+    assert levels["top_n"][2] == -0.02
