@@ -43,9 +43,8 @@ ccmp  cmp 0 50f
 .control
 set num_threads=1
 save clk rst_top exc_hi exc_lo comp_clk done c9 n9 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-tran 1n 12.5u
+tran 20n 12.5u
 * DOUT of the first conversion, settled well after its cycle 12 edge
-let t_read = 12.2u
 meas tran v9 find v(d9) at=12.2u
 meas tran v8 find v(d8) at=12.2u
 meas tran v7 find v(d7) at=12.2u
