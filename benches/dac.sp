@@ -114,9 +114,12 @@ carm_ph exc_h top_ph {c_arm}
 carm_nh exc_h top_nh {c_arm}
 cpar_ph top_ph 0 {c_par}
 cpar_nh top_nh 0 {c_par}
-* plates follow the reset switch to VSS, then ramp to vhold and step by dvstep at 2 us
-vmp top_ph 0 pwl(0 0 1.1u 0 1.4u {vhold} 2u {vhold} 2.01u {vhold+dvstep})
-vmn top_nh 0 pwl(0 0 1.1u 0 1.4u {vhold} 2u {vhold} 2.01u {vhold+dvstep})
+* plates follow the reset switch to VSS, then ramp to vhold and step by dvstep at 2 us;
+* 100 Ohm in series keeps the step solvable at ff_hot and settles in 1 ns
+rmp meter_p top_ph 100
+rmn meter_n top_nh 100
+vmp meter_p 0 pwl(0 0 1.1u 0 1.4u {vhold} 2u {vhold} 2.01u {vhold+dvstep})
+vmn meter_n 0 pwl(0 0 1.1u 0 1.4u {vhold} 2u {vhold} 2.01u {vhold+dvstep})
 
 .csparam dvstep = {dvstep}
 .csparam vexc_v = {vexc_v}
