@@ -53,6 +53,7 @@ xl clk rst_n cmp_p rst_top exc_hi exc_lo comp_clk
 + vdd vss sar_logic_hd
 xload_n cmp_n vss vss vdd vdd cmp_n_load sky130_fd_sc_hd__buf_1
 
+.csparam vdd_v = {vdd}
 .save i(vdd) i(vexc) v(done)
 .tran 1n 24.0625u 0 2n
 
@@ -66,7 +67,7 @@ if length(i_vdd) = 0 | length(i_vexc) = 0 | length(done_2) = 0
   echo "supply: a measure failed"
   quit 1
 end
-if done_2 < 0.9 * vdd
+if done_2 < 0.9 * vdd_v
   echo "supply: DONE is not high in cycle 12 of the second frame"
   quit 1
 end
