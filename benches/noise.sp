@@ -1,0 +1,304 @@
+* onager-bridge noise bench: comparator input-referred noise, estimated from .noise
+* ============================================================================
+* noise.sp                 comparator input-referred noise estimate
+* ============================================================================
+* ngspice has no periodic noise analysis and its devices are silent in a
+* transient, so vn_uv is an estimate: .noise at the middle of the decision
+* window, weighted by the window's sinc^2 response (onager.noise_window).
+.include build/fia.spice
+.include build/latch.spice
+.include netlist/comparator.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+* input common mode near the converter's V_CM at each corner
+.param vcm      = {0.48*vdd}
+.param vd       = 1m
+.param c_plate  = 2p
+.param r_source = 1k
+.csparam supply = {vdd}
+.csparam vcm_v  = {vcm}
+.csparam vd_v   = {vd}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* ----------------------------------------------------------------------------
+* Transient: window, mid-window voltages and FIA gain
+* ----------------------------------------------------------------------------
+* +vd in the first decision, -vd in the second
+vip s_p 0 pwl(0 {vcm+vd/2} 30n {vcm+vd/2} 31n {vcm-vd/2})
+vin s_n 0 pwl(0 {vcm-vd/2} 30n {vcm-vd/2} 31n {vcm+vd/2})
+rp  s_p inp {r_source}
+rn  s_n inn {r_source}
+cp  inp 0 {c_plate}
+cn  inn 0 {c_plate}
+
+vck s_ck 0 pulse(0 {vdd} 10n 1n 1n 19n 40n)
+rck s_ck ck_m 1k
+xck ck_m vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+
+xdut inp inn clk qp qn vdd vss comparator
+xlp  qp vss vss vdd vdd qp_b sky130_fd_sc_hd__inv_1
+xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
+
+* ----------------------------------------------------------------------------
+* FIA held at its mid-window point for .noise
+* ----------------------------------------------------------------------------
+* Reservoir plates and integration nodes are held through inductors, 1 nH in
+* the transient and 1 MH for .noise,
+* which fix the operating point and are open at the window's frequencies.
+vnz_p nz_p 0 dc {vcm} ac 1
+vnz_n nz_n 0 dc {vcm}
+vnz_ck nz_ck 0 dc 0
+xnz  nz_p nz_n nz_ck nz_qp nz_qn vdd vss comparator
+xnzp nz_qp vss vss vdd vdd nz_qp_b sky130_fd_sc_hd__inv_1
+xnzn nz_qn vss vss vdd vdd nz_qn_b sky130_fd_sc_hd__inv_1
+
+vh_rt h_rt 0 dc {vdd}
+vh_rb h_rb 0 dc 0
+vh_op h_op 0 dc {vdd/2}
+vh_on h_on 0 dc {vdd/2}
+lh_rt h_rt xnz.xfia.rt 1n
+lh_rb h_rb xnz.xfia.rb 1n
+lh_op h_op xnz.outp    1n
+lh_on h_on xnz.outn    1n
+iprobe_p 0 xnz.outp dc 0 ac 0
+iprobe_n 0 xnz.outn dc 0 ac 0
+
+* ----------------------------------------------------------------------------
+* Latch alone at its firing point for .noise
+* ----------------------------------------------------------------------------
+vlz_p lz_p 0 dc {vdd/2} ac 1
+vlz_n lz_n 0 dc {vdd/2}
+vlz_ck lz_ck 0 dc 0
+xlz  lz_p lz_n lz_ck lz_qp lz_qn vdd vss latch
+xlzp lz_qp vss vss vdd vdd lz_qp_b sky130_fd_sc_hd__inv_1
+xlzn lz_qn vss vss vdd vdd lz_qn_b sky130_fd_sc_hd__inv_1
+
+* latch nodes held halfway through regeneration, the same way as the FIA
+vh_ln h_ln 0 dc {vdd}
+vh_di h_di 0 dc {vdd}
+lh_ln  h_ln xlz.ln  1n
+lh_lp  h_ln xlz.lp  1n
+lh_di1 h_di xlz.di1 1n
+lh_di2 h_di xlz.di2 1n
+
+.options method=gear reltol=1e-4
+.save v(qp) v(qn) v(clk) v(xdut.outp) v(xdut.outn) v(xdut.xfia.rt) v(xdut.xfia.rb)
++ v(xdut.xfia.clk2) v(xdut.xlatch.clkd) v(xdut.xlatch.ln) v(xdut.xlatch.lp)
++ v(xdut.xlatch.di1) v(xdut.xlatch.di2)
+
+.control
+let half = supply / 2
+let failed = 0
+
+* ----------------------------------------------------------------------------
+* Decision window and gain
+* ----------------------------------------------------------------------------
+tran 20p 56n
+let dout = v(xdut.outp) - v(xdut.outn)
+meas tran t_start_1 when v(xdut.xfia.clk2)=$&half rise=1
+meas tran t_fire_1  when v(xdut.xlatch.clkd)=$&half rise=1
+meas tran t_start_2 when v(xdut.xfia.clk2)=$&half rise=2
+meas tran t_fire_2  when v(xdut.xlatch.clkd)=$&half rise=2
+meas tran t_latch_1 when v(xdut.xlatch.ln)=$&half fall=1
+meas tran d_fire_1  find dout at=$&t_fire_1
+meas tran d_fire_2  find dout at=$&t_fire_2
+meas tran v_top     find v(xdut.xfia.rt) at=$&t_fire_1
+meas tran v_bottom  find v(xdut.xfia.rb) at=$&t_fire_1
+let t_mid_1 = (t_start_1 + t_fire_1) / 2
+let t_mid_2 = (t_start_2 + t_fire_2) / 2
+meas tran rt_1 find v(xdut.xfia.rt) at=$&t_mid_1
+meas tran rb_1 find v(xdut.xfia.rb) at=$&t_mid_1
+meas tran op_1 find v(xdut.outp)    at=$&t_mid_1
+meas tran on_1 find v(xdut.outn)    at=$&t_mid_1
+meas tran rt_2 find v(xdut.xfia.rt) at=$&t_mid_2
+meas tran rb_2 find v(xdut.xfia.rb) at=$&t_mid_2
+meas tran op_2 find v(xdut.outp)    at=$&t_mid_2
+meas tran on_2 find v(xdut.outn)    at=$&t_mid_2
+meas tran cm_fire find v(xdut.outp) at=$&t_fire_1
+let t_regen = (t_fire_1 + t_latch_1) / 2
+meas tran ln_1  find v(xdut.xlatch.ln)  at=$&t_regen
+meas tran lp_1  find v(xdut.xlatch.lp)  at=$&t_regen
+meas tran di1_1 find v(xdut.xlatch.di1) at=$&t_regen
+meas tran di2_1 find v(xdut.xlatch.di2) at=$&t_regen
+if length(t_start_1) = 0
+  echo "noise: measure t_start_1 failed"
+  let failed = failed + 1
+end
+if length(t_fire_1) = 0
+  echo "noise: measure t_fire_1 failed"
+  let failed = failed + 1
+end
+if length(t_start_2) = 0
+  echo "noise: measure t_start_2 failed"
+  let failed = failed + 1
+end
+if length(t_fire_2) = 0
+  echo "noise: measure t_fire_2 failed"
+  let failed = failed + 1
+end
+if length(t_latch_1) = 0
+  echo "noise: measure t_latch_1 failed"
+  let failed = failed + 1
+end
+if length(d_fire_1) = 0
+  echo "noise: measure d_fire_1 failed"
+  let failed = failed + 1
+end
+if length(d_fire_2) = 0
+  echo "noise: measure d_fire_2 failed"
+  let failed = failed + 1
+end
+if length(v_top) = 0
+  echo "noise: measure v_top failed"
+  let failed = failed + 1
+end
+if length(v_bottom) = 0
+  echo "noise: measure v_bottom failed"
+  let failed = failed + 1
+end
+if length(rt_1) = 0
+  echo "noise: measure rt_1 failed"
+  let failed = failed + 1
+end
+if length(rb_1) = 0
+  echo "noise: measure rb_1 failed"
+  let failed = failed + 1
+end
+if length(op_1) = 0
+  echo "noise: measure op_1 failed"
+  let failed = failed + 1
+end
+if length(on_1) = 0
+  echo "noise: measure on_1 failed"
+  let failed = failed + 1
+end
+if length(rt_2) = 0
+  echo "noise: measure rt_2 failed"
+  let failed = failed + 1
+end
+if length(rb_2) = 0
+  echo "noise: measure rb_2 failed"
+  let failed = failed + 1
+end
+if length(op_2) = 0
+  echo "noise: measure op_2 failed"
+  let failed = failed + 1
+end
+if length(on_2) = 0
+  echo "noise: measure on_2 failed"
+  let failed = failed + 1
+end
+if length(cm_fire) = 0
+  echo "noise: measure cm_fire failed"
+  let failed = failed + 1
+end
+if length(ln_1) = 0
+  echo "noise: measure ln_1 failed"
+  let failed = failed + 1
+end
+if length(lp_1) = 0
+  echo "noise: measure lp_1 failed"
+  let failed = failed + 1
+end
+if length(di1_1) = 0
+  echo "noise: measure di1_1 failed"
+  let failed = failed + 1
+end
+if length(di2_1) = 0
+  echo "noise: measure di2_1 failed"
+  let failed = failed + 1
+end
+if failed > 0
+  quit 1
+end
+let window_ns = (t_fire_1 - t_start_1) * 1e9
+let latch_window_ns = (t_latch_1 - t_fire_1) * 1e9
+let fia_gain = (d_fire_1 - d_fire_2) / (2 * vd_v)
+let droop_mv = (supply - (v_top - v_bottom)) * 1e3
+* both decisions averaged, so the held outputs carry no signal
+let hold_rt = (rt_1 + rt_2) / 2
+let hold_rb = (rb_1 + rb_2) / 2
+let hold_out = (op_1 + on_1 + op_2 + on_2) / 4
+let hold_latch = cm_fire
+let hold_ln = (ln_1 + lp_1) / 2
+let hold_di = (di1_1 + di2_1) / 2
+set window_ns = "$&window_ns"
+set latch_window_ns = "$&latch_window_ns"
+set fia_gain = "$&fia_gain"
+set droop_mv = "$&droop_mv"
+set hold_rt = "$&hold_rt"
+set hold_rb = "$&hold_rb"
+set hold_out = "$&hold_out"
+set hold_latch = "$&hold_latch"
+set hold_ln = "$&hold_ln"
+set hold_di = "$&hold_di"
+destroy all
+save all
+
+* ----------------------------------------------------------------------------
+* Node capacitance of the integration nodes at 100 MHz
+* ----------------------------------------------------------------------------
+alter vh_rt dc = $hold_rt
+alter vh_rb dc = $hold_rb
+alter vh_op dc = $hold_out
+alter vh_on dc = $hold_out
+alter vlz_p dc = $hold_latch
+alter vlz_n dc = $hold_latch
+alter vh_ln dc = $hold_ln
+alter vh_di dc = $hold_di
+* clocks high for the held circuits, which sat in reset during the transient
+alter vnz_ck dc = $&supply
+alter lh_rt = 1e6
+alter lh_rb = 1e6
+alter lh_op = 1e6
+alter lh_on = 1e6
+alter lh_ln = 1e6
+alter lh_lp = 1e6
+alter lh_di1 = 1e6
+alter lh_di2 = 1e6
+alter vlz_ck dc = $&supply
+* KLU breaks .noise, so the sparse solver is used from here on
+option sparse
+alter vnz_p ac = 0
+alter vlz_p ac = 0
+alter iprobe_p ac = 1
+ac lin 1 100meg 100meg
+let c_outp_ff = 1e15 * imag(1 / v(xnz.outp)) / (2 * pi * 100e6)
+set c_outp_ff = "$&c_outp_ff"
+destroy all
+alter iprobe_p ac = 0
+alter iprobe_n ac = 1
+ac lin 1 100meg 100meg
+let c_outn_ff = 1e15 * imag(1 / v(xnz.outn)) / (2 * pi * 100e6)
+set c_outn_ff = "$&c_outn_ff"
+destroy all
+alter iprobe_n ac = 0
+
+* ----------------------------------------------------------------------------
+* Input-referred densities
+* ----------------------------------------------------------------------------
+alter vnz_p ac = 1
+noise v(xnz.outp,xnz.outn) vnz_p dec 20 1k 100g
+setplot noise1
+wrdata fia_noise.dat inoise_spectrum
+destroy all
+alter vnz_p ac = 0
+alter vlz_p ac = 1
+noise v(xlz.ln,xlz.lp) vlz_p dec 20 1k 100g
+setplot noise1
+wrdata latch_noise.dat inoise_spectrum
+destroy all
+
+echo "window_ns = $window_ns"
+echo "latch_window_ns = $latch_window_ns"
+echo "fia_gain = $fia_gain"
+echo "c_outp_ff = $c_outp_ff"
+echo "c_outn_ff = $c_outn_ff"
+echo "droop_mv = $droop_mv"
+.endc
+.end

@@ -1,0 +1,116 @@
+* onager-bridge offset bench: comparator offset over input common mode
+* ============================================================================
+* offset.sp                comparator offset over input common mode
+* ============================================================================
+.include build/fia.spice
+.include build/latch.spice
+.include netlist/comparator.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ----------------------------------------------------------------------------
+* Supplies, inputs with the top plate's capacitance
+* ----------------------------------------------------------------------------
+.param c_plate = 2p
+.param r_source = 1k
+.csparam supply = {vdd}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+vip s_p 0 dc 0.9
+vin s_n 0 dc 0.9
+rp  s_p inp {r_source}
+rn  s_n inn {r_source}
+cp  inp 0 {c_plate}
+cn  inn 0 {c_plate}
+
+* ----------------------------------------------------------------------------
+* Clock through a kit buffer, one decision a run
+* ----------------------------------------------------------------------------
+vck s_ck 0 pwl(0 0 4n 0 4.2n {vdd})
+rck s_ck ck_m 1k
+xck ck_m vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
+* Comparator, loaded by the logic's input cells
+* ----------------------------------------------------------------------------
+xdut inp inn clk qp qn vdd vss comparator
+xlp  qp vss vss vdd vdd qp_b sky130_fd_sc_hd__inv_1
+xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
+
+.options method=gear reltol=1e-4
+.save v(qp) v(qn) v(clk) v(xdut.xfia.rt) v(xdut.xfia.rb) v(xdut.xlatch.clkd)
+
+.control
+set span = 20
+let half = supply / 2
+let offsets = vector(5)
+let point = 0
+let failed = 0
+
+* binary search, ten steps of the differential input over +-20 mV
+foreach vcm 0.7 0.8 0.9 1.0 1.1
+  set low = -$span
+  set high = $span
+  repeat 10
+    let middle = ($low + $high) / 2
+    set middle = "$&middle"
+    let vp = $vcm + $middle * 0.5e-3
+    let vn = $vcm - $middle * 0.5e-3
+    alter vip dc = $&vp
+    alter vin dc = $&vn
+    tran 20p 12n
+    let decision = v(qp)[length(v(qp)) - 1] - v(qn)[length(v(qn)) - 1]
+    if decision > 0
+      set high = "$middle"
+    else
+      set low = "$middle"
+    end
+    destroy all
+  end
+  let offsets[point] = ($low + $high) / 2
+  if abs(offsets[point]) > $span - 0.1
+    echo "offset: search hit its range at $vcm V"
+    let failed = failed + 1
+  end
+  let point = point + 1
+end
+
+* reservoir droop at latch time, 0.9 V and balanced
+let vp = 0.9 + offsets[2] * 0.5e-3
+let vn = 0.9 - offsets[2] * 0.5e-3
+alter vip dc = $&vp
+alter vin dc = $&vn
+tran 20p 12n
+meas tran v_top find v(xdut.xfia.rt) when v(xdut.xlatch.clkd)=$&half rise=1
+meas tran v_bottom find v(xdut.xfia.rb) when v(xdut.xlatch.clkd)=$&half rise=1
+if length(v_top) = 0
+  let failed = failed + 1
+end
+if length(v_bottom) = 0
+  let failed = failed + 1
+end
+let droop = (supply - (v_top - v_bottom)) * 1e3
+set droop = "$&droop"
+destroy all
+
+if failed > 0
+  echo "offset: $&failed checks failed"
+  quit 1
+end
+
+let offset_0p7_mv = offsets[0]
+let offset_0p8_mv = offsets[1]
+let offset_mv     = offsets[2]
+let offset_1p0_mv = offsets[3]
+let offset_1p1_mv = offsets[4]
+let cm_shift_mv   = vecmax(offsets) - vecmin(offsets)
+echo "offset_0p7_mv = $&offset_0p7_mv"
+echo "offset_0p8_mv = $&offset_0p8_mv"
+echo "offset_1p0_mv = $&offset_1p0_mv"
+echo "offset_1p1_mv = $&offset_1p1_mv"
+echo "offset_mv = $&offset_mv"
+echo "cm_shift_mv = $&cm_shift_mv"
+echo "droop_mv = $droop"
+.endc
+.end
