@@ -62,7 +62,8 @@ ss_cold and ff_hot.
      - At ss_cold the input pair has 0.03 V to 0.15 V of headroom, so the
        FIA gain collapses at the top of the common-mode window.
      - serious
-     - Low-threshold input devices with their bodies on the C_RES plates.
+     - A low-threshold PMOS and a standard NMOS form the input pair, both
+       with their bodies on the C_RES plates.
        The reason is written beside the devices in cells/fia.sch.
      - noise, offset and decision benches at ss_cold, at 0.7 V and 1.1 V of
        common mode, each with the C_RES droop at latch time.
