@@ -7,7 +7,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := exc_switch top_switch dac_array dac_driver fia latch
 NETLISTS  := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists cosim synth test convert clean
+.PHONY: all netlists cosim synth setup test convert clean
 
 all: netlists cosim synth
 
@@ -51,7 +51,15 @@ build/sar_logic_hd.spice: synth/synth.sh synth/spice_netlist.py rtl/sar_logic.sv
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-test: all
+# five conversions at tt, with their codes
+convert: all
+	signoff sim signoff/onager.toml convert --corner tt
+
+setup:
+	@$(PYTHON) -c 'import pytest' 2> /dev/null \
+	  || $(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check pytest
+
+test: all setup
 	$(PYTHON) -m pytest -q tests
 
 build $(HOME)/.xschem:

@@ -119,20 +119,22 @@ parts that are not built yet.
 
 ## 6. Commands
 
+Two commands do all the set-up on a machine that has the tools listed below.
 The main job builds every netlist, the d_cosim library of the SAR logic and
-its synthesised netlist, and runs the sign-off:
+its synthesised netlist, and runs the five conversions at tt, printing each
+code beside the code expected from the DAC capacitance:
 
-    make
-    signoff run signoff/onager.toml
+    make convert
 
-The tests build the same and run the project's own tests (pytest):
+The tests build the same, install pytest where it is missing and run the
+project's own tests:
 
     make test
 
-`.ci/run` installs what the tests need, runs `make test`, runs
-`signoff run` on every configuration in `signoff/` and prints
-`signoff/pending`.
+The whole sign-off runs after a build with `signoff run signoff/onager.toml`.
+`.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every
+configuration in `signoff/` and prints `signoff/pending`.
 
 The build needs the machine's tools: ngspice 45 with XSPICE d_cosim, xschem,
-Verilator, Yosys with read_slang, Icarus Verilog, Python 3.11 with pytest,
-and sky130A under `PDK_ROOT`.
+Verilator, Yosys with read_slang, Icarus Verilog, Python 3.11, `signoff`, and
+sky130A under `PDK_ROOT`.
