@@ -16,7 +16,6 @@ CLOCK_PERIOD = 625e-9
 FIRST_EDGE = 312.5e-9
 RESET_RELEASE = 1.4e-6
 CYCLES = 16
-CONVERSIONS = 5
 
 # The release is caught by the first rising edge after it and passes two
 # synchroniser stages, so cycles 14 and 15 follow and cycle 0 of the first
@@ -46,6 +45,11 @@ def first_frame_start():
 def cycle_start(conversion, cycle):
     """Rising edge that starts a cycle of a conversion (0 is the first)."""
     return first_frame_start() + (conversion * CYCLES + cycle) * CLOCK_PERIOD
+
+
+def frames_end(count):
+    """End of cycle 15 of the last of count conversions."""
+    return cycle_start(count - 1, CYCLES - 1) + CLOCK_PERIOD
 
 
 # ----------------------------------------------------------------------------
@@ -114,7 +118,7 @@ def conversion_deck(header, netlist, root, cosim_path, pdk_root, imbalances):
     bits = " ".join(f"code{bit}" for bit in reversed(range(dac.BITS)))
     bits_n = " ".join(f"code_n{bit}" for bit in reversed(range(dac.BITS)))
     douts = " ".join(f"dout{bit}" for bit in reversed(range(dac.BITS)))
-    stop = cycle_start(len(imbalances) - 1, CYCLES - 1) + CLOCK_PERIOD
+    stop = frames_end(len(imbalances))
     lines = [
         "* onager-bridge convert bench: five conversions with the SAR in d_cosim",
         f".include {header}",
@@ -198,7 +202,7 @@ def measures(count):
         measure(f"change_top_n_{number}", f"find v(top_n) at={time:.6e}")
 
     start = cycle_start(0, 0)
-    stop = cycle_start(count - 1, CYCLES - 1) + CLOCK_PERIOD
+    stop = frames_end(count)
     for node, vector in PLATE_NODES.items():
         measure(f"{node}_min", f"min {vector} from={start:.6e} to={stop:.6e}")
         measure(f"{node}_max", f"max {vector} from={start:.6e} to={stop:.6e}")
