@@ -9,6 +9,7 @@
 .include build/fia.spice
 .include build/latch.spice
 .include netlist/comparator.spice
+.include netlist/comparator_wells.spice
 .include netlist/onager_analog.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

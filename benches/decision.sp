@@ -5,6 +5,7 @@
 .include build/fia.spice
 .include build/latch.spice
 .include netlist/comparator.spice
+.include netlist/comparator_wells.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ----------------------------------------------------------------------------
@@ -37,12 +38,12 @@ xck ck_m vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Comparator, loaded by the logic's input cells
 * ----------------------------------------------------------------------------
-xdut inp inn clk qp qn vdd vss comparator
+xdut inp inn clk qp qn vdd vss comparator_wells
 xlp  qp vss vss vdd vdd qp_b sky130_fd_sc_hd__inv_1
 xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
 
 .options method=gear reltol=1e-4
-.save v(qp) v(qn) v(clk) v(xdut.xfia.rt) v(xdut.xfia.rb) v(xdut.xlatch.clkd)
+.save v(qp) v(qn) v(clk) v(xdut.rt) v(xdut.rb) v(xdut.xcore.xlatch.clkd)
 .tran 0.5n 3.75u
 
 * ----------------------------------------------------------------------------
@@ -55,20 +56,20 @@ let failed = 0
 
 meas tran t_clk_p_0p7 when v(clk)=$&half rise=1 from=927.5n to=1250n
 meas tran t_out_p_0p7 when v(qp)=$&half rise=1 from=927.5n to=1250n
-meas tran v_top_p_0p7 find v(xdut.xfia.rt) when v(xdut.xlatch.clkd)=$&half rise=1 from=927.5n to=1250n
-meas tran v_bottom_p_0p7 find v(xdut.xfia.rb) when v(xdut.xlatch.clkd)=$&half rise=1 from=927.5n to=1250n
+meas tran v_top_p_0p7 find v(xdut.rt) when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=927.5n to=1250n
+meas tran v_bottom_p_0p7 find v(xdut.rb) when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=927.5n to=1250n
 meas tran t_clk_n_0p7 when v(clk)=$&half rise=1 from=1552.5n to=1875n
 meas tran t_out_n_0p7 when v(qn)=$&half rise=1 from=1552.5n to=1875n
-meas tran v_top_n_0p7 find v(xdut.xfia.rt) when v(xdut.xlatch.clkd)=$&half rise=1 from=1552.5n to=1875n
-meas tran v_bottom_n_0p7 find v(xdut.xfia.rb) when v(xdut.xlatch.clkd)=$&half rise=1 from=1552.5n to=1875n
+meas tran v_top_n_0p7 find v(xdut.rt) when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=1552.5n to=1875n
+meas tran v_bottom_n_0p7 find v(xdut.rb) when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=1552.5n to=1875n
 meas tran t_clk_n_1p1 when v(clk)=$&half rise=1 from=2802.5n to=3125n
 meas tran t_out_n_1p1 when v(qn)=$&half rise=1 from=2802.5n to=3125n
-meas tran v_top_n_1p1 find v(xdut.xfia.rt) when v(xdut.xlatch.clkd)=$&half rise=1 from=2802.5n to=3125n
-meas tran v_bottom_n_1p1 find v(xdut.xfia.rb) when v(xdut.xlatch.clkd)=$&half rise=1 from=2802.5n to=3125n
+meas tran v_top_n_1p1 find v(xdut.rt) when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=2802.5n to=3125n
+meas tran v_bottom_n_1p1 find v(xdut.rb) when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=2802.5n to=3125n
 meas tran t_clk_p_1p1 when v(clk)=$&half rise=1 from=3427.5n to=3750n
 meas tran t_out_p_1p1 when v(qp)=$&half rise=1 from=3427.5n to=3750n
-meas tran v_top_p_1p1 find v(xdut.xfia.rt) when v(xdut.xlatch.clkd)=$&half rise=1 from=3427.5n to=3750n
-meas tran v_bottom_p_1p1 find v(xdut.xfia.rb) when v(xdut.xlatch.clkd)=$&half rise=1 from=3427.5n to=3750n
+meas tran v_top_p_1p1 find v(xdut.rt) when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=3427.5n to=3750n
+meas tran v_bottom_p_1p1 find v(xdut.rb) when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=3427.5n to=3750n
 
 if length(t_clk_p_0p7) = 0
   echo "decision: measure t_clk_p_0p7 failed"

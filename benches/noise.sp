@@ -8,6 +8,7 @@
 .include build/fia.spice
 .include build/latch.spice
 .include netlist/comparator.spice
+.include netlist/comparator_wells.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ----------------------------------------------------------------------------
@@ -40,7 +41,7 @@ vck s_ck 0 pulse(0 {vdd} 10n 1n 1n 19n 40n)
 rck s_ck ck_m 1k
 xck ck_m vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
-xdut inp inn clk qp qn vdd vss comparator
+xdut inp inn clk qp qn vdd vss comparator_wells
 xlp  qp vss vss vdd vdd qp_b sky130_fd_sc_hd__inv_1
 xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
 
@@ -53,7 +54,7 @@ xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
 vnz_p nz_p 0 dc {vcm} ac 1
 vnz_n nz_n 0 dc {vcm}
 vnz_ck nz_ck 0 dc 0
-xnz  nz_p nz_n nz_ck nz_qp nz_qn vdd vss comparator
+xnz  nz_p nz_n nz_ck nz_qp nz_qn vdd vss comparator_wells
 xnzp nz_qp vss vss vdd vdd nz_qp_b sky130_fd_sc_hd__inv_1
 xnzn nz_qn vss vss vdd vdd nz_qn_b sky130_fd_sc_hd__inv_1
 
@@ -61,12 +62,12 @@ vh_rt h_rt 0 dc {vdd}
 vh_rb h_rb 0 dc 0
 vh_op h_op 0 dc {vdd/2}
 vh_on h_on 0 dc {vdd/2}
-lh_rt h_rt xnz.xfia.rt 1n
-lh_rb h_rb xnz.xfia.rb 1n
-lh_op h_op xnz.outp    1n
-lh_on h_on xnz.outn    1n
-iprobe_p 0 xnz.outp dc 0 ac 0
-iprobe_n 0 xnz.outn dc 0 ac 0
+lh_rt h_rt xnz.rt 1n
+lh_rb h_rb xnz.rb 1n
+lh_op h_op xnz.xcore.outp    1n
+lh_on h_on xnz.xcore.outn    1n
+iprobe_p 0 xnz.xcore.outp dc 0 ac 0
+iprobe_n 0 xnz.xcore.outn dc 0 ac 0
 
 * ----------------------------------------------------------------------------
 * Latch alone at its firing point for .noise
@@ -87,9 +88,9 @@ lh_di1 h_di xlz.di1 1n
 lh_di2 h_di xlz.di2 1n
 
 .options method=gear reltol=1e-4
-.save v(qp) v(qn) v(clk) v(xdut.outp) v(xdut.outn) v(xdut.xfia.rt) v(xdut.xfia.rb)
-+ v(xdut.xfia.clk2) v(xdut.xlatch.clkd) v(xdut.xlatch.ln) v(xdut.xlatch.lp)
-+ v(xdut.xlatch.di1) v(xdut.xlatch.di2)
+.save v(qp) v(qn) v(clk) v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.rt) v(xdut.rb)
++ v(xdut.xcore.xfia.clk2) v(xdut.xcore.xlatch.clkd) v(xdut.xcore.xlatch.ln) v(xdut.xcore.xlatch.lp)
++ v(xdut.xcore.xlatch.di1) v(xdut.xcore.xlatch.di2)
 
 .control
 let half = supply / 2
@@ -99,32 +100,32 @@ let failed = 0
 * Decision window and gain
 * ----------------------------------------------------------------------------
 tran 20p 56n
-let dout = v(xdut.outp) - v(xdut.outn)
-meas tran t_start_1 when v(xdut.xfia.clk2)=$&half rise=1
-meas tran t_fire_1  when v(xdut.xlatch.clkd)=$&half rise=1
-meas tran t_start_2 when v(xdut.xfia.clk2)=$&half rise=2
-meas tran t_fire_2  when v(xdut.xlatch.clkd)=$&half rise=2
-meas tran t_latch_1 when v(xdut.xlatch.ln)=$&half fall=1
+let dout = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+meas tran t_start_1 when v(xdut.xcore.xfia.clk2)=$&half rise=1
+meas tran t_fire_1  when v(xdut.xcore.xlatch.clkd)=$&half rise=1
+meas tran t_start_2 when v(xdut.xcore.xfia.clk2)=$&half rise=2
+meas tran t_fire_2  when v(xdut.xcore.xlatch.clkd)=$&half rise=2
+meas tran t_latch_1 when v(xdut.xcore.xlatch.ln)=$&half fall=1
 meas tran d_fire_1  find dout at=$&t_fire_1
 meas tran d_fire_2  find dout at=$&t_fire_2
-meas tran v_top     find v(xdut.xfia.rt) at=$&t_fire_1
-meas tran v_bottom  find v(xdut.xfia.rb) at=$&t_fire_1
+meas tran v_top     find v(xdut.rt) at=$&t_fire_1
+meas tran v_bottom  find v(xdut.rb) at=$&t_fire_1
 let t_mid_1 = (t_start_1 + t_fire_1) / 2
 let t_mid_2 = (t_start_2 + t_fire_2) / 2
-meas tran rt_1 find v(xdut.xfia.rt) at=$&t_mid_1
-meas tran rb_1 find v(xdut.xfia.rb) at=$&t_mid_1
-meas tran op_1 find v(xdut.outp)    at=$&t_mid_1
-meas tran on_1 find v(xdut.outn)    at=$&t_mid_1
-meas tran rt_2 find v(xdut.xfia.rt) at=$&t_mid_2
-meas tran rb_2 find v(xdut.xfia.rb) at=$&t_mid_2
-meas tran op_2 find v(xdut.outp)    at=$&t_mid_2
-meas tran on_2 find v(xdut.outn)    at=$&t_mid_2
-meas tran cm_fire find v(xdut.outp) at=$&t_fire_1
+meas tran rt_1 find v(xdut.rt) at=$&t_mid_1
+meas tran rb_1 find v(xdut.rb) at=$&t_mid_1
+meas tran op_1 find v(xdut.xcore.outp)    at=$&t_mid_1
+meas tran on_1 find v(xdut.xcore.outn)    at=$&t_mid_1
+meas tran rt_2 find v(xdut.rt) at=$&t_mid_2
+meas tran rb_2 find v(xdut.rb) at=$&t_mid_2
+meas tran op_2 find v(xdut.xcore.outp)    at=$&t_mid_2
+meas tran on_2 find v(xdut.xcore.outn)    at=$&t_mid_2
+meas tran cm_fire find v(xdut.xcore.outp) at=$&t_fire_1
 let t_regen = (t_fire_1 + t_latch_1) / 2
-meas tran ln_1  find v(xdut.xlatch.ln)  at=$&t_regen
-meas tran lp_1  find v(xdut.xlatch.lp)  at=$&t_regen
-meas tran di1_1 find v(xdut.xlatch.di1) at=$&t_regen
-meas tran di2_1 find v(xdut.xlatch.di2) at=$&t_regen
+meas tran ln_1  find v(xdut.xcore.xlatch.ln)  at=$&t_regen
+meas tran lp_1  find v(xdut.xcore.xlatch.lp)  at=$&t_regen
+meas tran di1_1 find v(xdut.xcore.xlatch.di1) at=$&t_regen
+meas tran di2_1 find v(xdut.xcore.xlatch.di2) at=$&t_regen
 if length(t_start_1) = 0
   echo "noise: measure t_start_1 failed"
   let failed = failed + 1
@@ -268,13 +269,13 @@ alter vnz_p ac = 0
 alter vlz_p ac = 0
 alter iprobe_p ac = 1
 ac lin 1 100meg 100meg
-let c_outp_ff = 1e15 * imag(1 / v(xnz.outp)) / (2 * pi * 100e6)
+let c_outp_ff = 1e15 * imag(1 / v(xnz.xcore.outp)) / (2 * pi * 100e6)
 set c_outp_ff = "$&c_outp_ff"
 destroy all
 alter iprobe_p ac = 0
 alter iprobe_n ac = 1
 ac lin 1 100meg 100meg
-let c_outn_ff = 1e15 * imag(1 / v(xnz.outn)) / (2 * pi * 100e6)
+let c_outn_ff = 1e15 * imag(1 / v(xnz.xcore.outn)) / (2 * pi * 100e6)
 set c_outn_ff = "$&c_outn_ff"
 destroy all
 alter iprobe_n ac = 0
@@ -283,7 +284,7 @@ alter iprobe_n ac = 0
 * Input-referred densities
 * ----------------------------------------------------------------------------
 alter vnz_p ac = 1
-noise v(xnz.outp,xnz.outn) vnz_p dec 20 1k 100g
+noise v(xnz.xcore.outp,xnz.xcore.outn) vnz_p dec 20 1k 100g
 setplot noise1
 wrdata fia_noise.dat inoise_spectrum
 destroy all

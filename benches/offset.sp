@@ -5,6 +5,7 @@
 .include build/fia.spice
 .include build/latch.spice
 .include netlist/comparator.spice
+.include netlist/comparator_wells.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ----------------------------------------------------------------------------
@@ -34,12 +35,12 @@ xck ck_m vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Comparator, loaded by the logic's input cells
 * ----------------------------------------------------------------------------
-xdut inp inn clk qp qn vdd vss comparator
+xdut inp inn clk qp qn vdd vss comparator_wells
 xlp  qp vss vss vdd vdd qp_b sky130_fd_sc_hd__inv_1
 xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
 
 .options method=gear reltol=1e-4
-.save v(qp) v(qn) v(clk) v(xdut.xfia.rt) v(xdut.xfia.rb) v(xdut.xlatch.clkd)
+.save v(qp) v(qn) v(clk) v(xdut.rt) v(xdut.rb) v(xdut.xcore.xlatch.clkd)
 
 .control
 set span = 20
@@ -82,8 +83,8 @@ let vn = 0.9 - offsets[2] * 0.5e-3
 alter vip dc = $&vp
 alter vin dc = $&vn
 tran 20p 12n
-meas tran v_top find v(xdut.xfia.rt) when v(xdut.xlatch.clkd)=$&half rise=1
-meas tran v_bottom find v(xdut.xfia.rb) when v(xdut.xlatch.clkd)=$&half rise=1
+meas tran v_top find v(xdut.rt) when v(xdut.xcore.xlatch.clkd)=$&half rise=1
+meas tran v_bottom find v(xdut.rb) when v(xdut.xcore.xlatch.clkd)=$&half rise=1
 if length(v_top) = 0
   let failed = failed + 1
 end

@@ -14,6 +14,8 @@ C {opin.sym} 50 -240 0 0 {name=p4 lab=OUTP}
 C {opin.sym} 50 -220 0 0 {name=p5 lab=OUTN}
 C {iopin.sym} 50 -200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 50 -180 0 0 {name=p7 lab=VSS}
+C {iopin.sym} 50 -160 0 0 {name=p8 lab=RT}
+C {iopin.sym} 50 -140 0 0 {name=p9 lab=RB}
 T {Clock phases} 0 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=VDD}
@@ -79,16 +81,6 @@ C {lab_pin.sym} 1020 630 0 0 {name=l33 lab=RB}
 C {lab_pin.sym} 1020 600 0 0 {name=l34 lab=VSS}
 T {series switch, starts integration} 1050 580 0 0 0.2 0.2 {}
 T {with the output kick} 1050 595 0 0 0.2 0.2 {}
-C {capa.sym} 1400 450 0 0 {name=C6 m=1 value=8f}
-C {lab_pin.sym} 1400 420 0 0 {name=l35 lab=RT}
-C {lab_pin.sym} 1400 480 0 0 {name=l36 lab=VSS}
-T {estimated parasitic of RT:} 1450 430 0 0 0.2 0.2 {}
-T {input-pair well and capm plate} 1450 445 0 0 0.2 0.2 {}
-C {capa.sym} 1400 600 0 0 {name=C7 m=1 value=12f}
-C {lab_pin.sym} 1400 570 0 0 {name=l37 lab=RB}
-C {lab_pin.sym} 1400 630 0 0 {name=l38 lab=VSS}
-T {estimated parasitic of RB:} 1450 580 0 0 0.2 0.2 {}
-T {metal-3 plate and isolated p-well} 1450 595 0 0 0.2 0.2 {}
 T {Input inverters} 0 720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 850 0 0 {name=M9 L=0.7 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 820 0 0 {name=l39 lab=SP}

@@ -1,11 +1,12 @@
 * ============================================================================
 * comparator.spice         floating inverter amplifier and latch
 * ============================================================================
-* Wire loads are estimates until the comparator is drawn.
+* The drawn core. RT and RB, the reservoir plates, are ports so that the
+* level above can hang the well junctions on them.
 
-.subckt comparator INP INN CLK QP QN VDD VSS
-xfia   INP INN CLK OUTP OUTN VDD VSS   fia
-xlatch OUTP OUTN CLK QP QN VDD VSS     latch
+.subckt comparator INP INN CLK QP QN VDD VSS RT RB
+xfia   INP INN CLK OUTP OUTN VDD VSS RT RB   fia
+xlatch OUTP OUTN CLK QP QN VDD VSS           latch
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

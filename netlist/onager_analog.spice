@@ -47,7 +47,7 @@ xdrv_n0  CODE_N0  BN0  VEXC VSS  dac_driver
 * ----------------------------------------------------------------------------
 * Comparator
 * ----------------------------------------------------------------------------
-xcmp   TOP_P TOP_N COMP_CLK CMP_P CMP_N VDD VSS    comparator
+xcmp   TOP_P TOP_N COMP_CLK CMP_P CMP_N VDD VSS    comparator_wells
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -124,6 +124,7 @@ def conversion_deck(header, netlist, root, cosim_path, pdk_root, imbalances):
         f".include {header}",
         f".include {netlist}",
         f".include {os.path.join(root, 'netlist/comparator.spice')}",
+        f".include {os.path.join(root, 'netlist/comparator_wells.spice')}",
         f".include {os.path.join(root, 'netlist/onager_analog.spice')}",
         f".include {cosim_path}",
         f".include {pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
