@@ -51,9 +51,17 @@ build/sar_logic_hd.spice: synth/synth.sh synth/spice_netlist.py rtl/sar_logic.sv
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+CONVERT_TABLE := build/convert/spec/convert/tt/conversions.txt
+
 # five conversions at tt, with their codes
+# signoff sim also exits 1 when a row is missed or has no value (model_agreement
+# until the model is built), so its status is not used. onager.convert writes
+# the table only after every simulation and conversion has run, and --out
+# empties the folder first, so a missing table is the failure.
 convert: all
-	signoff sim signoff/onager.toml convert --corner tt
+	signoff sim signoff/onager.toml convert --corner tt --out build/convert || true
+	@test -f $(CONVERT_TABLE) || { echo "no $(CONVERT_TABLE): a conversion or its simulation failed"; exit 1; }
+	@cat $(CONVERT_TABLE)
 
 setup:
 	@$(PYTHON) -c 'import pytest' 2> /dev/null \

@@ -29,6 +29,8 @@ C_PARASITIC = 0.5e-12
 # in long carries on either side of the reset code.
 BENCH_CODES = (600, 383, 767)
 
+TABLE_FILE = "conversions.txt"
+
 PLATE_NODES = {"top_p": "v(top_p)", "top_n": "v(top_n)",
                "bridge_p": "v(xa.bridge_p)", "bridge_n": "v(xa.bridge_n)"}
 
@@ -262,6 +264,18 @@ def results(values, weights_p, weights_n, vexc, imbalances, vdd):
     return rows, max(row["error"] for row in rows)
 
 
+def table(rows):
+    """Conversions as a text table, one line each, in run order."""
+    if not rows:
+        raise ValueError("no conversions to tabulate")
+    lines = [f"{'dC (fF)':>9}  {'code':>5}  {'expected':>8}  {'error (LSB)':>11}  {'V_CM (V)':>8}"]
+    for row in rows:
+        error = row["code"] - row["expected"]
+        lines.append(f"{row['dc_ff']:9.2f}  {row['code']:5d}  {row['expected']:8d}  "
+                     f"{error:+11d}  {row['v_cm']:8.4f}")
+    return "\n".join(lines) + "\n"
+
+
 def extremes(values, count):
     """Lowest and highest level of each plate and bridge node."""
     out = {}
@@ -334,6 +348,8 @@ def main():
 
         rows, worst = results(values, weights_p, weights_n, vexc, imbalances, vdd)
         levels = extremes(values, len(imbalances))
+        with open(os.path.join(folder, TABLE_FILE), "w") as handle:
+            handle.write(table(rows))
     except (OSError, RuntimeError, ValueError) as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1

@@ -172,3 +172,24 @@ def test_extremes_pick_lowest_tail():
     levels = convert.extremes(values, 2)
     assert levels["top_p"] == (-0.05, 1.1, -0.2)
     assert levels["top_n"][2] == -0.02
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+def table_row(dc_ff, code, expected, v_cm=V_CM):
+    return {"dc_ff": dc_ff, "code": code, "expected": expected, "unclipped": float(expected),
+            "v_cm": v_cm, "error": abs(code - expected)}
+
+
+def test_table_gives_signed_error_in_run_order():
+    rows = [table_row(500.0, 1021, 1023), table_row(-99.72, 412, 411, v_cm=0.8741)]
+    lines = convert.table(rows).splitlines()
+    assert len(lines) == 3
+    assert lines[1].split() == ["500.00", "1021", "1023", "-2", "0.8700"]
+    assert lines[2].split() == ["-99.72", "412", "411", "+1", "0.8741"]
+
+
+def test_table_without_conversions_fails():
+    with pytest.raises(ValueError, match="no conversions"):
+        convert.table([])

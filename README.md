@@ -121,10 +121,15 @@ parts that are not built yet.
 
 Two commands do all the set-up on a machine that has the tools listed below.
 The main job builds every netlist, the d_cosim library of the SAR logic and
-its synthesised netlist, and runs the five conversions at tt, printing each
-code beside the code expected from the DAC capacitance:
+its synthesised netlist, and runs the five conversions at tt:
 
     make convert
+
+It ends with a table of the conversions (imbalance, code, the code expected
+from the DAC capacitance, error and V_CM), which is also kept in
+`build/convert/spec/convert/tt/conversions.txt`. It fails only when a
+simulation or a conversion fails. Whether the rows are met is left to
+`signoff`.
 
 The tests build the same, install pytest where it is missing and run the
 project's own tests:
