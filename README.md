@@ -99,7 +99,8 @@ periodic noise analysis.
 The range at ff_hot is short because the kit's low-MIM corner shrinks the
 unit by 17 %. Reaching ±500 fF there needs a unit of about 19.5 fF, which puts
 the plate of the high-MIM corner over 2.2 pF, so the range is held at ±440 fF
-over process and the gain is left to the system calibration. The offset shift
+over process and the gain is left to the system calibration. The attempts to
+close it are recorded in `doc/failures/range-low-mim.rst`. The offset shift
 over common mode at ss_cold comes from the low-threshold PMOS of the FIA input
 pair, which the headroom at 1.62 V and -40 C requires. Both stand in
 `signoff/pending`, with the parts not built yet: the real-number model, the
