@@ -271,8 +271,9 @@ def table(rows):
     lines = [f"{'dC (fF)':>9}  {'code':>5}  {'expected':>8}  {'error (LSB)':>11}  {'V_CM (V)':>8}"]
     for row in rows:
         error = row["code"] - row["expected"]
+        signed = f"{error:+d}" if error else "0"
         lines.append(f"{row['dc_ff']:9.2f}  {row['code']:5d}  {row['expected']:8d}  "
-                     f"{error:+11d}  {row['v_cm']:8.4f}")
+                     f"{signed:>11}  {row['v_cm']:8.4f}")
     return "\n".join(lines) + "\n"
 
 

@@ -183,11 +183,13 @@ def table_row(dc_ff, code, expected, v_cm=V_CM):
 
 
 def test_table_gives_signed_error_in_run_order():
-    rows = [table_row(500.0, 1021, 1023), table_row(-99.72, 412, 411, v_cm=0.8741)]
+    rows = [table_row(500.0, 1021, 1023), table_row(-99.72, 412, 411, v_cm=0.8741),
+            table_row(87.83, 600, 600)]
     lines = convert.table(rows).splitlines()
-    assert len(lines) == 3
+    assert len(lines) == 4
     assert lines[1].split() == ["500.00", "1021", "1023", "-2", "0.8700"]
     assert lines[2].split() == ["-99.72", "412", "411", "+1", "0.8741"]
+    assert lines[3].split() == ["87.83", "600", "600", "0", "0.8700"]
 
 
 def test_table_without_conversions_fails():
