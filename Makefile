@@ -54,7 +54,7 @@ build/sar_logic_hd.spice: synth/synth.sh synth/spice_netlist.py rtl/sar_logic.sv
 CONVERT_TABLE := build/convert/spec/convert/tt/conversions.txt
 
 # five conversions at tt, with their codes
-# signoff sim also exits 1 when a row is missed or has no value (model_agreement
+# signoff sim exits 1 when a row is missed or has no value (model_agreement
 # until the model is built), so its status is not used. onager.convert writes
 # the table only after every simulation and conversion has run, and --out
 # empties the folder first, so a missing table is the failure.
