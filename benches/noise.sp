@@ -3,8 +3,9 @@
 * noise.sp                 comparator input-referred noise estimate
 * ============================================================================
 * ngspice has no periodic noise analysis and its devices are silent in a
-* transient, so vn_uv is an estimate: .noise at the middle of the decision
-* window, weighted by the window's sinc^2 response (onager.noise_window).
+* transient, so vn_uv is an estimate: .noise at several hold points across
+* the decision window, each weighted by the window's sinc^2 response
+* (onager.noise_window), and the worst point is taken.
 .include build/fia.spice
 .include build/latch.spice
 .include netlist/comparator.spice
@@ -23,11 +24,17 @@
 .csparam vcm_v  = {vcm}
 .csparam vd_v   = {vd}
 
+* Lower limit of every .noise run. Flicker slower than 0.1 Hz (10 s of
+* readings) is offset drift to the system, and its calibration removes it
+* with the bridge's own offset. 0.1 Hz is also the usual low end of a
+* sensor converter's low-frequency noise.
+.csparam f_low  = 0.1
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 
 * ----------------------------------------------------------------------------
-* Transient: window, mid-window voltages and FIA gain
+* Transient: window, hold voltages and FIA gain
 * ----------------------------------------------------------------------------
 * +vd in the first decision, -vd in the second
 vip s_p 0 pwl(0 {vcm+vd/2} 30n {vcm+vd/2} 31n {vcm-vd/2})
@@ -46,11 +53,13 @@ xlp  qp vss vss vdd vdd qp_b sky130_fd_sc_hd__inv_1
 xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
-* FIA held at its mid-window point for .noise
+* FIA held at one point of the window for .noise
 * ----------------------------------------------------------------------------
 * Reservoir plates and integration nodes are held through inductors, 1 nH in
 * the transient and 1 MH for .noise,
 * which fix the operating point and are open at the window's frequencies.
+* The flicker spectrum moves with the held point, so .noise runs at each
+* point of hold_points (percent of the window) and the worst one counts.
 vnz_p nz_p 0 dc {vcm} ac 1
 vnz_n nz_n 0 dc {vcm}
 vnz_ck nz_ck 0 dc 0
@@ -95,6 +104,7 @@ lh_di2 h_di xlz.di2 1n
 .control
 let half = supply / 2
 let failed = 0
+set hold_points = ( 10 25 50 75 90 )
 
 * ----------------------------------------------------------------------------
 * Decision window and gain
@@ -110,16 +120,6 @@ meas tran d_fire_1  find dout at=$&t_fire_1
 meas tran d_fire_2  find dout at=$&t_fire_2
 meas tran v_top     find v(xdut.rt) at=$&t_fire_1
 meas tran v_bottom  find v(xdut.rb) at=$&t_fire_1
-let t_mid_1 = (t_start_1 + t_fire_1) / 2
-let t_mid_2 = (t_start_2 + t_fire_2) / 2
-meas tran rt_1 find v(xdut.rt) at=$&t_mid_1
-meas tran rb_1 find v(xdut.rb) at=$&t_mid_1
-meas tran op_1 find v(xdut.xcore.outp)    at=$&t_mid_1
-meas tran on_1 find v(xdut.xcore.outn)    at=$&t_mid_1
-meas tran rt_2 find v(xdut.rt) at=$&t_mid_2
-meas tran rb_2 find v(xdut.rb) at=$&t_mid_2
-meas tran op_2 find v(xdut.xcore.outp)    at=$&t_mid_2
-meas tran on_2 find v(xdut.xcore.outn)    at=$&t_mid_2
 meas tran cm_fire find v(xdut.xcore.outp) at=$&t_fire_1
 let t_regen = (t_fire_1 + t_latch_1) / 2
 meas tran ln_1  find v(xdut.xcore.xlatch.ln)  at=$&t_regen
@@ -162,38 +162,6 @@ if length(v_bottom) = 0
   echo "noise: measure v_bottom failed"
   let failed = failed + 1
 end
-if length(rt_1) = 0
-  echo "noise: measure rt_1 failed"
-  let failed = failed + 1
-end
-if length(rb_1) = 0
-  echo "noise: measure rb_1 failed"
-  let failed = failed + 1
-end
-if length(op_1) = 0
-  echo "noise: measure op_1 failed"
-  let failed = failed + 1
-end
-if length(on_1) = 0
-  echo "noise: measure on_1 failed"
-  let failed = failed + 1
-end
-if length(rt_2) = 0
-  echo "noise: measure rt_2 failed"
-  let failed = failed + 1
-end
-if length(rb_2) = 0
-  echo "noise: measure rb_2 failed"
-  let failed = failed + 1
-end
-if length(op_2) = 0
-  echo "noise: measure op_2 failed"
-  let failed = failed + 1
-end
-if length(on_2) = 0
-  echo "noise: measure on_2 failed"
-  let failed = failed + 1
-end
 if length(cm_fire) = 0
   echo "noise: measure cm_fire failed"
   let failed = failed + 1
@@ -221,10 +189,47 @@ let window_ns = (t_fire_1 - t_start_1) * 1e9
 let latch_window_ns = (t_latch_1 - t_fire_1) * 1e9
 let fia_gain = (d_fire_1 - d_fire_2) / (2 * vd_v)
 let droop_mv = (supply - (v_top - v_bottom)) * 1e3
-* both decisions averaged, so the held outputs carry no signal
-let hold_rt = (rt_1 + rt_2) / 2
-let hold_rb = (rb_1 + rb_2) / 2
-let hold_out = (op_1 + on_1 + op_2 + on_2) / 4
+
+* ----------------------------------------------------------------------------
+* Hold points across the window
+* ----------------------------------------------------------------------------
+* Each measure has its own name per point, because a failed measure keeps
+* the value of an earlier one. Both decisions are averaged, so the held
+* outputs carry no signal.
+set holds_rt = ( )
+set holds_rb = ( )
+set holds_out = ( )
+foreach pct $hold_points
+  let t_hold_1 = t_start_1 + $pct / 100 * (t_fire_1 - t_start_1)
+  let t_hold_2 = t_start_2 + $pct / 100 * (t_fire_2 - t_start_2)
+  meas tran rt_1_$pct find v(xdut.rt)         at=$&t_hold_1
+  meas tran rb_1_$pct find v(xdut.rb)         at=$&t_hold_1
+  meas tran op_1_$pct find v(xdut.xcore.outp) at=$&t_hold_1
+  meas tran on_1_$pct find v(xdut.xcore.outn) at=$&t_hold_1
+  meas tran rt_2_$pct find v(xdut.rt)         at=$&t_hold_2
+  meas tran rb_2_$pct find v(xdut.rb)         at=$&t_hold_2
+  meas tran op_2_$pct find v(xdut.xcore.outp) at=$&t_hold_2
+  meas tran on_2_$pct find v(xdut.xcore.outn) at=$&t_hold_2
+  if length(rt_1_$pct) + length(rb_1_$pct) + length(op_1_$pct) + length(on_1_$pct) < 4
+    echo "noise: a measure at the $pct % hold point of decision 1 failed"
+    quit 1
+  end
+  if length(rt_2_$pct) + length(rb_2_$pct) + length(op_2_$pct) + length(on_2_$pct) < 4
+    echo "noise: a measure at the $pct % hold point of decision 2 failed"
+    quit 1
+  end
+  let hold_rt = (rt_1_$pct + rt_2_$pct) / 2
+  let hold_rb = (rb_1_$pct + rb_2_$pct) / 2
+  let hold_out = (op_1_$pct + on_1_$pct + op_2_$pct + on_2_$pct) / 4
+  let hold_ns = (t_hold_1 - t_start_1) * 1e9
+  set holds_rt = ( $holds_rt "$&hold_rt" )
+  set holds_rb = ( $holds_rb "$&hold_rb" )
+  set holds_out = ( $holds_out "$&hold_out" )
+  set hold_rt_$pct = "$&hold_rt"
+  set hold_rb_$pct = "$&hold_rb"
+  set hold_out_$pct = "$&hold_out"
+  echo "hold_ns_$pct = $&hold_ns"
+end
 let hold_latch = cm_fire
 let hold_ln = (ln_1 + lp_1) / 2
 let hold_di = (di1_1 + di2_1) / 2
@@ -232,9 +237,6 @@ set window_ns = "$&window_ns"
 set latch_window_ns = "$&latch_window_ns"
 set fia_gain = "$&fia_gain"
 set droop_mv = "$&droop_mv"
-set hold_rt = "$&hold_rt"
-set hold_rb = "$&hold_rb"
-set hold_out = "$&hold_out"
 set hold_latch = "$&hold_latch"
 set hold_ln = "$&hold_ln"
 set hold_di = "$&hold_di"
@@ -242,12 +244,12 @@ destroy all
 save all
 
 * ----------------------------------------------------------------------------
-* Node capacitance of the integration nodes at 100 MHz
+* Node capacitance of the integration nodes at 100 MHz, mid-window
 * ----------------------------------------------------------------------------
-alter vh_rt dc = $hold_rt
-alter vh_rb dc = $hold_rb
-alter vh_op dc = $hold_out
-alter vh_on dc = $hold_out
+alter vh_rt dc = $hold_rt_50
+alter vh_rb dc = $hold_rb_50
+alter vh_op dc = $hold_out_50
+alter vh_on dc = $hold_out_50
 alter vlz_p dc = $hold_latch
 alter vlz_n dc = $hold_latch
 alter vh_ln dc = $hold_ln
@@ -283,14 +285,23 @@ alter iprobe_n ac = 0
 * ----------------------------------------------------------------------------
 * Input-referred densities
 * ----------------------------------------------------------------------------
+* the counter lives in the const plot, which destroy all keeps
 alter vnz_p ac = 1
-noise v(xnz.xcore.outp,xnz.xcore.outn) vnz_p dec 20 1k 100g
-setplot noise1
-wrdata fia_noise.dat inoise_spectrum
-destroy all
+let point = 1
+foreach pct $hold_points
+  alter vh_rt dc = $holds_rt[$&point]
+  alter vh_rb dc = $holds_rb[$&point]
+  alter vh_op dc = $holds_out[$&point]
+  alter vh_on dc = $holds_out[$&point]
+  noise v(xnz.xcore.outp,xnz.xcore.outn) vnz_p dec 20 $&f_low 100g
+  setplot noise1
+  wrdata fia_noise_{$pct}.dat inoise_spectrum
+  destroy all
+  let point = point + 1
+end
 alter vnz_p ac = 0
 alter vlz_p ac = 1
-noise v(xlz.ln,xlz.lp) vlz_p dec 20 1k 100g
+noise v(xlz.ln,xlz.lp) vlz_p dec 20 $&f_low 100g
 setplot noise1
 wrdata latch_noise.dat inoise_spectrum
 destroy all
@@ -301,5 +312,6 @@ echo "fia_gain = $fia_gain"
 echo "c_outp_ff = $c_outp_ff"
 echo "c_outn_ff = $c_outn_ff"
 echo "droop_mv = $droop_mv"
+echo "f_low_hz = $&f_low"
 .endc
 .end
