@@ -48,6 +48,10 @@ xrst  s_rst  c_rst  vdd vss ctl_buf
 xelo  s_elo  c_elo  vdd vss ctl_buf
 xehi  s_ehi  c_ehi  vdd vss ctl_buf
 
+* held pair's comparator integrates from 6.6 us, after the weights
+vck   s_ck   0 pwl(0 0 6.6u 0 6.602u {vdd})
+xck   s_ck   c_ck   vdd vss ctl_buf
+
 * held pair toggles each bit away from CODE = 512 for 200 ns, MSB first
 vc9  s_c9  0 pwl(0 {vdd} 2.6u {vdd} 2.602u 0 2.8u 0 2.802u {vdd})
 vcn9  s_cn9  0 pwl(0 0 2.6u 0 2.602u {vdd} 2.8u {vdd} 2.802u 0)
@@ -107,7 +111,7 @@ cpar_nf top_nf 0 {c_par}
 * ----------------------------------------------------------------------------
 * the slew-limited pull-down would settle the electrode too slowly, so the
 * fast high-side gate holds it
-xh vdd vexc vss exc_h top_ph top_nh c_rst c_hi c_lo c_lo
+xh vdd vexc vss exc_h top_ph top_nh c_rst c_hi c_lo c_ck
 + c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 + cn9 cn8 cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0
 + cmp_ph cmp_nh onager_analog
@@ -115,25 +119,49 @@ carm_ph exc_h top_ph {c_arm}
 carm_nh exc_h top_nh {c_arm}
 cpar_ph top_ph 0 {c_par}
 cpar_nh top_nh 0 {c_par}
-* plates follow the reset switch to VSS, then ramp to vhold and step by dvstep at 2 us;
-* 100 Ohm in series keeps the step solvable at ff_hot and settles in 1 ns
+* plates follow the reset switch to VSS, then ramp to vhold and step by dvstep
+* at 2 us in reset and back at 6.8 us during integration; 100 Ohm in series
+* keeps the step solvable at ff_hot and settles in 1 ns
 rmp meter_p top_ph 100
 rmn meter_n top_nh 100
-vmp meter_p 0 pwl(0 0 1.1u 0 1.4u {vhold} 2u {vhold} 2.01u {vhold+dvstep})
-vmn meter_n 0 pwl(0 0 1.1u 0 1.4u {vhold} 2u {vhold} 2.01u {vhold+dvstep})
+vmp meter_p 0 pwl(0 0 1.1u 0 1.4u {vhold} 2u {vhold} 2.01u {vhold+dvstep} 6.8u {vhold+dvstep} 6.81u {vhold})
+vmn meter_n 0 pwl(0 0 1.1u 0 1.4u {vhold} 2u {vhold} 2.01u {vhold+dvstep} 6.8u {vhold+dvstep} 6.81u {vhold})
+
+* reservoir plates held at the rails, as at the start of a decision, where the
+* input pair's gates load the plates most; in reset the FIA's own switches
+* hold them there already
+vrt xh.xcmp.rt 0 {vdd}
+vrb xh.xcmp.rb 0 0
 
 .csparam dvstep = {dvstep}
 .csparam vexc_v = {vexc_v}
 
 .options method=gear reltol=1e-5 abstol=1e-15 chgtol=1e-18
-.tran 1n 6.6u
+.tran 1n 7.3u
 
 .control
 run
+* a failed measure keeps the preset value, which the checks below catch
+set measures = ( v_cm_p v_cm_n q_cp q_cn q_ip q_in )
+set measures = ( $measures q_p9 va_p9 vb_p9 q_n9 va_n9 vb_n9 )
+set measures = ( $measures q_p8 va_p8 vb_p8 q_n8 va_n8 vb_n8 )
+set measures = ( $measures q_p7 va_p7 vb_p7 q_n7 va_n7 vb_n7 )
+set measures = ( $measures q_p6 va_p6 vb_p6 q_n6 va_n6 vb_n6 )
+set measures = ( $measures q_p5 va_p5 vb_p5 q_n5 va_n5 vb_n5 )
+set measures = ( $measures q_p4 va_p4 vb_p4 q_n4 va_n4 vb_n4 )
+set measures = ( $measures q_p3 va_p3 vb_p3 q_n3 va_n3 vb_n3 )
+set measures = ( $measures q_p2 va_p2 vb_p2 q_n2 va_n2 vb_n2 )
+set measures = ( $measures q_p1 va_p1 vb_p1 q_n1 va_n1 vb_n1 )
+set measures = ( $measures q_p0 va_p0 vb_p0 q_n0 va_n0 vb_n0 )
+foreach name $measures
+  let $name = 1e99
+end
 meas tran v_cm_p find v(top_pf) at=2.5u
 meas tran v_cm_n find v(top_nf) at=2.5u
 meas tran q_cp integ i(vmp) from=1.95u to=2.5u
 meas tran q_cn integ i(vmn) from=1.95u to=2.5u
+meas tran q_ip integ i(vmp) from=6.75u to=7.3u
+meas tran q_in integ i(vmn) from=6.75u to=7.3u
 meas tran q_p9 integ i(vmp) from=2.58u to=2.78u
 meas tran va_p9 find v(xh.bp9) at=2.58u
 meas tran vb_p9 find v(xh.bp9) at=2.78u
@@ -195,210 +223,36 @@ meas tran q_n0 integ i(vmn) from=6.18u to=6.38u
 meas tran va_n0 find v(xh.bn0) at=6.18u
 meas tran vb_n0 find v(xh.bn0) at=6.38u
 let failed = 0
-if length(v_cm_p) = 0
-  let failed = failed + 1
-end
-if length(v_cm_n) = 0
-  let failed = failed + 1
-end
-if length(q_cp) = 0
-  let failed = failed + 1
-end
-if length(q_cn) = 0
-  let failed = failed + 1
-end
-if length(q_p9) = 0
-  let failed = failed + 1
-end
-if length(va_p9) = 0
-  let failed = failed + 1
-end
-if length(vb_p9) = 0
-  let failed = failed + 1
-end
-if length(q_n9) = 0
-  let failed = failed + 1
-end
-if length(va_n9) = 0
-  let failed = failed + 1
-end
-if length(vb_n9) = 0
-  let failed = failed + 1
-end
-if length(q_p8) = 0
-  let failed = failed + 1
-end
-if length(va_p8) = 0
-  let failed = failed + 1
-end
-if length(vb_p8) = 0
-  let failed = failed + 1
-end
-if length(q_n8) = 0
-  let failed = failed + 1
-end
-if length(va_n8) = 0
-  let failed = failed + 1
-end
-if length(vb_n8) = 0
-  let failed = failed + 1
-end
-if length(q_p7) = 0
-  let failed = failed + 1
-end
-if length(va_p7) = 0
-  let failed = failed + 1
-end
-if length(vb_p7) = 0
-  let failed = failed + 1
-end
-if length(q_n7) = 0
-  let failed = failed + 1
-end
-if length(va_n7) = 0
-  let failed = failed + 1
-end
-if length(vb_n7) = 0
-  let failed = failed + 1
-end
-if length(q_p6) = 0
-  let failed = failed + 1
-end
-if length(va_p6) = 0
-  let failed = failed + 1
-end
-if length(vb_p6) = 0
-  let failed = failed + 1
-end
-if length(q_n6) = 0
-  let failed = failed + 1
-end
-if length(va_n6) = 0
-  let failed = failed + 1
-end
-if length(vb_n6) = 0
-  let failed = failed + 1
-end
-if length(q_p5) = 0
-  let failed = failed + 1
-end
-if length(va_p5) = 0
-  let failed = failed + 1
-end
-if length(vb_p5) = 0
-  let failed = failed + 1
-end
-if length(q_n5) = 0
-  let failed = failed + 1
-end
-if length(va_n5) = 0
-  let failed = failed + 1
-end
-if length(vb_n5) = 0
-  let failed = failed + 1
-end
-if length(q_p4) = 0
-  let failed = failed + 1
-end
-if length(va_p4) = 0
-  let failed = failed + 1
-end
-if length(vb_p4) = 0
-  let failed = failed + 1
-end
-if length(q_n4) = 0
-  let failed = failed + 1
-end
-if length(va_n4) = 0
-  let failed = failed + 1
-end
-if length(vb_n4) = 0
-  let failed = failed + 1
-end
-if length(q_p3) = 0
-  let failed = failed + 1
-end
-if length(va_p3) = 0
-  let failed = failed + 1
-end
-if length(vb_p3) = 0
-  let failed = failed + 1
-end
-if length(q_n3) = 0
-  let failed = failed + 1
-end
-if length(va_n3) = 0
-  let failed = failed + 1
-end
-if length(vb_n3) = 0
-  let failed = failed + 1
-end
-if length(q_p2) = 0
-  let failed = failed + 1
-end
-if length(va_p2) = 0
-  let failed = failed + 1
-end
-if length(vb_p2) = 0
-  let failed = failed + 1
-end
-if length(q_n2) = 0
-  let failed = failed + 1
-end
-if length(va_n2) = 0
-  let failed = failed + 1
-end
-if length(vb_n2) = 0
-  let failed = failed + 1
-end
-if length(q_p1) = 0
-  let failed = failed + 1
-end
-if length(va_p1) = 0
-  let failed = failed + 1
-end
-if length(vb_p1) = 0
-  let failed = failed + 1
-end
-if length(q_n1) = 0
-  let failed = failed + 1
-end
-if length(va_n1) = 0
-  let failed = failed + 1
-end
-if length(vb_n1) = 0
-  let failed = failed + 1
-end
-if length(q_p0) = 0
-  let failed = failed + 1
-end
-if length(va_p0) = 0
-  let failed = failed + 1
-end
-if length(vb_p0) = 0
-  let failed = failed + 1
-end
-if length(q_n0) = 0
-  let failed = failed + 1
-end
-if length(va_n0) = 0
-  let failed = failed + 1
-end
-if length(vb_n0) = 0
-  let failed = failed + 1
+foreach name $measures
+  if $name >= 1e99
+    echo "dac: measure $name failed"
+    let failed = failed + 1
+  end
 end
 if failed > 0
   echo "dac: $&failed measures failed"
   quit 1
 end
 let v_cm = (v_cm_p + v_cm_n) / 2
-let ctop_p_pf = abs(q_cp) / dvstep * 1e12
-let ctop_n_pf = abs(q_cn) / dvstep * 1e12
+let ctop_reset_p_pf = abs(q_cp) / dvstep * 1e12
+let ctop_reset_n_pf = abs(q_cn) / dvstep * 1e12
+let ctop_int_p_pf = abs(q_ip) / dvstep * 1e12
+let ctop_int_n_pf = abs(q_in) / dvstep * 1e12
+let ctop_p_pf = max(ctop_reset_p_pf, ctop_int_p_pf)
+let ctop_n_pf = max(ctop_reset_n_pf, ctop_int_n_pf)
+let ctop_reset_pf = max(ctop_reset_p_pf, ctop_reset_n_pf)
+let ctop_int_pf = max(ctop_int_p_pf, ctop_int_n_pf)
 let ctop_pf = max(ctop_p_pf, ctop_n_pf)
 echo "v_cm = $&v_cm"
 echo "vexc = $&vexc_v"
+echo "ctop_reset_p_pf = $&ctop_reset_p_pf"
+echo "ctop_reset_n_pf = $&ctop_reset_n_pf"
+echo "ctop_int_p_pf = $&ctop_int_p_pf"
+echo "ctop_int_n_pf = $&ctop_int_n_pf"
 echo "ctop_p_pf = $&ctop_p_pf"
 echo "ctop_n_pf = $&ctop_n_pf"
+echo "ctop_reset_pf = $&ctop_reset_pf"
+echo "ctop_int_pf = $&ctop_int_pf"
 echo "ctop_pf = $&ctop_pf"
 let w_p9_ff = abs(q_p9 / (vb_p9 - va_p9)) * 1e15
 echo "w_p9_ff = $&w_p9_ff"
