@@ -17,27 +17,27 @@ C {iopin.sym} 50 -180 0 0 {name=p7 lab=VSS}
 C {iopin.sym} 50 -160 0 0 {name=p8 lab=RT}
 C {iopin.sym} 50 -140 0 0 {name=p9 lab=RB}
 T {Clock phases} 0 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=CLK}
 C {lab_pin.sym} 220 30 0 0 {name=l3 lab=CLKB}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VDD}
-T {minimum length} 250 -20 0 0 0.2 0.2 {}
-T {drives six switch gates} 250 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=M2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=3 for a short CLKB edge into the 4 um M7} 250 -20 0 0 0.2 0.2 {}
+T {drives M6, M7, M13, M14 and the CLK2 driver;} 250 -5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=M2 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 120 0 0 {name=l5 lab=CLKB}
 C {lab_pin.sym} 180 150 0 0 {name=l6 lab=CLK}
 C {lab_pin.sym} 220 180 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 220 150 0 0 {name=l8 lab=VSS}
 T {half the PMOS width} 250 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=CLKB}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=CLK2}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
-T {drives the kick capacitors,} 650 -20 0 0 0.2 0.2 {}
-T {about 80 fF} 650 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {drives the two kick capacitors C2 and C3} 650 -20 0 0 0.2 0.2 {}
+T {(about 60 fF each) and the gate of M8} 650 -5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 120 0 0 {name=l13 lab=CLK2}
 C {lab_pin.sym} 580 150 0 0 {name=l14 lab=CLKB}
 C {lab_pin.sym} 620 180 0 0 {name=l15 lab=VSS}
@@ -46,19 +46,19 @@ T {half the PMOS width} 650 130 0 0 0.2 0.2 {}
 T {CLK2 rises one gate after CLKB falls, so the output resets are open} 200 230 0 0 0.2 0.2 {}
 T {before the outputs are kicked up and integration starts} 200 245 0 0 0.2 0.2 {}
 T {Reservoir} 0 320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 450 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 450 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 420 0 0 {name=l17 lab=RT}
 C {lab_pin.sym} 200 480 0 0 {name=l18 lab=RB}
-T {C_RES about 0.8 pF, so the droop at latch time} 250 430 0 0 0.2 0.2 {}
-T {stays near 0.1 V at tt and every pair} 250 445 0 0 0.2 0.2 {}
-T {stays in saturation at ss_cold} 250 460 0 0 0.2 0.2 {}
-T {metal-3 plate on RB} 250 475 0 0 0.2 0.2 {}
+T {C_RES about 1.2 pF, so the plates droop only a few} 250 430 0 0 0.2 0.2 {}
+T {tenths of a volt over the window with the wider pair} 250 445 0 0 0.2 0.2 {}
+T {and the pair stays in saturation at ss_cold} 250 460 0 0 0.2 0.2 {}
+T {metal-3 plate on RB, no FIA signal under it} 250 475 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 450 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 420 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 580 450 0 0 {name=l20 lab=CLK}
 C {lab_pin.sym} 620 480 0 0 {name=l21 lab=RT}
 C {lab_pin.sym} 620 450 0 0 {name=l22 lab=RT}
-T {recharges 0.8 pF within the reset half-cycle} 650 430 0 0 0.2 0.2 {}
+T {recharges 1.2 pF within the reset half-cycle} 650 430 0 0 0.2 0.2 {}
 T {well on RT, because RT floats above VDD} 650 445 0 0 0.2 0.2 {}
 T {at high input common mode} 650 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -82,16 +82,16 @@ C {lab_pin.sym} 1020 600 0 0 {name=l34 lab=VSS}
 T {series switch, starts integration} 1050 580 0 0 0.2 0.2 {}
 T {with the output kick} 1050 595 0 0 0.2 0.2 {}
 T {Input inverters} 0 720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 850 0 0 {name=M9 L=0.7 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 850 0 0 {name=M9 L=0.6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 820 0 0 {name=l39 lab=SP}
 C {lab_pin.sym} 180 850 0 0 {name=l40 lab=INP}
 C {lab_pin.sym} 220 880 0 0 {name=l41 lab=OUTN}
 C {lab_pin.sym} 220 850 0 0 {name=l42 lab=RT}
 T {low-threshold PMOS, about 0.64 V at ss_cold,} 250 830 0 0 0.2 0.2 {}
 T {because a standard PMOS leaves no headroom there} 250 845 0 0 0.2 0.2 {}
-T {L=0.7 for output resistance; narrow so that its} 250 860 0 0 0.2 0.2 {}
-T {gm, and its 10.9 mV um mismatch, weigh less} 250 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1050 0 0 {name=M10 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=4, L=0.6: 2.4 um2 buys noise in the pair, not} 250 860 0 0 0.2 0.2 {}
+T {in a longer window; PMOS carries about 0.2 to 0.3 of the offset} 250 875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1050 0 0 {name=M10 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1020 0 0 {name=l43 lab=OUTN}
 C {lab_pin.sym} 180 1050 0 0 {name=l44 lab=INP}
 C {lab_pin.sym} 220 1080 0 0 {name=l45 lab=SN}
@@ -99,14 +99,14 @@ C {lab_pin.sym} 220 1050 0 0 {name=l46 lab=RB}
 T {standard NMOS for its 3.36 mV um matching} 250 1030 0 0 0.2 0.2 {}
 T {body on RB (isolated p-well), so the pair} 250 1045 0 0 0.2 0.2 {}
 T {has no body effect and floats with C_RES} 250 1060 0 0 0.2 0.2 {}
-T {2 um2 with M9 keeps the input under 35 fF} 250 1075 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 850 0 0 {name=M11 L=0.7 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W=8, L=0.5: 4 um2, the main gm and the lowest mismatch} 250 1075 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 850 0 0 {name=M11 L=0.6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 820 0 0 {name=l47 lab=SP}
 C {lab_pin.sym} 880 850 0 0 {name=l48 lab=INN}
 C {lab_pin.sym} 920 880 0 0 {name=l49 lab=OUTP}
 C {lab_pin.sym} 920 850 0 0 {name=l50 lab=RT}
 T {same as M9} 950 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1050 0 0 {name=M12 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1050 0 0 {name=M12 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1020 0 0 {name=l51 lab=OUTP}
 C {lab_pin.sym} 880 1050 0 0 {name=l52 lab=INN}
 C {lab_pin.sym} 920 1080 0 0 {name=l53 lab=SN}
@@ -125,21 +125,52 @@ C {lab_pin.sym} 580 1300 0 0 {name=l60 lab=CLKB}
 C {lab_pin.sym} 620 1330 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 620 1300 0 0 {name=l62 lab=VSS}
 T {minimum size, resets OUTN to VSS} 650 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1300 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1300 0 0 {name=C2 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1270 0 0 {name=l63 lab=OUTP}
 C {lab_pin.sym} 1000 1330 0 0 {name=l64 lab=CLK2}
-T {32 fF kick from CLK2 lifts OUTP to about VDD/2} 1050 1280 0 0 0.2 0.2 {}
-T {with C4 and the node parasitic} 1050 1295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1300 0 0 {name=C3 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {MIM kick from CLK2 lifts OUTP towards VDD/2; the firing level is} 1050 1280 0 0 0.2 0.2 {}
+T {the ratio C2 to C2 + C4 + the node, capacitors of one kind} 1050 1295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1300 0 0 {name=C3 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1270 0 0 {name=l65 lab=OUTN}
 C {lab_pin.sym} 1400 1330 0 0 {name=l66 lab=CLK2}
 T {same as C2} 1450 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1500 0 0 {name=C4 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1500 0 0 {name=C4 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1470 0 0 {name=l67 lab=OUTP}
 C {lab_pin.sym} 1000 1530 0 0 {name=l68 lab=VSS}
-T {12.5 fF sets the kick ratio and} 1050 1480 0 0 0.2 0.2 {}
+T {8 fF MIM, sets the kick ratio with C2 and} 1050 1480 0 0 0.2 0.2 {}
 T {limits the common-mode swing of OUTP} 1050 1495 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1500 0 0 {name=C5 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1500 0 0 {name=C5 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1470 0 0 {name=l69 lab=OUTN}
 C {lab_pin.sym} 1400 1530 0 0 {name=l70 lab=VSS}
 T {same as C4} 1450 1480 0 0 0.2 0.2 {}
+T {Kick compensation} 0 1620 0 0 0.3 0.3 {}
+T {At the start of integration SP steps up to RT and the outputs are kicked up, which pushes charge into both plates;} 0 1640 0 0 0.2 0.2 {}
+T {on plates of unequal capacitance that common-mode charge becomes a differential error. CLKB falls at the same edge,} 0 1655 0 0 0.2 0.2 {}
+T {and these gate capacitors on CLKB take back about the same charge. A PMOS alone (W=7) left the cold crossings short and the} 0 1670 0 0 0.2 0.2 {}
+T {hot ones over; with the NMOS, whose channel forms once CLKB is low, the mix stays within 0.25 LSB wherever the bridge is in range.} 0 1685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1800 0 0 {name=MK1 L=0.6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1770 0 0 {name=l201 lab=CLKB}
+C {lab_pin.sym} 180 1800 0 0 {name=l202 lab=INP}
+C {lab_pin.sym} 220 1830 0 0 {name=l203 lab=CLKB}
+C {lab_pin.sym} 220 1800 0 0 {name=l204 lab=VDD}
+T {same device as M9: its channel charge} 250 1780 0 0 0.2 0.2 {}
+T {on CLKB follows the PMOS threshold} 250 1795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1800 0 0 {name=MK2 L=0.6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 0 {name=l205 lab=CLKB}
+C {lab_pin.sym} 580 1800 0 0 {name=l206 lab=INN}
+C {lab_pin.sym} 620 1830 0 0 {name=l207 lab=CLKB}
+C {lab_pin.sym} 620 1800 0 0 {name=l208 lab=VDD}
+T {same as MK1} 650 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MK3 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1770 0 0 {name=l209 lab=CLKB}
+C {lab_pin.sym} 980 1800 0 0 {name=l210 lab=INP}
+C {lab_pin.sym} 1020 1830 0 0 {name=l211 lab=CLKB}
+C {lab_pin.sym} 1020 1800 0 0 {name=l212 lab=VSS}
+T {same L as M10; W=2.5 from the} 1050 1780 0 0 0.2 0.2 {}
+T {kickback bench at corners and crossings} 1050 1795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1800 0 0 {name=MK4 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1770 0 0 {name=l213 lab=CLKB}
+C {lab_pin.sym} 1380 1800 0 0 {name=l214 lab=INN}
+C {lab_pin.sym} 1420 1830 0 0 {name=l215 lab=CLKB}
+C {lab_pin.sym} 1420 1800 0 0 {name=l216 lab=VSS}
+T {same as MK3} 1450 1780 0 0 0.2 0.2 {}
