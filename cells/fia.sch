@@ -37,20 +37,20 @@ C {lab_pin.sym} 620 30 0 0 {name=l11 lab=CLK2}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
 T {drives the two kick capacitors C2 and C3} 650 -20 0 0 0.2 0.2 {}
 T {(about 60 fF each) and the gate of M8} 650 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 120 0 0 {name=l13 lab=CLK2}
 C {lab_pin.sym} 580 150 0 0 {name=l14 lab=CLKB}
 C {lab_pin.sym} 620 180 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 620 150 0 0 {name=l16 lab=VSS}
-T {half the PMOS width} 650 130 0 0 0.2 0.2 {}
-T {CLK2 rises one gate after CLKB falls, so the output resets are open} 200 230 0 0 0.2 0.2 {}
-T {before the outputs are kicked up and integration starts} 200 245 0 0 0.2 0.2 {}
+T {W=1: CLK2 falls slowly at reset, so the kick} 650 130 0 0 0.2 0.2 {}
+T {capacitors do not pull OUTP and OUTN below VSS through the reset switches.} 200 230 0 0 0.2 0.2 {}
+T {CLK2 rises one gate after CLKB falls, so the output resets are open before the outputs are kicked up and integration starts} 200 245 0 0 0.2 0.2 {}
 T {Reservoir} 0 320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 450 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 420 0 0 {name=l17 lab=RT}
 C {lab_pin.sym} 200 480 0 0 {name=l18 lab=RB}
-T {C_RES about 1.2 pF, so the plates droop only a few} 250 430 0 0 0.2 0.2 {}
-T {tenths of a volt over the window with the wider pair} 250 445 0 0 0.2 0.2 {}
+T {C_RES about 1.2 pF: the plates droop about 0.1 V by the firing} 250 430 0 0 0.2 0.2 {}
+T {at tt (decision bench droop_mv), so the pair keeps its current} 250 445 0 0 0.2 0.2 {}
 T {and the pair stays in saturation at ss_cold} 250 460 0 0 0.2 0.2 {}
 T {metal-3 plate on RB, no FIA signal under it} 250 475 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 450 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -72,15 +72,15 @@ C {lab_pin.sym} 1020 420 0 0 {name=l27 lab=RT}
 C {lab_pin.sym} 980 450 0 0 {name=l28 lab=CLKB}
 C {lab_pin.sym} 1020 480 0 0 {name=l29 lab=SP}
 C {lab_pin.sym} 1020 450 0 0 {name=l30 lab=RT}
-T {series switch, wide so its drop} 1050 430 0 0 0.2 0.2 {}
-T {stays under 10 mV at peak current} 1050 445 0 0 0.2 0.2 {}
+T {series switch on the shared source SP: it carries both PMOS currents,} 1050 430 0 0 0.2 0.2 {}
+T {so its drop (about 60 mV at the firing at tt, decision bench m7_drop_mv) lowers only the headroom, not the differential gain} 1050 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l31 lab=SN}
 C {lab_pin.sym} 980 600 0 0 {name=l32 lab=CLK2}
 C {lab_pin.sym} 1020 630 0 0 {name=l33 lab=RB}
 C {lab_pin.sym} 1020 600 0 0 {name=l34 lab=VSS}
 T {series switch, starts integration} 1050 580 0 0 0.2 0.2 {}
-T {with the output kick} 1050 595 0 0 0.2 0.2 {}
+T {with the output kick; on the shared source SN, drop about 40 mV at the firing at tt (m8_drop_mv)} 1050 595 0 0 0.2 0.2 {}
 T {Input inverters} 0 720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 850 0 0 {name=M9 L=0.6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 820 0 0 {name=l39 lab=SP}
@@ -113,18 +113,18 @@ C {lab_pin.sym} 920 1080 0 0 {name=l53 lab=SN}
 C {lab_pin.sym} 920 1050 0 0 {name=l54 lab=RB}
 T {same as M10} 950 1030 0 0 0.2 0.2 {}
 T {Integration nodes} 0 1170 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1300 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1300 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1270 0 0 {name=l55 lab=OUTP}
 C {lab_pin.sym} 180 1300 0 0 {name=l56 lab=CLKB}
 C {lab_pin.sym} 220 1330 0 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 220 1300 0 0 {name=l58 lab=VSS}
-T {minimum size, resets OUTP to VSS} 250 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {resets OUTP to VSS; W=1 holds it near VSS while CLK2 falls} 250 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1270 0 0 {name=l59 lab=OUTN}
 C {lab_pin.sym} 580 1300 0 0 {name=l60 lab=CLKB}
 C {lab_pin.sym} 620 1330 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 620 1300 0 0 {name=l62 lab=VSS}
-T {minimum size, resets OUTN to VSS} 650 1280 0 0 0.2 0.2 {}
+T {same as M13} 650 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1300 0 0 {name=C2 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1270 0 0 {name=l63 lab=OUTP}
 C {lab_pin.sym} 1000 1330 0 0 {name=l64 lab=CLK2}
