@@ -42,7 +42,7 @@ xdut inp inn clk qp qn vdd vss comparator_wells
 xlp  qp vss vss vdd vdd qp_b sky130_fd_sc_hd__inv_1
 xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
 
-.options method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12
+.options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12 gmin=1e-11
 * FIA and latch inner nets, for their extremes
 .save v(qp) v(qn) v(clk) v(xdut.rt) v(xdut.rb) v(xdut.xcore.outp) v(xdut.xcore.outn)
 + v(xdut.xcore.xfia.sp) v(xdut.xcore.xfia.sn) v(xdut.xcore.xfia.clkb) v(xdut.xcore.xfia.clk2)

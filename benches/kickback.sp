@@ -145,7 +145,7 @@ xneg vdd vexc vss s_rst s_elo s_ehi s_clk bridge_frame imbalance={-d_c} code={co
 .csparam flip_lsb  = {flip_lsb}
 .csparam supply    = {vdd}
 
-.options method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12
+.options method=gear reltol=1e-4 abstol=1e-10 gmin=1e-11
 .tran 1n {t_stop}
 
 * ----------------------------------------------------------------------------

@@ -111,6 +111,11 @@ set hold_points = ( 10 25 50 75 90 )
 * ----------------------------------------------------------------------------
 tran 20p 56n
 let dout = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+* a failed measure keeps the preset value, which the check below catches
+set window_measures = ( t_start_1 t_fire_1 t_start_2 t_fire_2 t_latch_1 d_fire_1 d_fire_2 v_top v_bottom cm_fire ln_1 lp_1 di1_1 di2_1 )
+foreach name $window_measures
+  let $name = 1e99
+end
 meas tran t_start_1 when v(xdut.xcore.xfia.clk2)=$&half rise=1
 meas tran t_fire_1  when v(xdut.xcore.xlatch.clkd)=$&half rise=1
 meas tran t_start_2 when v(xdut.xcore.xfia.clk2)=$&half rise=2
@@ -126,61 +131,11 @@ meas tran ln_1  find v(xdut.xcore.xlatch.ln)  at=$&t_regen
 meas tran lp_1  find v(xdut.xcore.xlatch.lp)  at=$&t_regen
 meas tran di1_1 find v(xdut.xcore.xlatch.di1) at=$&t_regen
 meas tran di2_1 find v(xdut.xcore.xlatch.di2) at=$&t_regen
-if length(t_start_1) = 0
-  echo "noise: measure t_start_1 failed"
-  let failed = failed + 1
-end
-if length(t_fire_1) = 0
-  echo "noise: measure t_fire_1 failed"
-  let failed = failed + 1
-end
-if length(t_start_2) = 0
-  echo "noise: measure t_start_2 failed"
-  let failed = failed + 1
-end
-if length(t_fire_2) = 0
-  echo "noise: measure t_fire_2 failed"
-  let failed = failed + 1
-end
-if length(t_latch_1) = 0
-  echo "noise: measure t_latch_1 failed"
-  let failed = failed + 1
-end
-if length(d_fire_1) = 0
-  echo "noise: measure d_fire_1 failed"
-  let failed = failed + 1
-end
-if length(d_fire_2) = 0
-  echo "noise: measure d_fire_2 failed"
-  let failed = failed + 1
-end
-if length(v_top) = 0
-  echo "noise: measure v_top failed"
-  let failed = failed + 1
-end
-if length(v_bottom) = 0
-  echo "noise: measure v_bottom failed"
-  let failed = failed + 1
-end
-if length(cm_fire) = 0
-  echo "noise: measure cm_fire failed"
-  let failed = failed + 1
-end
-if length(ln_1) = 0
-  echo "noise: measure ln_1 failed"
-  let failed = failed + 1
-end
-if length(lp_1) = 0
-  echo "noise: measure lp_1 failed"
-  let failed = failed + 1
-end
-if length(di1_1) = 0
-  echo "noise: measure di1_1 failed"
-  let failed = failed + 1
-end
-if length(di2_1) = 0
-  echo "noise: measure di2_1 failed"
-  let failed = failed + 1
+foreach name $window_measures
+  if $name >= 1e99
+    echo "noise: measure $name failed"
+    let failed = failed + 1
+  end
 end
 if failed > 0
   quit 1
@@ -202,6 +157,10 @@ set holds_out = ( )
 foreach pct $hold_points
   let t_hold_1 = t_start_1 + $pct / 100 * (t_fire_1 - t_start_1)
   let t_hold_2 = t_start_2 + $pct / 100 * (t_fire_2 - t_start_2)
+  * preset, so that a failed measure is caught below
+  foreach name rt_1_$pct rb_1_$pct op_1_$pct on_1_$pct rt_2_$pct rb_2_$pct op_2_$pct on_2_$pct
+    let $name = 1e99
+  end
   meas tran rt_1_$pct find v(xdut.rt)         at=$&t_hold_1
   meas tran rb_1_$pct find v(xdut.rb)         at=$&t_hold_1
   meas tran op_1_$pct find v(xdut.xcore.outp) at=$&t_hold_1
@@ -210,11 +169,11 @@ foreach pct $hold_points
   meas tran rb_2_$pct find v(xdut.rb)         at=$&t_hold_2
   meas tran op_2_$pct find v(xdut.xcore.outp) at=$&t_hold_2
   meas tran on_2_$pct find v(xdut.xcore.outn) at=$&t_hold_2
-  if length(rt_1_$pct) + length(rb_1_$pct) + length(op_1_$pct) + length(on_1_$pct) < 4
+  if max(max(rt_1_$pct, rb_1_$pct), max(op_1_$pct, on_1_$pct)) >= 1e99
     echo "noise: a measure at the $pct % hold point of decision 1 failed"
     quit 1
   end
-  if length(rt_2_$pct) + length(rb_2_$pct) + length(op_2_$pct) + length(on_2_$pct) < 4
+  if max(max(rt_2_$pct, rb_2_$pct), max(op_2_$pct, on_2_$pct)) >= 1e99
     echo "noise: a measure at the $pct % hold point of decision 2 failed"
     quit 1
   end

@@ -39,7 +39,7 @@ xdut inp inn clk qp qn vdd vss comparator_wells
 xlp  qp vss vss vdd vdd qp_b sky130_fd_sc_hd__inv_1
 xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
 
-.options method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12
+.options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12 gmin=1e-11
 .save v(qp) v(qn) v(clk) v(xdut.rt) v(xdut.rb) v(xdut.xcore.xlatch.clkd)
 
 .control
@@ -83,12 +83,17 @@ let vn = 0.9 - offsets[2] * 0.5e-3
 alter vip dc = $&vp
 alter vin dc = $&vn
 tran 20p 12n
+* a failed measure keeps the preset value, which the checks catch
+let v_top = 1e99
+let v_bottom = 1e99
 meas tran v_top find v(xdut.rt) when v(xdut.xcore.xlatch.clkd)=$&half rise=1
 meas tran v_bottom find v(xdut.rb) when v(xdut.xcore.xlatch.clkd)=$&half rise=1
-if length(v_top) = 0
+if v_top >= 1e99
+  echo "offset: measure v_top failed"
   let failed = failed + 1
 end
-if length(v_bottom) = 0
+if v_bottom >= 1e99
+  echo "offset: measure v_bottom failed"
   let failed = failed + 1
 end
 let droop = (supply - (v_top - v_bottom)) * 1e3

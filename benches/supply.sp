@@ -60,11 +60,15 @@ xload_n cmp_n vss vss vdd vdd cmp_n_load sky130_fd_sc_hd__buf_1
 
 .control
 run
+* preset, so that a failed measure is caught below
+let i_vdd = 1e99
+let i_vexc = 1e99
+let done_2 = 1e99
 meas tran i_vdd avg i(vdd) from=14.0625u to=24.0625u
 meas tran i_vexc avg i(vexc) from=14.0625u to=24.0625u
 * DONE of the second frame, in its cycle 12
 meas tran done_2 find v(done) at=21.875u
-if length(i_vdd) = 0 | length(i_vexc) = 0 | length(done_2) = 0
+if i_vdd >= 1e99 | i_vexc >= 1e99 | done_2 >= 1e99
   echo "supply: a measure failed"
   quit 1
 end

@@ -143,34 +143,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1500 0 0 {name=C5 model=cap_mim_m3_1 W=2 
 C {lab_pin.sym} 1400 1470 0 0 {name=l69 lab=OUTN}
 C {lab_pin.sym} 1400 1530 0 0 {name=l70 lab=VSS}
 T {same as C4} 1450 1480 0 0 0.2 0.2 {}
-T {Kick compensation} 0 1620 0 0 0.3 0.3 {}
-T {At the start of integration SP steps up to RT and the outputs are kicked up, which pushes charge into both plates;} 0 1640 0 0 0.2 0.2 {}
-T {on plates of unequal capacitance that common-mode charge becomes a differential error. CLKB falls at the same edge,} 0 1655 0 0 0.2 0.2 {}
-T {and these gate capacitors on CLKB take back about the same charge. A PMOS alone (W=7) left the cold crossings short and the} 0 1670 0 0 0.2 0.2 {}
-T {hot ones over; with the NMOS, whose channel forms once CLKB is low, the mix stays within 0.25 LSB wherever the bridge is in range.} 0 1685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1800 0 0 {name=MK1 L=0.6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 1770 0 0 {name=l201 lab=CLKB}
-C {lab_pin.sym} 180 1800 0 0 {name=l202 lab=INP}
-C {lab_pin.sym} 220 1830 0 0 {name=l203 lab=CLKB}
-C {lab_pin.sym} 220 1800 0 0 {name=l204 lab=VDD}
-T {same device as M9: its channel charge} 250 1780 0 0 0.2 0.2 {}
-T {on CLKB follows the PMOS threshold} 250 1795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1800 0 0 {name=MK2 L=0.6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 1770 0 0 {name=l205 lab=CLKB}
-C {lab_pin.sym} 580 1800 0 0 {name=l206 lab=INN}
-C {lab_pin.sym} 620 1830 0 0 {name=l207 lab=CLKB}
-C {lab_pin.sym} 620 1800 0 0 {name=l208 lab=VDD}
-T {same as MK1} 650 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MK3 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1770 0 0 {name=l209 lab=CLKB}
-C {lab_pin.sym} 980 1800 0 0 {name=l210 lab=INP}
-C {lab_pin.sym} 1020 1830 0 0 {name=l211 lab=CLKB}
-C {lab_pin.sym} 1020 1800 0 0 {name=l212 lab=VSS}
-T {same L as M10; W=2.5 from the} 1050 1780 0 0 0.2 0.2 {}
-T {kickback bench at corners and crossings} 1050 1795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1800 0 0 {name=MK4 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1770 0 0 {name=l213 lab=CLKB}
-C {lab_pin.sym} 1380 1800 0 0 {name=l214 lab=INN}
-C {lab_pin.sym} 1420 1830 0 0 {name=l215 lab=CLKB}
-C {lab_pin.sym} 1420 1800 0 0 {name=l216 lab=VSS}
-T {same as MK3} 1450 1780 0 0 0.2 0.2 {}

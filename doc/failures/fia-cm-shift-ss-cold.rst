@@ -1,17 +1,96 @@
-Offset change over common mode at ss_cold (open)
-================================================
+Offset over common mode, and offset at 0.7 V (open)
+===================================================
 
-At ss_cold, 12 mismatch samples of the comparator gave offset changes over
-0.7 V to 1.1 V of up to 3.16 mV, and 5 of the 12 exceeded the
-specification's 1.5 mV. At tt the worst of 12 was 0.90 mV. A deliberate
-5 mV threshold shift in one input PMOS moved the offset by 1.62 mV at 0.7 V
-and by 1.11 mV at 1.1 V, so the weight of the PMOS in the offset falls from
-0.32 to 0.22 across the window. The output common mode moves against the
-reservoir plates as they float, which changes the drain voltages of both
-devices, and at ss_cold the narrow PMOS sits in stronger inversion than the
-NMOS, so its share of the transconductance follows.
+The offset_cm row asks that every one of 30 mismatch samples move its offset
+by at most 1.5 mV as the input common mode sweeps 0.7 V to 1.1 V; the plan's
+target is 1.1 mV. The project's own rows ask for an offset sigma of at most
+4 mV at 0.7 V and at 1.1 V. Figures below are from the offset bench on the
+schematic with 30 fixed-seed samples (``signoff sim signoff/onager.toml offset
+--corner X``, each variant in a scratch copy of the project with one netlist
+changed), run on 2026-12-25, unless they name the first cut.
 
-A wider input PMOS (W = 4 um, L = 0.35 um) holds the PMOS weight within
-0.02 and brought the worst ss_cold sample to 0.90 mV, with a lower noise
-estimate, but its larger weight raised the offset sigma at tt to 5.5 mV over
-12 samples. Neither sizing meets both rows, and this stays open.
+First cut
+---------
+
+PMOS pfet_01v8_lvt W = 2 um, L = 0.7 um; NMOS nfet_01v8 W = 4 um, L = 0.5 um;
+ideal 8 fF and 12 fF on the reservoir plates. At ss_cold 12 samples gave
+shifts of up to 3.16 mV, 5 of 12 over 1.5 mV; at tt the worst of 12 was
+0.90 mV. A deliberate 5 mV threshold shift in one input PMOS moved the
+offset by 1.62 mV at 0.7 V and by 1.11 mV at 1.1 V. A wider PMOS (W = 4 um,
+L = 0.35 um) brought the worst ss_cold sample of 12 to 0.90 mV but raised the
+offset sigma at tt to 5.5 mV.
+
+Cause
+-----
+
+In an FIA both devices carry the same current, and the reservoir floats until
+they do. Its plates start each decision at VDD and VSS and must move towards
+the input common mode; the well junctions and the plate parasitic (now in
+comparator_wells) let that move draw unequal currents, so the share of the
+offset that each device carries follows the common mode. With 5 mV on one
+gate at ss_cold the weights were: PMOS 0.33 at 0.7 V and 0.21 at 1.1 V, NMOS
+0.67 and 0.79, the latch (one over the FIA gain) 0.19 and 0.13. Removing the
+wrapper's junctions halved the shift. At 0.7 V the standard-threshold NMOS is
+barely on at ss_cold, so the low-threshold PMOS, whose matching is
+10.9 mV um against 3.36 mV um for the NMOS, carries the largest share. Across
+the 30 samples at tt the shift falls almost entirely between 0.7 V and 0.8 V
+(sample with the largest shift: 2.40, 1.00, 0.37 and 0.29 mV at 0.7, 0.8, 1.0
+and 1.1 V).
+
+Revised pair, as built
+----------------------
+
+PMOS W = 4 um, L = 0.6 um (lvt); NMOS W = 8 um, L = 0.5 um; C_RES 24 um
+square; kick compensation; well diodes in the wrapper.
+
+=========  ==============  ==============  =================
+Corner     sigma 0.7 V     sigma 1.1 V     worst shift
+=========  ==============  ==============  =================
+tt         3.38 mV         2.98 mV         2.11 mV
+ss_cold    4.47 mV         3.28 mV         3.75 mV
+ff_hot     3.55 mV         2.79 mV         3.59 mV
+=========  ==============  ==============  =================
+
+Attempts
+--------
+
+Each changes one thing from the revised pair.
+
+=====================================  =========  ============  ============  ===========
+Change                                 corner     sigma 0.7 V   sigma 1.1 V   worst shift
+=====================================  =========  ============  ============  ===========
+1. C_RES 30 um square (1.8 pF)         tt         3.34 mV       2.96 mV       1.99 mV
+   C_RES 36 um square (2.6 pF)         tt         3.31 mV       2.95 mV       1.91 mV
+   no kick compensation                tt         2.72 mV       2.69 mV       2.07 mV
+2. PMOS W = 2 um, L = 1.2 um           ss_cold    5.36 mV       3.05 mV       7.54 mV
+   PMOS W = 3 um, L = 1.0 um           ss_cold    4.65 mV       3.03 mV       5.63 mV
+   PMOS W = 4 um, L = 1.0 um           ss_cold    4.15 mV       2.93 mV       4.65 mV
+3. NMOS W = 12 um                      ss_cold    4.18 mV       2.90 mV       3.75 mV
+   latch cross-coupled pairs L = 0.3   ss_cold    4.41 mV       3.27 mV       3.63 mV
+   NMOS W = 12 um and latch L = 0.3    ss_cold_mimlow decision time 5.57 ns, not run further
+   standard-threshold PMOS             ss_cold_mimlow decision time 4.89 ns, not run further
+=====================================  =========  ============  ============  ===========
+
+A netlist with other devices draws other mismatch values for the same seeds,
+and a sigma from 30 samples has a spread of about 13 %, so differences of a
+few tenths of a millivolt between rows are not significant. A larger
+reservoir barely moves the shift, so the reservoir's float is not
+the main term at tt. A weaker or longer PMOS lowers its current at 0.7 V
+without lowering its share and makes the shift worse; more PMOS area helps
+the sigma at 0.7 V but not the shift. A standard PMOS, which matches better,
+leaves too little headroom at 1.1 V on 1.62 V and fails the decision time at
+the slow low-MIM crossing.
+
+Analysis
+--------
+
+With the PMOS share near 0.3 at 0.7 V and near 0.2 at 1.1 V, a shift of
+1.5 mV for the worst of 30 samples (about 2.5 sigma) needs the PMOS pair's
+sigma under about 6 mV, against 9.9 mV now, that is about three times the
+PMOS area (7 um2 a device). Each um2 of input gate adds about 6 fF to a
+plate in integration, so that pair adds about 28 fF to each plate, and the
+plate at ss_cold (2.196 pF) would pass the 2.2 pF limit of top_plate, which
+already holds the DAC needed for the range. Within the plate the offset_cm
+row and the 0.7 V sigma row at ss_cold are out of reach for this topology;
+both stand in signoff/pending with their best figures (offset_cm 3.75 mV at
+ss_cold, sigma at 0.7 V 4.47 mV at ss_cold, from the pair as built).
