@@ -56,6 +56,9 @@ xload_n cmp_n vss vss vdd vdd cmp_n_load sky130_fd_sc_hd__buf_1
 
 .csparam vdd_v = {vdd}
 .save i(vdd) i(vexc) v(done)
+* the idle comparator floats to where every device is off; see
+* doc/failures/gear-idle-timestep.rst for these tolerances
+.options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12 gmin=1e-11
 .tran 1n 24.0625u 0 2n
 
 .control

@@ -101,3 +101,136 @@ ss_cold and ff_hot.
        a .noise estimate of the latch at its firing point, both divided by
        the FIA gain simulated at that corner.
      - noise bench at every corner, which prints each part beside vn_uv.
+
+2. Review of the first cut
+--------------------------
+
+The first cut was reviewed as built, with each comparator bench run at the
+crossings of the specification's ranges; a second reading of the revised
+plan added C10 to C14. The table gives each finding with its failing case,
+the fix made here or the reason for none, and the run or test that covers
+it. "The sign-off run" is ``signoff run signoff/onager.toml`` of
+2026-12-25 at tt, ss_cold and ff_hot, whose figures the README's results
+table gives; the crossing runs are listed in doc/crossings.rst. Every figure
+is from the schematic; the comparator is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 36 30
+
+   * - ID
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - C1
+     - Decision time 4.53 ns at ss with the low MIM corner (limit 4); the
+       latch fired from six L = 0.8 um stages and its inputs sat at 0.67 V
+       to 0.78 V at low MIM.
+     - The latch fires from a strong last stage (4 um / 2 um) driven by the
+       droop of a replica reservoir (doc/failures/replica-firing-clock.rst);
+       the integration nodes' firing level is set by the MIM kick capacitor
+       against a MIM load capacitor. 3.16 ns at that crossing, the worst
+       over the corners and crossings (2.73 ns at ss_cold).
+     - decision bench at every corner (sign-off run) and every crossing;
+       the slow low-MIM crossing is a row of signoff/crossings.toml.
+   * - C2
+     - Noise 304 uV and 303 uV at the high-MIM crossings, 297 uV at ff_hot.
+     - The noise is bought in the input pair (PMOS 4 um by 0.6 um, NMOS 8 um
+       by 0.5 um) and a larger C_RES (1.2 pF), not in a longer window. The
+       plan's 250 uV target is met at the three corners (236.4 uV worst, at
+       ff_hot) and at five crossings; at ff, 125 C, 1.62 V the schematic
+       reads 256.9 uV (doc/crossings.rst), under the 300 uV limit.
+     - noise bench at every corner and crossing; the two hot crossings of
+       the first cut are rows of signoff/crossings.toml.
+   * - C3
+     - offset_cm 3.16 mV at ss_cold; the well junctions of the floating
+       plates were missing.
+     - The junctions are the kit's diode models at the planned well areas in
+       netlist/comparator_wells.spice, the deep n-well tied to VDD, with the
+       C_RES plate estimate. The row is not met: three attempts and the
+       analysis are in doc/failures/fia-cm-shift-ss-cold.rst, and it stands
+       in signoff/pending with its figure.
+     - offset bench, 30 samples, every corner (sign-off run); the slow
+       low-MIM crossing as a row of signoff/crossings.toml.
+   * - C4
+     - The start of integration lifts both plates, which on a ±500 fF bridge
+       is a differential error; the benches drove equal plates.
+     - benches/kickback.sp puts two converter cores on a ±500 fF bridge
+       through the real excitation switch and prints kick_lsb. The cause is
+       found (SP's step and the output kick through the pair's gate
+       capacitance); a compensation that met 0.25 LSB where the bridge is in
+       range cost 14 fF of plate and broke top_plate at two crossings, so it
+       was removed (doc/failures/comparator-kickback.rst). The model is to
+       carry the measured kick.
+     - kickback row of onager.toml at every corner, in signoff/pending.
+   * - C5
+     - Offset sigma judged at 0.9 V only; 4.56 mV at 0.7 V at ss_cold.
+     - Rows of the project's own for 0.7 V and 1.1 V at every corner (30
+       samples, 4 mV). Both are met at every corner and crossing (worst
+       3.75 mV at 0.7 V at ss_cold), over the plan's 3.5 mV target at
+       ss_cold and at the slow low-MIM crossing.
+     - offset_sigma_0p7 and offset_sigma_1p1 in onager.toml.
+   * - C6
+     - The plate was measured with the FIA in reset only.
+     - The dac bench measures it in reset and during integration, and
+       ctop_pf is the larger.
+     - top_plate at every corner (sign-off run) and crossing; the two hot
+       high-MIM crossings are rows of signoff/crossings.toml.
+   * - C7
+     - The noise estimate moved with its lower frequency limit and its hold
+       point.
+     - The bench states its 0.1 Hz limit and the reason, holds the operating
+       point at 10, 25, 50, 75 and 90 % of the window, reports the worst and
+       prints the FIA flicker share.
+     - noise bench; tests/test_noise_window.py checks the window integration
+       on a 1/f spectrum with a closed-form answer.
+   * - C8
+     - CLKD, OUTP/OUTN, DI1/DI2 and RT past the rails; M7's drop over its
+       comment.
+     - CLKD now runs from -0.02 V to 1.86 V at tt (first cut -0.24 V to
+       2.01 V); OUTP/OUTN hold
+       within 0.12 V of VSS at ss_cold with a slow CLK2 fall and 1 um reset
+       switches. DI1/DI2 (about -0.3 V for 1.5 ns at reset) and RT above VDD
+       are left, with the reason, in doc/failures/inner-nets-past-rails.rst.
+       The series switches' comments now give their simulated drops.
+     - decision bench: extremes of every FIA and latch inner net, and the
+       drops of M7 and M8 at the firing. The bridge-node extremes of the
+       convert bench are unchanged from the first cut.
+   * - C9
+     - The bridge-node parasitic bends the LSB weights (w5/w4 = 2.010 at tt).
+     - Marked for the model: the bridge unit is to be sized for the bridge
+       node's capacitance with the model.
+     - model_inl, not built yet (signoff/pending).
+   * - C10
+     - The kit's MIM mismatch (1.04 % a unit) puts model_inl at the mercy of
+       the seeds.
+     - Marked for the model: its bench is to report the INL and DNL of every
+       locked seed.
+     - model_inl with 10 samples, not built yet (signoff/pending).
+   * - C11
+     - The planted C_RES fault would stop reaching the noise bench once fia
+       is drawn.
+     - The fault's patch (tests/faults/cres_decade_small.patch) follows the
+       revised C_RES (24 x 2.4 um for 24 x 24 um) and is still caught by the
+       noise row on the schematic (349.8 uV at ff_hot). The comparator is
+       not drawn, so the layout half of the slip does not exist yet.
+     - faults check of the sign-off run.
+   * - C12
+     - A trigger on the integration nodes' common mode cannot work in an FIA.
+     - The window follows the droop of a replica reservoir. The decision
+       bench prints the firing time at 0.7 V and 1.1 V (1.66 ns and 1.66 ns
+       at tt).
+     - decision bench at every corner; offset_cm.
+   * - C13
+     - Two drawn leaves would leave the comparator unchecked by LVS.
+     - Not built: the comparator is drawn only once its schematic meets its
+       targets at every corner and crossing, and offset_cm and the kickback
+       do not. The drawn cell, its configuration
+       of kind analog and the layout fault stand in signoff/pending.
+     - signoff/pending (comparator-layout, comparator-configuration,
+       fault-layout).
+   * - C14
+     - Dropping C6 and C7 also dropped the C_RES plate parasitic.
+     - comparator_wells carries 18 fF from RB to VSS for the metal-3 plate
+       until a layout replaces it; no FIA signal is to run under C_RES.
+     - offset_cm with the estimate in every bench.

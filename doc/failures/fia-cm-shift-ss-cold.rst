@@ -1,4 +1,4 @@
-Offset over common mode, and offset at 0.7 V (open)
+Offset over common mode (open), and offset at 0.7 V
 ===================================================
 
 The offset_cm row asks that every one of 30 mismatch samples move its offset
@@ -41,35 +41,46 @@ Revised pair, as built
 ----------------------
 
 PMOS W = 4 um, L = 0.6 um (lvt); NMOS W = 8 um, L = 0.5 um; C_RES 24 um
-square; kick compensation; well diodes in the wrapper.
+square; well diodes in the wrapper; from the sign-off run of 2026-12-25:
 
-=========  ==============  ==============  =================
-Corner     sigma 0.7 V     sigma 1.1 V     worst shift
-=========  ==============  ==============  =================
-tt         3.38 mV         2.98 mV         2.11 mV
-ss_cold    4.47 mV         3.28 mV         3.75 mV
-ff_hot     3.55 mV         2.79 mV         3.59 mV
-=========  ==============  ==============  =================
+=========  ==============  ==============  =================  ===============
+Corner     sigma 0.7 V     sigma 1.1 V     worst shift        samples over
+=========  ==============  ==============  =================  ===============
+tt         2.71 mV         2.69 mV         1.91 mV            5 of 30
+ss_cold    3.75 mV         2.92 mV         3.16 mV            11 of 30
+ff_hot     2.80 mV         2.52 mV         3.28 mV            14 of 30
+=========  ==============  ==============  =================  ===============
+
+The six crossings are in doc/crossings.rst (worst shift 3.75 mV, at ff,
+125 C, 1.98 V with the high MIM corner).
+
+The attempts below were run while the inputs still carried the kick
+compensation of doc/failures/comparator-kickback.rst; with it the pair gave
+3.38, 2.98 and 2.11 mV at tt, 4.47, 3.28 and 3.75 mV at ss_cold and 3.55,
+2.79 and 3.59 mV at ff_hot.
 
 Attempts
 --------
 
 Each changes one thing from the revised pair.
 
-=====================================  =========  ============  ============  ===========
-Change                                 corner     sigma 0.7 V   sigma 1.1 V   worst shift
-=====================================  =========  ============  ============  ===========
-1. C_RES 30 um square (1.8 pF)         tt         3.34 mV       2.96 mV       1.99 mV
-   C_RES 36 um square (2.6 pF)         tt         3.31 mV       2.95 mV       1.91 mV
-   no kick compensation                tt         2.72 mV       2.69 mV       2.07 mV
-2. PMOS W = 2 um, L = 1.2 um           ss_cold    5.36 mV       3.05 mV       7.54 mV
-   PMOS W = 3 um, L = 1.0 um           ss_cold    4.65 mV       3.03 mV       5.63 mV
-   PMOS W = 4 um, L = 1.0 um           ss_cold    4.15 mV       2.93 mV       4.65 mV
-3. NMOS W = 12 um                      ss_cold    4.18 mV       2.90 mV       3.75 mV
-   latch cross-coupled pairs L = 0.3   ss_cold    4.41 mV       3.27 mV       3.63 mV
-   NMOS W = 12 um and latch L = 0.3    ss_cold_mimlow decision time 5.57 ns, not run further
-   standard-threshold PMOS             ss_cold_mimlow decision time 4.89 ns, not run further
-=====================================  =========  ============  ============  ===========
+=====================================  ==============  ============  ============  ===============
+Change                                 corner          sigma 0.7 V   sigma 1.1 V   worst shift
+=====================================  ==============  ============  ============  ===============
+1. C_RES 30 um square (1.8 pF)         tt              3.34 mV       2.96 mV       1.99 mV
+   C_RES 36 um square (2.6 pF)         tt              3.31 mV       2.95 mV       1.91 mV
+   no kick compensation                tt              2.72 mV       2.69 mV       2.07 mV
+2. PMOS W = 2 um, L = 1.2 um           ss_cold         5.36 mV       3.05 mV       7.54 mV
+   PMOS W = 3 um, L = 1.0 um           ss_cold         4.65 mV       3.03 mV       5.63 mV
+   PMOS W = 4 um, L = 1.0 um           ss_cold         4.15 mV       2.93 mV       4.65 mV
+3. NMOS W = 12 um                      ss_cold         4.18 mV       2.90 mV       3.75 mV
+   latch cross-coupled pairs L = 0.3   ss_cold         4.41 mV       3.27 mV       3.63 mV
+   NMOS W = 12 um and latch L = 0.3    ss_cold_mimlow  not run       not run       decision 5.57 ns
+   standard-threshold PMOS             ss_cold_mimlow  not run       not run       decision 4.89 ns
+=====================================  ==============  ============  ============  ===============
+
+The last two were stopped at the decision bench, whose slow low-MIM crossing
+they fail (limit 4 ns).
 
 A netlist with other devices draws other mismatch values for the same seeds,
 and a sigma from 30 samples has a spread of about 13 %, so differences of a
@@ -89,8 +100,10 @@ With the PMOS share near 0.3 at 0.7 V and near 0.2 at 1.1 V, a shift of
 sigma under about 6 mV, against 9.9 mV now, that is about three times the
 PMOS area (7 um2 a device). Each um2 of input gate adds about 6 fF to a
 plate in integration, so that pair adds about 28 fF to each plate, and the
-plate at ss_cold (2.196 pF) would pass the 2.2 pF limit of top_plate, which
-already holds the DAC needed for the range. Within the plate the offset_cm
-row and the 0.7 V sigma row at ss_cold are out of reach for this topology;
-both stand in signoff/pending with their best figures (offset_cm 3.75 mV at
-ss_cold, sigma at 0.7 V 4.47 mV at ss_cold, from the pair as built).
+plate at ss, 125 C, 1.62 V with the high MIM corner (2.1972 pF) would pass
+the 2.2 pF limit of top_plate, which already holds the DAC needed for the
+range. Within the plate the offset_cm row is out of reach for this topology
+and stands in signoff/pending with its best figure (3.28 mV worst at the
+sign-off corners, at ff_hot, from the pair as built). The offset sigma rows
+are met at every corner and crossing (worst 3.75 mV at 0.7 V at ss_cold),
+over the plan's 3.5 mV target at ss_cold and at the slow low-MIM crossing.

@@ -39,3 +39,12 @@ abstol=1e-10, rshunt=1e12 and gmin=1e-11; the kickback bench with the same
 but without rshunt. The shunts are 100 GOhm or more and the current tolerance
 is four decades under the FIA's microampere currents. The decision time at
 tt read 1.94 ns before the change and 1.946 ns after.
+
+Supply bench
+------------
+
+In the sign-off run of 2026-12-25 the supply bench (24 us of the whole
+converter) did not finish within signoff's 30-minute time-out, while other
+runs shared the machine. It now takes the decision bench's options; alone
+with three other simulations it finished in 15 min at tt (2.91 uA), and
+checks of its first 6 us took 3.1 min with the options and 3.6 min without.

@@ -38,8 +38,9 @@ the Makefile. The upper levels are SPICE in `netlist/`. The table lists them.
 | dac_array       | cells/dac_array.sch             | 31 MSB units, bridge unit, 31 LSB units of cap_mim_m3_1 (16.4 fF) |
 | dac_driver      | cells/dac_driver.sch            | inverter from VEXC for one bit's bottom plates                   |
 | fia             | cells/fia.sch                   | floating inverter amplifier with C_RES (kit MIM)                 |
-| latch           | cells/latch.sch                 | regenerative latch, clock delay, NAND SR latch                   |
+| latch           | cells/latch.sch                 | regenerative latch, replica-reservoir firing clock, NAND SR latch |
 | comparator      | netlist/comparator.spice        | fia and latch with estimated wire loads                          |
+| comparator_wells| netlist/comparator_wells.spice  | comparator with its well junctions as the kit's diode models     |
 | onager_analog   | netlist/onager_analog.spice     | the whole analog core with estimated wire loads                  |
 | sar_logic       | rtl/sar_logic.sv                | 16-cycle frame, SAR register, output register                    |
 
@@ -72,42 +73,63 @@ of RST_N is a valid conversion.
 ## 4. Results
 
 The figures below come from one run of `signoff run signoff/onager.toml`
-(25 December 2026, 10 minutes on 8 cores) at tt, ss_cold and ff_hot. Every
-figure is from the schematic, with estimated wire loads and no layout
-extracted. Mismatch rows use 30 fixed-seed samples. The noise figure is an
-estimate from .noise over the decision window, because ngspice has no
-periodic noise analysis.
+(25 December 2026, commit "Kick compensation dropped for the plate", 36
+minutes on 8 cores shared with other simulations) at tt, ss_cold and ff_hot,
+except the supply current, which that run's time-out cut off and which comes
+from `signoff sim signoff/onager.toml supply --corner tt` on the same day with
+the bench's present solver options. Every figure is from the schematic, with
+the well junctions of the comparator as the kit's diode models, estimated
+wire loads, and no layout extracted: the comparator is not drawn yet.
+Mismatch rows use 30 fixed-seed samples; the locked offset_sigma row is
+judged at tt, the project's own rows at 0.7 V and 1.1 V at every corner
+(their figures here are the sample sigmas of the same run's 90 samples). The noise figure is an estimate from
+.noise over the decision window, because ngspice has no periodic noise
+analysis.
 
 | Row                  | Limit       | Worst      | Where               | Range over the run | Status                 |
 |----------------------|-------------|------------|---------------------|--------------------|------------------------|
-| noise                | ≤ 300 µV    | 297.1 µV   | ff_hot              | 257.8 to 297.1     | met                    |
-| noise_stretch        | ≤ 200 µV    | 297.1 µV   | ff_hot              | 257.8 to 297.1     | missed (stretch)       |
-| offset_sigma         | ≤ 4 mV      | 3.66 mV    | tt, 30 samples      |                    | met                    |
-| offset_sigma_stretch | ≤ 2 mV      | 3.66 mV    | tt, 30 samples      |                    | missed (stretch)       |
-| offset_cm            | ≤ 1.5 mV    | 3.16 mV    | ss_cold, sample 8   | 0.04 to 3.16       | missed, 8 of 90 over   |
-| decision_time        | ≤ 4 ns      | 3.57 ns    | ss_cold             | 2.04 to 3.57       | met                    |
-| top_plate            | ≤ 2.2 pF    | 2.152 pF   | ss_cold             | 1.965 to 2.152     | met                    |
-| step                 | ≤ 1 fF      | 0.994 fF   | tt                  |                    | met                    |
-| range                | ≥ 500 fF    | 440.4 fF   | ff_hot              | 440.4 to 579.6     | missed                 |
+| noise                | ≤ 300 µV    | 236.4 µV   | ff_hot              | 201.3 to 236.4     | met                    |
+| noise_stretch        | ≤ 200 µV    | 236.4 µV   | ff_hot              | 201.3 to 236.4     | missed (stretch)       |
+| offset_sigma         | ≤ 4 mV      | 2.69 mV    | tt, 30 samples      |                    | met                    |
+| offset_sigma_stretch | ≤ 2 mV      | 2.69 mV    | tt, 30 samples      |                    | missed (stretch)       |
+| offset_sigma_0p7 (own) | ≤ 4 mV    | 3.75 mV    | ss_cold, 30 samples | 2.71 to 3.75       | met                    |
+| offset_sigma_1p1 (own) | ≤ 4 mV    | 2.92 mV    | ss_cold, 30 samples | 2.52 to 2.92       | met                    |
+| offset_cm            | ≤ 1.5 mV    | 3.28 mV    | ff_hot, sample 22   | 0.08 to 3.28       | missed, 30 of 90 over  |
+| decision_time        | ≤ 4 ns      | 2.73 ns    | ss_cold             | 1.72 to 2.73       | met                    |
+| kickback (own)       | ≤ 0.25 LSB  | 3.33 LSB   | ff_hot              | 0.60 to 3.33       | missed                 |
+| top_plate            | ≤ 2.2 pF    | 2.183 pF   | ss_cold             | 2.003 to 2.183     | met                    |
+| step                 | ≤ 1 fF      | 0.988 fF   | tt                  |                    | met                    |
+| range                | ≥ 500 fF    | 437.4 fF   | ff_hot              | 437.4 to 577.4     | missed                 |
 | conversion_typical   | ≤ 2 LSB     | 1 LSB      | tt                  |                    | met                    |
-| conversion           | ≤ 2 LSB     | 1 LSB      | tt                  | 0 to 1             | met                    |
-| supply_current       | ≤ 15 µA     | 2.37 µA    | tt                  |                    | met                    |
+| conversion           | ≤ 2 LSB     | 1 LSB      | tt, ss_cold, ff_hot | 1 to 1             | met                    |
+| supply_current       | ≤ 15 µA     | 2.91 µA    | tt                  |                    | met                    |
 | model_inl            | ≤ 1.5 LSB   |            |                     |                    | not built              |
 | model_agreement      | ≤ 1 LSB     |            |                     |                    | not built              |
 | logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | 0 |  |  |              | not built              |
 
+The decision time at the six crossings of the specification's ranges runs
+from 1.71 ns to 3.16 ns, the noise from 177 µV to 257 µV, the top plate up to
+2.197 pF and the offset sigma up to 3.69 mV; the offset shift reaches 3.75 mV
+and the range falls to 438 fF at the low-MIM crossings. All crossing runs
+are listed in `doc/crossings.rst`, and the cases that missed at a crossing
+are rows of `signoff/crossings.toml`.
+
 The range at ff_hot is short because the kit's low-MIM corner shrinks the
 unit by 17 %. Reaching ±500 fF there needs a unit of about 19.5 fF, which puts
-the plate of the high-MIM corner over 2.2 pF, so the range is held at ±440 fF
+the plate of the high-MIM corner over 2.2 pF, so the range is held at ±437 fF
 over process and the gain is left to the system calibration. The attempts to
 close it are recorded in `doc/failures/range-low-mim.rst`. The offset shift
-over common mode at ss_cold comes from the low-threshold PMOS of the FIA input
-pair, which the headroom at 1.62 V and -40 C requires. Both stand in
-`signoff/pending`, with the parts not built yet: the real-number model, the
-logic testbench and flow, the drawn comparator with its configuration of kind
-analog, and three of the four planted faults. The run of each block's
-shortest bench at the crossings of the specification's ranges has not been
-made yet.
+over common mode comes from the low-threshold PMOS of the FIA input pair,
+which the headroom at 1.62 V and -40 C requires, and more PMOS area would
+pass the plate limit (`doc/failures/fia-cm-shift-ss-cold.rst`). The kick of
+the comparator on the plates of a ±500 fF bridge is a gain error of about
+one LSB at the ends of the range; a compensation that met the plan's 0.25 LSB
+put the plate over 2.2 pF at two crossings and was removed
+(`doc/failures/comparator-kickback.rst`). These stand in `signoff/pending`,
+with the parts not built yet: the drawn comparator with its configuration of
+kind analog, which waits for the comparator's schematic to meet its targets,
+the real-number model, the logic testbench and flow, and three of the four
+planted faults.
 
 ## 5. Sign-off
 
