@@ -72,12 +72,10 @@ of RST_N is a valid conversion.
 
 ## 4. Results
 
-The figures below come from one run of `signoff run signoff/onager.toml`
-(25 December 2026, commit "Kick compensation dropped for the plate", 36
-minutes on 8 cores shared with other simulations) at tt, ss_cold and ff_hot,
-except the supply current, which that run's time-out cut off and which comes
-from `signoff sim signoff/onager.toml supply --corner tt` on the same day with
-the bench's present solver options. Every figure is from the schematic, with
+The figures below come from one run of `.ci/run` on a clean clone with an
+empty HOME (25 December 2026, commit "Offset sigma rows at every corner",
+24 minutes on 8 cores), whose `signoff run signoff/onager.toml` judged them
+at tt, ss_cold and ff_hot. Every figure is from the schematic, with
 the well junctions of the comparator as the kit's diode models, estimated
 wire loads, and no layout extracted: the comparator is not drawn yet.
 Mismatch rows use 30 fixed-seed samples; the locked offset_sigma row is
