@@ -42,6 +42,7 @@ xdut inp inn clk qp qn vdd vss comparator_wells
 xlp  qp vss vss vdd vdd qp_b sky130_fd_sc_hd__inv_1
 xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
 
+* tolerances for the idle phase: doc/failures/gear-idle-timestep.rst
 .options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12 gmin=1e-11
 * FIA and latch inner nets, for their extremes
 .save v(qp) v(qn) v(clk) v(xdut.rt) v(xdut.rb) v(xdut.xcore.outp) v(xdut.xcore.outn)

@@ -159,7 +159,7 @@ C {lab_pin.sym} 220 870 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 180 900 0 0 {name=l94 lab=LN}
 C {lab_pin.sym} 220 930 0 0 {name=l95 lab=BN}
 C {lab_pin.sym} 220 900 0 0 {name=l96 lab=VDD}
-T {twice minimum: the latch nodes drive the SR path sooner} 250 880 0 0 0.2 0.2 {}
+T {W=1.68, twice the first cut: the latch nodes drive the SR path sooner} 250 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1050 0 0 {name=MBN2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1020 0 0 {name=l97 lab=BN}
 C {lab_pin.sym} 180 1050 0 0 {name=l98 lab=LN}
