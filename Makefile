@@ -3,13 +3,14 @@
 # ============================================================================
 SHELL     := /bin/bash
 PYTHON    ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := exc_switch top_switch dac_array dac_driver fia latch
 NETLISTS  := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists cosim synth setup test convert clean
+.PHONY: all netlists layout layout-plot cosim synth setup test convert clean
 
-all: netlists cosim synth
+all: netlists layout cosim synth
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -24,6 +25,27 @@ build/%.spice: cells/%.sch | build $(HOME)/.xschem
 
 cells/dac_array.sch: cells/gen_dac_array.py
 	$(PYTHON) $< > $@
+
+# ----------------------------------------------------------------------------
+# Comparator layout
+# ----------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/comparator.mag
+
+# Magic exits 0 after a script error, so the log is checked too
+build/layout/comparator.mag: layout/comparator.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl \
+	  > comparator.log 2>&1 || { cat comparator.log; exit 1; }
+	@! grep -qi 'error' build/layout/comparator.log || { cat build/layout/comparator.log; rm -f $@; exit 1; }
+	@test -f $@ || { cat build/layout/comparator.log; echo "magic wrote no $@"; exit 1; }
+
+# picture of the drawn core for the docs, from the GDS that signoff writes
+layout-plot: layout
+	signoff extract signoff/comparator.toml comparator
+	$(PYTHON_EXE) layout/plot_layout.py build/extracted/comparator.gds doc/figures/comparator_layout.png
 
 # ----------------------------------------------------------------------------
 # SAR logic

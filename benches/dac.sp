@@ -136,7 +136,8 @@ vrb xh.xcmp.rb 0 0
 .csparam dvstep = {dvstep}
 .csparam vexc_v = {vexc_v}
 
-.options method=gear reltol=1e-5 abstol=1e-15 chgtol=1e-18
+* tolerances for the extracted comparator: doc/failures/gear-idle-timestep.rst
+.options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17 gmin=1e-11
 .tran 1n 7.3u
 
 .control

@@ -46,11 +46,11 @@ xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
 .options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12 gmin=1e-11
 * FIA and latch inner nets, for their extremes
 .save v(qp) v(qn) v(clk) v(xdut.rt) v(xdut.rb) v(xdut.xcore.outp) v(xdut.xcore.outn)
-+ v(xdut.xcore.xfia.sp) v(xdut.xcore.xfia.sn) v(xdut.xcore.xfia.clkb) v(xdut.xcore.xfia.clk2)
-+ v(xdut.xcore.xlatch.clkd) v(xdut.xcore.xlatch.rtr) v(xdut.xcore.xlatch.sr) v(xdut.xcore.xlatch.d1)
-+ v(xdut.xcore.xlatch.d2) v(xdut.xcore.xlatch.ln) v(xdut.xcore.xlatch.lp) v(xdut.xcore.xlatch.di1)
-+ v(xdut.xcore.xlatch.di2) v(xdut.xcore.xlatch.t) v(xdut.xcore.xlatch.bn) v(xdut.xcore.xlatch.bp)
-+ v(xdut.xcore.xlatch.sn) v(xdut.xcore.xlatch.sp)
++ v(xdut.xcore.xfia_sp) v(xdut.xcore.xfia_sn) v(xdut.xcore.xfia_clkb) v(xdut.xcore.xfia_clk2)
++ v(xdut.xcore.xlatch_clkd) v(xdut.xcore.xlatch_rtr) v(xdut.xcore.xlatch_sr) v(xdut.xcore.xlatch_d1)
++ v(xdut.xcore.xlatch_d2) v(xdut.xcore.xlatch_ln) v(xdut.xcore.xlatch_lp) v(xdut.xcore.xlatch_di1)
++ v(xdut.xcore.xlatch_di2) v(xdut.xcore.xlatch_t) v(xdut.xcore.xlatch_bn) v(xdut.xcore.xlatch_bp)
++ v(xdut.xcore.xlatch_sn) v(xdut.xcore.xlatch_sp)
 .tran 0.5n 3.75u
 
 * ----------------------------------------------------------------------------
@@ -62,8 +62,8 @@ xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
 run
 let half = supply / 2
 * a failed measure keeps the preset value, which the check below catches
-let sp_drop = v(xdut.rt) - v(xdut.xcore.xfia.sp)
-let sn_drop = v(xdut.xcore.xfia.sn) - v(xdut.rb)
+let sp_drop = v(xdut.rt) - v(xdut.xcore.xfia_sp)
+let sn_drop = v(xdut.xcore.xfia_sn) - v(xdut.rb)
 set names = ( )
 foreach c p_0p7 n_0p7 n_1p1 p_1p1
   set names = ( $names t_clk_$c t_out_$c t_fire_$c v_top_$c v_bottom_$c m7_$c m8_$c )
@@ -73,32 +73,32 @@ foreach name $names
 end
 meas tran t_clk_p_0p7 when v(clk)=$&half rise=1 from=927.5n to=1250n
 meas tran t_out_p_0p7 when v(qp)=$&half rise=1 from=927.5n to=1250n
-meas tran t_fire_p_0p7 when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=927.5n to=1250n
-meas tran v_top_p_0p7 find v(xdut.rt) when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=927.5n to=1250n
-meas tran v_bottom_p_0p7 find v(xdut.rb) when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=927.5n to=1250n
-meas tran m7_p_0p7 find sp_drop when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=927.5n to=1250n
-meas tran m8_p_0p7 find sn_drop when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=927.5n to=1250n
+meas tran t_fire_p_0p7 when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=927.5n to=1250n
+meas tran v_top_p_0p7 find v(xdut.rt) when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=927.5n to=1250n
+meas tran v_bottom_p_0p7 find v(xdut.rb) when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=927.5n to=1250n
+meas tran m7_p_0p7 find sp_drop when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=927.5n to=1250n
+meas tran m8_p_0p7 find sn_drop when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=927.5n to=1250n
 meas tran t_clk_n_0p7 when v(clk)=$&half rise=1 from=1552.5n to=1875n
 meas tran t_out_n_0p7 when v(qn)=$&half rise=1 from=1552.5n to=1875n
-meas tran t_fire_n_0p7 when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=1552.5n to=1875n
-meas tran v_top_n_0p7 find v(xdut.rt) when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=1552.5n to=1875n
-meas tran v_bottom_n_0p7 find v(xdut.rb) when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=1552.5n to=1875n
-meas tran m7_n_0p7 find sp_drop when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=1552.5n to=1875n
-meas tran m8_n_0p7 find sn_drop when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=1552.5n to=1875n
+meas tran t_fire_n_0p7 when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=1552.5n to=1875n
+meas tran v_top_n_0p7 find v(xdut.rt) when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=1552.5n to=1875n
+meas tran v_bottom_n_0p7 find v(xdut.rb) when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=1552.5n to=1875n
+meas tran m7_n_0p7 find sp_drop when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=1552.5n to=1875n
+meas tran m8_n_0p7 find sn_drop when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=1552.5n to=1875n
 meas tran t_clk_n_1p1 when v(clk)=$&half rise=1 from=2802.5n to=3125n
 meas tran t_out_n_1p1 when v(qn)=$&half rise=1 from=2802.5n to=3125n
-meas tran t_fire_n_1p1 when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=2802.5n to=3125n
-meas tran v_top_n_1p1 find v(xdut.rt) when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=2802.5n to=3125n
-meas tran v_bottom_n_1p1 find v(xdut.rb) when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=2802.5n to=3125n
-meas tran m7_n_1p1 find sp_drop when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=2802.5n to=3125n
-meas tran m8_n_1p1 find sn_drop when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=2802.5n to=3125n
+meas tran t_fire_n_1p1 when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=2802.5n to=3125n
+meas tran v_top_n_1p1 find v(xdut.rt) when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=2802.5n to=3125n
+meas tran v_bottom_n_1p1 find v(xdut.rb) when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=2802.5n to=3125n
+meas tran m7_n_1p1 find sp_drop when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=2802.5n to=3125n
+meas tran m8_n_1p1 find sn_drop when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=2802.5n to=3125n
 meas tran t_clk_p_1p1 when v(clk)=$&half rise=1 from=3427.5n to=3750n
 meas tran t_out_p_1p1 when v(qp)=$&half rise=1 from=3427.5n to=3750n
-meas tran t_fire_p_1p1 when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=3427.5n to=3750n
-meas tran v_top_p_1p1 find v(xdut.rt) when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=3427.5n to=3750n
-meas tran v_bottom_p_1p1 find v(xdut.rb) when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=3427.5n to=3750n
-meas tran m7_p_1p1 find sp_drop when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=3427.5n to=3750n
-meas tran m8_p_1p1 find sn_drop when v(xdut.xcore.xlatch.clkd)=$&half rise=1 from=3427.5n to=3750n
+meas tran t_fire_p_1p1 when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=3427.5n to=3750n
+meas tran v_top_p_1p1 find v(xdut.rt) when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=3427.5n to=3750n
+meas tran v_bottom_p_1p1 find v(xdut.rb) when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=3427.5n to=3750n
+meas tran m7_p_1p1 find sp_drop when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=3427.5n to=3750n
+meas tran m8_p_1p1 find sn_drop when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=3427.5n to=3750n
 let failed = 0
 foreach name $names
   if $name >= 1e99
@@ -169,12 +169,12 @@ let fia_outn_min_v = vecmin(v(xdut.xcore.outn))
 let fia_outn_max_v = vecmax(v(xdut.xcore.outn))
 echo "fia_outn_min_v = $&fia_outn_min_v"
 echo "fia_outn_max_v = $&fia_outn_max_v"
-let fia_sp_min_v = vecmin(v(xdut.xcore.xfia.sp))
-let fia_sp_max_v = vecmax(v(xdut.xcore.xfia.sp))
+let fia_sp_min_v = vecmin(v(xdut.xcore.xfia_sp))
+let fia_sp_max_v = vecmax(v(xdut.xcore.xfia_sp))
 echo "fia_sp_min_v = $&fia_sp_min_v"
 echo "fia_sp_max_v = $&fia_sp_max_v"
-let fia_sn_min_v = vecmin(v(xdut.xcore.xfia.sn))
-let fia_sn_max_v = vecmax(v(xdut.xcore.xfia.sn))
+let fia_sn_min_v = vecmin(v(xdut.xcore.xfia_sn))
+let fia_sn_max_v = vecmax(v(xdut.xcore.xfia_sn))
 echo "fia_sn_min_v = $&fia_sn_min_v"
 echo "fia_sn_max_v = $&fia_sn_max_v"
 let fia_rt_min_v = vecmin(v(xdut.rt))
@@ -185,68 +185,68 @@ let fia_rb_min_v = vecmin(v(xdut.rb))
 let fia_rb_max_v = vecmax(v(xdut.rb))
 echo "fia_rb_min_v = $&fia_rb_min_v"
 echo "fia_rb_max_v = $&fia_rb_max_v"
-let fia_clkb_min_v = vecmin(v(xdut.xcore.xfia.clkb))
-let fia_clkb_max_v = vecmax(v(xdut.xcore.xfia.clkb))
+let fia_clkb_min_v = vecmin(v(xdut.xcore.xfia_clkb))
+let fia_clkb_max_v = vecmax(v(xdut.xcore.xfia_clkb))
 echo "fia_clkb_min_v = $&fia_clkb_min_v"
 echo "fia_clkb_max_v = $&fia_clkb_max_v"
-let fia_clk2_min_v = vecmin(v(xdut.xcore.xfia.clk2))
-let fia_clk2_max_v = vecmax(v(xdut.xcore.xfia.clk2))
+let fia_clk2_min_v = vecmin(v(xdut.xcore.xfia_clk2))
+let fia_clk2_max_v = vecmax(v(xdut.xcore.xfia_clk2))
 echo "fia_clk2_min_v = $&fia_clk2_min_v"
 echo "fia_clk2_max_v = $&fia_clk2_max_v"
-let latch_clkd_min_v = vecmin(v(xdut.xcore.xlatch.clkd))
-let latch_clkd_max_v = vecmax(v(xdut.xcore.xlatch.clkd))
+let latch_clkd_min_v = vecmin(v(xdut.xcore.xlatch_clkd))
+let latch_clkd_max_v = vecmax(v(xdut.xcore.xlatch_clkd))
 echo "latch_clkd_min_v = $&latch_clkd_min_v"
 echo "latch_clkd_max_v = $&latch_clkd_max_v"
-let latch_rtr_min_v = vecmin(v(xdut.xcore.xlatch.rtr))
-let latch_rtr_max_v = vecmax(v(xdut.xcore.xlatch.rtr))
+let latch_rtr_min_v = vecmin(v(xdut.xcore.xlatch_rtr))
+let latch_rtr_max_v = vecmax(v(xdut.xcore.xlatch_rtr))
 echo "latch_rtr_min_v = $&latch_rtr_min_v"
 echo "latch_rtr_max_v = $&latch_rtr_max_v"
-let latch_sr_min_v = vecmin(v(xdut.xcore.xlatch.sr))
-let latch_sr_max_v = vecmax(v(xdut.xcore.xlatch.sr))
+let latch_sr_min_v = vecmin(v(xdut.xcore.xlatch_sr))
+let latch_sr_max_v = vecmax(v(xdut.xcore.xlatch_sr))
 echo "latch_sr_min_v = $&latch_sr_min_v"
 echo "latch_sr_max_v = $&latch_sr_max_v"
-let latch_d1_min_v = vecmin(v(xdut.xcore.xlatch.d1))
-let latch_d1_max_v = vecmax(v(xdut.xcore.xlatch.d1))
+let latch_d1_min_v = vecmin(v(xdut.xcore.xlatch_d1))
+let latch_d1_max_v = vecmax(v(xdut.xcore.xlatch_d1))
 echo "latch_d1_min_v = $&latch_d1_min_v"
 echo "latch_d1_max_v = $&latch_d1_max_v"
-let latch_d2_min_v = vecmin(v(xdut.xcore.xlatch.d2))
-let latch_d2_max_v = vecmax(v(xdut.xcore.xlatch.d2))
+let latch_d2_min_v = vecmin(v(xdut.xcore.xlatch_d2))
+let latch_d2_max_v = vecmax(v(xdut.xcore.xlatch_d2))
 echo "latch_d2_min_v = $&latch_d2_min_v"
 echo "latch_d2_max_v = $&latch_d2_max_v"
-let latch_ln_min_v = vecmin(v(xdut.xcore.xlatch.ln))
-let latch_ln_max_v = vecmax(v(xdut.xcore.xlatch.ln))
+let latch_ln_min_v = vecmin(v(xdut.xcore.xlatch_ln))
+let latch_ln_max_v = vecmax(v(xdut.xcore.xlatch_ln))
 echo "latch_ln_min_v = $&latch_ln_min_v"
 echo "latch_ln_max_v = $&latch_ln_max_v"
-let latch_lp_min_v = vecmin(v(xdut.xcore.xlatch.lp))
-let latch_lp_max_v = vecmax(v(xdut.xcore.xlatch.lp))
+let latch_lp_min_v = vecmin(v(xdut.xcore.xlatch_lp))
+let latch_lp_max_v = vecmax(v(xdut.xcore.xlatch_lp))
 echo "latch_lp_min_v = $&latch_lp_min_v"
 echo "latch_lp_max_v = $&latch_lp_max_v"
-let latch_di1_min_v = vecmin(v(xdut.xcore.xlatch.di1))
-let latch_di1_max_v = vecmax(v(xdut.xcore.xlatch.di1))
+let latch_di1_min_v = vecmin(v(xdut.xcore.xlatch_di1))
+let latch_di1_max_v = vecmax(v(xdut.xcore.xlatch_di1))
 echo "latch_di1_min_v = $&latch_di1_min_v"
 echo "latch_di1_max_v = $&latch_di1_max_v"
-let latch_di2_min_v = vecmin(v(xdut.xcore.xlatch.di2))
-let latch_di2_max_v = vecmax(v(xdut.xcore.xlatch.di2))
+let latch_di2_min_v = vecmin(v(xdut.xcore.xlatch_di2))
+let latch_di2_max_v = vecmax(v(xdut.xcore.xlatch_di2))
 echo "latch_di2_min_v = $&latch_di2_min_v"
 echo "latch_di2_max_v = $&latch_di2_max_v"
-let latch_t_min_v = vecmin(v(xdut.xcore.xlatch.t))
-let latch_t_max_v = vecmax(v(xdut.xcore.xlatch.t))
+let latch_t_min_v = vecmin(v(xdut.xcore.xlatch_t))
+let latch_t_max_v = vecmax(v(xdut.xcore.xlatch_t))
 echo "latch_t_min_v = $&latch_t_min_v"
 echo "latch_t_max_v = $&latch_t_max_v"
-let latch_bn_min_v = vecmin(v(xdut.xcore.xlatch.bn))
-let latch_bn_max_v = vecmax(v(xdut.xcore.xlatch.bn))
+let latch_bn_min_v = vecmin(v(xdut.xcore.xlatch_bn))
+let latch_bn_max_v = vecmax(v(xdut.xcore.xlatch_bn))
 echo "latch_bn_min_v = $&latch_bn_min_v"
 echo "latch_bn_max_v = $&latch_bn_max_v"
-let latch_bp_min_v = vecmin(v(xdut.xcore.xlatch.bp))
-let latch_bp_max_v = vecmax(v(xdut.xcore.xlatch.bp))
+let latch_bp_min_v = vecmin(v(xdut.xcore.xlatch_bp))
+let latch_bp_max_v = vecmax(v(xdut.xcore.xlatch_bp))
 echo "latch_bp_min_v = $&latch_bp_min_v"
 echo "latch_bp_max_v = $&latch_bp_max_v"
-let latch_sn_min_v = vecmin(v(xdut.xcore.xlatch.sn))
-let latch_sn_max_v = vecmax(v(xdut.xcore.xlatch.sn))
+let latch_sn_min_v = vecmin(v(xdut.xcore.xlatch_sn))
+let latch_sn_max_v = vecmax(v(xdut.xcore.xlatch_sn))
 echo "latch_sn_min_v = $&latch_sn_min_v"
 echo "latch_sn_max_v = $&latch_sn_max_v"
-let latch_sp_min_v = vecmin(v(xdut.xcore.xlatch.sp))
-let latch_sp_max_v = vecmax(v(xdut.xcore.xlatch.sp))
+let latch_sp_min_v = vecmin(v(xdut.xcore.xlatch_sp))
+let latch_sp_max_v = vecmax(v(xdut.xcore.xlatch_sp))
 echo "latch_sp_min_v = $&latch_sp_min_v"
 echo "latch_sp_max_v = $&latch_sp_max_v"
 .endc

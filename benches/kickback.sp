@@ -155,7 +155,7 @@ xneg vdd vexc vss s_rst s_elo s_ehi s_clk bridge_frame imbalance={-d_c} code={co
 * ----------------------------------------------------------------------------
 .control
 * the latch's firing clock inside each bridge_frame
-set firing = xa.xcmp.xcore.xlatch.clkd
+set firing = xa.xcmp.xcore.xlatch_clkd
 save v(xpos.top_p) v(xpos.top_n) v(xneg.top_p) v(xneg.top_n) v(xpos.$firing) v(xneg.$firing)
 let half = supply / 2
 

@@ -78,6 +78,13 @@ lh_on h_on xnz.xcore.outn    1n
 iprobe_p 0 xnz.xcore.outp dc 0 ac 0
 iprobe_n 0 xnz.xcore.outn dc 0 ac 0
 
+* the latch inside is enabled while the clock is high, so its regenerating
+* nodes are held too, at the same points as the latch alone below
+lh_nln  h_ln xnz.xcore.xlatch_ln  1n
+lh_nlp  h_ln xnz.xcore.xlatch_lp  1n
+lh_ndi1 h_di xnz.xcore.xlatch_di1 1n
+lh_ndi2 h_di xnz.xcore.xlatch_di2 1n
+
 * ----------------------------------------------------------------------------
 * Latch alone at its firing point for .noise
 * ----------------------------------------------------------------------------
@@ -98,8 +105,8 @@ lh_di2 h_di xlz.di2 1n
 
 .options method=gear reltol=1e-4
 .save v(qp) v(qn) v(clk) v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.rt) v(xdut.rb)
-+ v(xdut.xcore.xfia.clk2) v(xdut.xcore.xlatch.clkd) v(xdut.xcore.xlatch.ln) v(xdut.xcore.xlatch.lp)
-+ v(xdut.xcore.xlatch.di1) v(xdut.xcore.xlatch.di2)
++ v(xdut.xcore.xfia_clk2) v(xdut.xcore.xlatch_clkd) v(xdut.xcore.xlatch_ln) v(xdut.xcore.xlatch_lp)
++ v(xdut.xcore.xlatch_di1) v(xdut.xcore.xlatch_di2)
 
 .control
 let half = supply / 2
@@ -116,21 +123,21 @@ set window_measures = ( t_start_1 t_fire_1 t_start_2 t_fire_2 t_latch_1 d_fire_1
 foreach name $window_measures
   let $name = 1e99
 end
-meas tran t_start_1 when v(xdut.xcore.xfia.clk2)=$&half rise=1
-meas tran t_fire_1  when v(xdut.xcore.xlatch.clkd)=$&half rise=1
-meas tran t_start_2 when v(xdut.xcore.xfia.clk2)=$&half rise=2
-meas tran t_fire_2  when v(xdut.xcore.xlatch.clkd)=$&half rise=2
-meas tran t_latch_1 when v(xdut.xcore.xlatch.ln)=$&half fall=1
+meas tran t_start_1 when v(xdut.xcore.xfia_clk2)=$&half rise=1
+meas tran t_fire_1  when v(xdut.xcore.xlatch_clkd)=$&half rise=1
+meas tran t_start_2 when v(xdut.xcore.xfia_clk2)=$&half rise=2
+meas tran t_fire_2  when v(xdut.xcore.xlatch_clkd)=$&half rise=2
+meas tran t_latch_1 when v(xdut.xcore.xlatch_ln)=$&half fall=1
 meas tran d_fire_1  find dout at=$&t_fire_1
 meas tran d_fire_2  find dout at=$&t_fire_2
 meas tran v_top     find v(xdut.rt) at=$&t_fire_1
 meas tran v_bottom  find v(xdut.rb) at=$&t_fire_1
 meas tran cm_fire find v(xdut.xcore.outp) at=$&t_fire_1
 let t_regen = (t_fire_1 + t_latch_1) / 2
-meas tran ln_1  find v(xdut.xcore.xlatch.ln)  at=$&t_regen
-meas tran lp_1  find v(xdut.xcore.xlatch.lp)  at=$&t_regen
-meas tran di1_1 find v(xdut.xcore.xlatch.di1) at=$&t_regen
-meas tran di2_1 find v(xdut.xcore.xlatch.di2) at=$&t_regen
+meas tran ln_1  find v(xdut.xcore.xlatch_ln)  at=$&t_regen
+meas tran lp_1  find v(xdut.xcore.xlatch_lp)  at=$&t_regen
+meas tran di1_1 find v(xdut.xcore.xlatch_di1) at=$&t_regen
+meas tran di2_1 find v(xdut.xcore.xlatch_di2) at=$&t_regen
 foreach name $window_measures
   if $name >= 1e99
     echo "noise: measure $name failed"
@@ -223,6 +230,10 @@ alter lh_ln = 1e6
 alter lh_lp = 1e6
 alter lh_di1 = 1e6
 alter lh_di2 = 1e6
+alter lh_nln = 1e6
+alter lh_nlp = 1e6
+alter lh_ndi1 = 1e6
+alter lh_ndi2 = 1e6
 alter vlz_ck dc = $&supply
 * KLU breaks .noise, so the sparse solver is used from here on
 option sparse

@@ -41,7 +41,7 @@ xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
 
 * tolerances for the idle phase: doc/failures/gear-idle-timestep.rst
 .options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12 gmin=1e-11
-.save v(qp) v(qn) v(clk) v(xdut.rt) v(xdut.rb) v(xdut.xcore.xlatch.clkd)
+.save v(qp) v(qn) v(clk) v(xdut.rt) v(xdut.rb) v(xdut.xcore.xlatch_clkd)
 
 .control
 set span = 20
@@ -87,8 +87,8 @@ tran 20p 12n
 * a failed measure keeps the preset value, which the checks catch
 let v_top = 1e99
 let v_bottom = 1e99
-meas tran v_top find v(xdut.rt) when v(xdut.xcore.xlatch.clkd)=$&half rise=1
-meas tran v_bottom find v(xdut.rb) when v(xdut.xcore.xlatch.clkd)=$&half rise=1
+meas tran v_top find v(xdut.rt) when v(xdut.xcore.xlatch_clkd)=$&half rise=1
+meas tran v_bottom find v(xdut.rb) when v(xdut.xcore.xlatch_clkd)=$&half rise=1
 if v_top >= 1e99
   echo "offset: measure v_top failed"
   let failed = failed + 1

@@ -90,23 +90,23 @@ C {lab_pin.sym} 220 850 0 0 {name=l42 lab=RT}
 T {low-threshold PMOS, about 0.64 V at ss_cold,} 250 830 0 0 0.2 0.2 {}
 T {because a standard PMOS leaves no headroom there} 250 845 0 0 0.2 0.2 {}
 T {W=4, L=0.6: 2.4 um2 buys noise in the pair, not} 250 860 0 0 0.2 0.2 {}
-T {in a longer window; PMOS carries about 0.2 to 0.3 of the offset} 250 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1050 0 0 {name=M10 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {in a longer window} 250 875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1050 0 0 {name=M10 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1020 0 0 {name=l43 lab=OUTN}
 C {lab_pin.sym} 180 1050 0 0 {name=l44 lab=INP}
 C {lab_pin.sym} 220 1080 0 0 {name=l45 lab=SN}
 C {lab_pin.sym} 220 1050 0 0 {name=l46 lab=RB}
-T {standard NMOS for its 3.36 mV um matching} 250 1030 0 0 0.2 0.2 {}
-T {body on RB (isolated p-well), so the pair} 250 1045 0 0 0.2 0.2 {}
-T {has no body effect and floats with C_RES} 250 1060 0 0 0.2 0.2 {}
-T {W=8, L=0.5: 4 um2, the main gm and the lowest mismatch} 250 1075 0 0 0.2 0.2 {}
+T {low-threshold NMOS: well on at 0.7 V at ss_cold, which took the} 250 1030 0 0 0.2 0.2 {}
+T {worst offset shift there from 3.16 mV to 1.37 mV; body on RB (isolated p-well),} 250 1045 0 0 0.2 0.2 {}
+T {so the pair has no body effect and floats with C_RES} 250 1060 0 0 0.2 0.2 {}
+T {W=8, L=0.5: 4 um2, the main gm; W=10 took the schematic offset shift at ff_hot from 1.76 to 1.45 mV but put the extracted plate at ss, 125 C, 1.62 V over 2.2 pF} 250 1075 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 850 0 0 {name=M11 L=0.6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 820 0 0 {name=l47 lab=SP}
 C {lab_pin.sym} 880 850 0 0 {name=l48 lab=INN}
 C {lab_pin.sym} 920 880 0 0 {name=l49 lab=OUTP}
 C {lab_pin.sym} 920 850 0 0 {name=l50 lab=RT}
 T {same as M9} 950 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1050 0 0 {name=M12 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1050 0 0 {name=M12 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1020 0 0 {name=l51 lab=OUTP}
 C {lab_pin.sym} 880 1050 0 0 {name=l52 lab=INN}
 C {lab_pin.sym} 920 1080 0 0 {name=l53 lab=SN}
@@ -125,12 +125,14 @@ C {lab_pin.sym} 580 1300 0 0 {name=l60 lab=CLKB}
 C {lab_pin.sym} 620 1330 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 620 1300 0 0 {name=l62 lab=VSS}
 T {same as M13} 650 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1300 0 0 {name=C2 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1300 0 0 {name=C2 model=cap_mim_m3_1 W=5.2 L=7.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1270 0 0 {name=l63 lab=OUTP}
 C {lab_pin.sym} 1000 1330 0 0 {name=l64 lab=CLK2}
 T {MIM kick from CLK2 lifts OUTP towards VDD/2; the firing level is} 1050 1280 0 0 0.2 0.2 {}
 T {the ratio C2 to C2 + C4 + the node, capacitors of one kind} 1050 1295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1300 0 0 {name=C3 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
+T {5.2 x 7.4: the drawn node carries about 18 fF of wiring, which at 5.2 x 5.2 left the latch inputs} 1050 1310 0 0 0.2 0.2 {}
+T {at 0.70 V at ss_cold and 1.1 V, and the extracted decision at 5.5 ns} 1050 1325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1300 0 0 {name=C3 model=cap_mim_m3_1 W=5.2 L=7.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1270 0 0 {name=l65 lab=OUTN}
 C {lab_pin.sym} 1400 1330 0 0 {name=l66 lab=CLK2}
 T {same as C2} 1450 1280 0 0 0.2 0.2 {}

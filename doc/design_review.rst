@@ -110,9 +110,9 @@ crossings of the specification's ranges; a second reading of the revised
 plan added C10 to C14. The table gives each finding with its failing case,
 the fix made here or the reason for none, and the run or test that covers
 it. "The sign-off run" is ``signoff run signoff/onager.toml`` of
-2026-12-25 at tt, ss_cold and ff_hot, whose figures the README's results
-table gives; the crossing runs are listed in doc/crossings.rst. Every figure
-is from the schematic; the comparator is not drawn yet.
+2026-12-25 at tt, ss_cold and ff_hot, on the drawn and extracted comparator,
+whose figures the README's results table gives; the crossing runs, also
+extracted, are listed in doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -129,27 +129,34 @@ is from the schematic; the comparator is not drawn yet.
      - The latch fires from a strong last stage (4 um / 2 um) driven by the
        droop of a replica reservoir (doc/failures/replica-firing-clock.rst);
        the integration nodes' firing level is set by the MIM kick capacitor
-       against a MIM load capacitor. 3.16 ns at that crossing, the worst
-       over the corners and crossings (2.73 ns at ss_cold).
-     - decision bench at every corner (sign-off run) and every crossing;
-       the slow low-MIM crossing is a row of signoff/crossings.toml.
+       against a MIM load capacitor. The extraction added 18 fF of wiring to
+       each integration node and 5.52 ns at ss_cold, so the kick capacitor
+       grew to 5.2 x 7.4 um (doc/failures/decision-extracted.rst): extracted,
+       3.72 ns at ss, 125 C, 1.62 V and 3.54 ns at the slow low-MIM crossing,
+       over the plan's 3.2 ns target and under the 4 ns limit.
+     - decision bench at every corner (sign-off run, and the decision_time row
+       of signoff/comparator.toml) and every crossing; the slow low-MIM
+       crossing is a row of signoff/crossings.toml.
    * - C2
      - Noise 304 uV and 303 uV at the high-MIM crossings, 297 uV at ff_hot.
-     - The noise is bought in the input pair (PMOS 4 um by 0.6 um, NMOS 8 um
-       by 0.5 um) and a larger C_RES (1.2 pF), not in a longer window. The
-       plan's 250 uV target is met at the three corners (236.4 uV worst, at
-       ff_hot) and at five crossings; at ff, 125 C, 1.62 V the schematic
-       reads 256.9 uV (doc/crossings.rst), under the 300 uV limit.
+     - The noise is bought in the input pair (PMOS 4 um by 0.6 um, a
+       low-threshold NMOS 8 um by 0.5 um) and a larger C_RES (1.2 pF), not
+       in a longer window. Extracted, the plan's 250 uV target is met at the
+       three corners (197.0 uV worst, at ff_hot) and at every crossing
+       (210.0 uV worst, at ff, 125 C, 1.62 V; doc/crossings.rst).
      - noise bench at every corner and crossing; the two hot crossings of
        the first cut are rows of signoff/crossings.toml.
    * - C3
      - offset_cm 3.16 mV at ss_cold; the well junctions of the floating
        plates were missing.
-     - The junctions are the kit's diode models at the planned well areas in
-       netlist/comparator_wells.spice, the deep n-well tied to VDD, with the
-       C_RES plate estimate. The row is not met: three attempts and the
-       analysis are in doc/failures/fia-cm-shift-ss-cold.rst, and it stands
-       in signoff/pending with its figure.
+     - The junctions are the kit's diode models at the drawn well areas in
+       netlist/comparator_wells.spice, the deep n-well tied to VDD. A
+       low-threshold input NMOS met 1.5 mV at the three corners on the
+       schematic (1.45 mV worst with W = 10 um), but the kick capacitor that
+       the extracted decision time needs, and the drawn wells, took it back
+       over; the attempts and the analysis are in
+       doc/failures/fia-cm-shift-ss-cold.rst, and the row stands in
+       signoff/pending with its figure.
      - offset bench, 30 samples, every corner (sign-off run); the slow
        low-MIM crossing as a row of signoff/crossings.toml.
    * - C4
@@ -160,15 +167,17 @@ is from the schematic; the comparator is not drawn yet.
        found (SP's step and the output kick through the pair's gate
        capacitance); a compensation that met 0.25 LSB where the bridge is in
        range cost 14 fF of plate and broke top_plate at two crossings, so it
-       was removed (doc/failures/comparator-kickback.rst). The model is to
-       carry the measured kick.
+       was removed (doc/failures/comparator-kickback.rst). The low-threshold
+       input NMOS made the kick larger; the conversion rows still hold. The
+       model is to carry the measured kick.
      - kickback row of onager.toml at every corner, in signoff/pending.
    * - C5
      - Offset sigma judged at 0.9 V only; 4.56 mV at 0.7 V at ss_cold.
      - Rows of the project's own for 0.7 V and 1.1 V at every corner (30
-       samples, 4 mV). Both are met at every corner and crossing (worst
-       3.75 mV at 0.7 V at ss_cold), over the plan's 3.5 mV target at
-       ss_cold and at the slow low-MIM crossing.
+       samples, 4 mV). Both are met at every corner and crossing on the
+       extracted comparator (worst 3.43 mV at 0.7 V at ss_cold, 3.61 mV at
+       ff, 125 C, 1.98 V with high MIM, which is over the plan's 3.5 mV
+       target).
      - offset_sigma_0p7 and offset_sigma_1p1 in onager.toml.
    * - C6
      - The plate was measured with the FIA in reset only.
@@ -210,27 +219,31 @@ is from the schematic; the comparator is not drawn yet.
    * - C11
      - The planted C_RES fault would stop reaching the noise bench once fia
        is drawn.
-     - The fault's patch (tests/faults/cres_decade_small.patch) follows the
-       revised C_RES (24 x 2.4 um for 24 x 24 um) and is still caught by the
-       noise row on the schematic (349.8 uV at ff_hot). The comparator is
-       not drawn, so the layout half of the slip does not exist yet.
+     - The fault's patch (tests/faults/cres_decade_small.patch) enters C_RES
+       as 2.4 x 24 um in cells/fia.sch and in layout/comparator.tcl alike,
+       and its build remakes both, so the extracted noise row catches it.
      - faults check of the sign-off run.
    * - C12
      - A trigger on the integration nodes' common mode cannot work in an FIA.
      - The window follows the droop of a replica reservoir. The decision
-       bench prints the firing time at 0.7 V and 1.1 V (1.66 ns and 1.66 ns
-       at tt).
+       bench prints the firing time at 0.7 V and 1.1 V, which agree within
+       0.01 ns at every crossing (3.01 ns at 1.1 V at ss, 125 C, 1.62 V,
+       extracted).
      - decision bench at every corner; offset_cm.
    * - C13
      - Two drawn leaves would leave the comparator unchecked by LVS.
-     - Not built: the comparator is drawn only once its schematic meets its
-       targets at every corner and crossing, and offset_cm and the kickback
-       do not. The drawn cell, its configuration
-       of kind analog and the layout fault stand in signoff/pending.
-     - signoff/pending (comparator-layout, comparator-configuration,
-       fault-layout).
+     - The listed drawn cell is the comparator, with fia and latch as
+       abutting subcells of its layout and netlist/comparator.spice (no wire
+       loads) as its schematic, so LVS checks the core and the abutment as a
+       whole. The drawing started with offset_cm and the kickback missed on
+       the schematic after their recorded attempts; the low-threshold input
+       NMOS that followed was drawn into it.
+     - signoff/comparator.toml (DRC, LVS, extracted decision time) and its
+       planted layout fault (tests/faults/outputs_swapped_at_abutment.patch),
+       which LVS catches.
    * - C14
      - Dropping C6 and C7 also dropped the C_RES plate parasitic.
-     - comparator_wells carries 18 fF from RB to VSS for the metal-3 plate
-       until a layout replaces it; no FIA signal is to run under C_RES.
-     - offset_cm with the estimate in every bench.
+     - The estimate (18 fF) stood until the layout replaced it: the
+       extracted plate gives RB 14.8 fF to VSS and 7.4 fF to VDD, and no FIA
+       signal runs under C_RES (bare substrate under its plate).
+     - offset_cm on the extracted comparator at every corner.

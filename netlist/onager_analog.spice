@@ -1,7 +1,7 @@
 * ============================================================================
 * onager_analog.spice      analog core of onager-bridge
 * ============================================================================
-* Wire loads are estimates until the core is drawn.
+* Wire loads outside the drawn comparator are estimates.
 
 .subckt onager_analog VDD VEXC VSS EXC TOP_P TOP_N RST_TOP EXC_HI EXC_LO COMP_CLK
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
@@ -55,6 +55,9 @@ xcmp   TOP_P TOP_N COMP_CLK CMP_P CMP_N VDD VSS    comparator_wells
 * plate and bridge routes over the array, kept short and shielded
 cw_top_p    TOP_P    VSS  8f
 cw_top_n    TOP_N    VSS  8f
+* plate edge to the comparator's input pair
+cw_in_p     TOP_P    VSS  3f
+cw_in_n     TOP_N    VSS  3f
 cw_bridge_p BRIDGE_P VSS  2f
 cw_bridge_n BRIDGE_N VSS  2f
 cw_exc      EXC      VSS  10f

@@ -75,9 +75,23 @@ def bench_imbalances(weights_p, weights_n, v_cm, vexc):
 # Decks
 # ----------------------------------------------------------------------------
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
-def weight_deck(bench_text, header, netlist, root):
+def subcircuits(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {name.lower() for name in SUBCIRCUIT.findall(text)}
+
+
+def replaced_by_netlist(path, root, defined):
+    """True for a project netlist whose every subcircuit signoff's netlist
+    already defines, such as the comparator's schematic once it is drawn."""
+    with open(os.path.join(root, path)) as handle:
+        names = subcircuits(handle.read())
+    return bool(names) and names <= defined
+
+
+def weight_deck(bench_text, header, netlist, root, defined=frozenset()):
     """The dac bench with signoff's header and cells in place of its own."""
     lines = bench_text.splitlines()
     out = [lines[0], f".include {header}", f".include {netlist}"]
@@ -88,6 +102,8 @@ def weight_deck(bench_text, header, netlist, root):
             if path.startswith("build/"):
                 continue
             if not os.path.isabs(path):
+                if replaced_by_netlist(path, root, defined):
+                    continue
                 line = f".include {os.path.join(root, path)}"
         out.append(line)
     return "\n".join(out) + "\n"
@@ -116,17 +132,19 @@ def change_times(count):
             for conversion in range(1, count)]
 
 
-def conversion_deck(header, netlist, root, cosim_path, pdk_root, imbalances):
+def conversion_deck(header, netlist, root, cosim_path, pdk_root, imbalances,
+                    defined=frozenset()):
     bits = " ".join(f"code{bit}" for bit in reversed(range(dac.BITS)))
     bits_n = " ".join(f"code_n{bit}" for bit in reversed(range(dac.BITS)))
     douts = " ".join(f"dout{bit}" for bit in reversed(range(dac.BITS)))
     stop = frames_end(len(imbalances))
+    upper = [path for path in ["netlist/comparator.spice", "netlist/comparator_wells.spice"]
+             if not replaced_by_netlist(path, root, defined)]
     lines = [
         "* onager-bridge convert bench: five conversions with the SAR in d_cosim",
         f".include {header}",
         f".include {netlist}",
-        f".include {os.path.join(root, 'netlist/comparator.spice')}",
-        f".include {os.path.join(root, 'netlist/comparator_wells.spice')}",
+        *[f".include {os.path.join(root, path)}" for path in upper],
         f".include {os.path.join(root, 'netlist/onager_analog.spice')}",
         f".include {cosim_path}",
         f".include {pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
@@ -327,8 +345,10 @@ def main():
         root = os.getcwd()
         pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
 
+        with open(netlist) as cells:
+            defined = subcircuits(cells.read())
         with open(os.path.join(root, "benches/dac.sp")) as bench:
-            deck = weight_deck(bench.read(), header, netlist, root)
+            deck = weight_deck(bench.read(), header, netlist, root, defined)
         weight_values = run_ngspice(os.path.join(folder, "weights"), "dac", deck)
         weights_p, weights_n, v_cm, vexc = dac_figures.read_bench(
             weight_values, "the weight run")
@@ -344,7 +364,8 @@ def main():
         cosim_path = os.path.join(run_folder, "sar_logic_cosim.spice")
         with open(cosim_path, "w") as handle:
             handle.write(cosim)
-        deck = conversion_deck(header, netlist, root, cosim_path, pdk_root, imbalances)
+        deck = conversion_deck(header, netlist, root, cosim_path, pdk_root, imbalances,
+                               defined)
         values = run_ngspice(run_folder, "convert", deck)
 
         rows, worst = results(values, weights_p, weights_n, vexc, imbalances, vdd)

@@ -59,15 +59,50 @@ def test_bench_keeps_bits_four_and_three_and_both_ends():
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-def test_weight_deck_drops_cell_copies_and_roots_upper_levels():
+def project(tmp_path):
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist/comparator.spice").write_text(".subckt comparator a b\n.ends\n")
+    (tmp_path / "netlist/comparator_wells.spice").write_text(".SUBCKT comparator_wells a b\n.ends\n")
+    return str(tmp_path)
+
+
+def test_weight_deck_drops_cell_copies_and_roots_upper_levels(tmp_path):
+    root = project(tmp_path)
     bench = ("* title\n.include build/fia.spice\n.include netlist/comparator.spice\n"
              ".include /opt/lib.spice\nr1 a 0 1k\n")
-    deck = convert.weight_deck(bench, "/run/header.spice", "/run/cells.spice", "/project")
+    deck = convert.weight_deck(bench, "/run/header.spice", "/run/cells.spice", root, {"fia"})
     lines = deck.splitlines()
     assert lines[:3] == ["* title", ".include /run/header.spice", ".include /run/cells.spice"]
     assert "build/fia.spice" not in deck
-    assert ".include /project/netlist/comparator.spice" in lines
+    assert f".include {root}/netlist/comparator.spice" in lines
     assert ".include /opt/lib.spice" in lines
+
+
+def test_weight_deck_drops_a_drawn_parent_that_the_netlist_defines(tmp_path):
+    root = project(tmp_path)
+    bench = ("* title\n.include netlist/comparator.spice\n"
+             ".include netlist/comparator_wells.spice\n")
+    deck = convert.weight_deck(bench, "/h.spice", "/c.spice", root, {"fia", "comparator"})
+    assert "netlist/comparator.spice" not in deck
+    assert f".include {root}/netlist/comparator_wells.spice" in deck.splitlines()
+
+
+def test_conversion_deck_keeps_the_schematic_parent_until_drawn(tmp_path):
+    root = project(tmp_path)
+    schematic = convert.conversion_deck("/h", "/c", root, "/s", "/pdk", [0.0], {"fia"})
+    drawn = convert.conversion_deck("/h", "/c", root, "/s", "/pdk", [0.0], {"fia", "comparator"})
+    assert f".include {root}/netlist/comparator.spice" in schematic.splitlines()
+    assert "netlist/comparator.spice" not in drawn
+    assert f".include {root}/netlist/comparator_wells.spice" in drawn.splitlines()
+
+
+def test_subcircuit_names_are_read_in_lower_case():
+    assert convert.subcircuits(".SUBCKT Fia a\n.ends\n  .subckt latch b\n") == {"fia", "latch"}
+
+
+def test_missing_project_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        convert.weight_deck("* t\n.include netlist/none.spice\n", "/h", "/c", str(tmp_path), set())
 
 
 def test_cosim_library_path_is_replaced_once():

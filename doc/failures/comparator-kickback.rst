@@ -108,3 +108,14 @@ The kickback row (the plan's 0.25 LSB) is missed at every corner and stays in
 signoff/pending with its figures. Three attempts are recorded above; a
 compensation that meets it needs about 14 fF more on each plate, which the
 top_plate and range rows do not leave.
+
+Low-threshold input NMOS
+------------------------
+
+The low-threshold input NMOS that the offset over common mode needed
+(doc/failures/fia-cm-shift-ss-cold.rst) carries more channel charge at the
+start of integration, and the kick grew with it on the schematic: 1.64 LSB at
+tt and 0.96 LSB at ss_cold with W = 8 um, 1.96 LSB at tt with W = 10 um. The
+extracted comparator with W = 10 um gave 2.09 LSB at tt. The conversion rows
+(2 LSB) still hold, with the ends of the range coding up to 2 LSB towards
+mid-scale at tt; the figures of the built comparator are in the README.

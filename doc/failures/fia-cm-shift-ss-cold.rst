@@ -107,3 +107,59 @@ and stands in signoff/pending with its best figure (3.28 mV worst at the
 sign-off corners, at ff_hot, from the pair as built). The offset sigma rows
 are met at every corner and crossing (worst 3.75 mV at 0.7 V at ss_cold),
 over the plan's 3.5 mV target at ss_cold and at the slow low-MIM crossing.
+
+Attempt 4: low-threshold input NMOS
+-----------------------------------
+
+The analysis above puts the shift in the share that the input PMOS takes at
+0.7 V, where the standard NMOS is barely on at ss_cold. An nfet_01v8_lvt pair
+of the same size is well on there. Offset bench, schematic, 30 samples, with
+the planned well areas and the plate estimate of the wrapper at the time:
+
+=======================  ==========  ==========  ==========  ====================
+Input NMOS (lvt, L 0.5)  tt          ss_cold     ff_hot      sigma 0.7 V, worst
+=======================  ==========  ==========  ==========  ====================
+W = 8 um                 0.78 mV     1.37 mV     1.76 mV     3.52 mV (ss_cold)
+W = 10 um                0.63 mV     1.21 mV     1.45 mV     3.26 mV (ss_cold)
+=======================  ==========  ==========  ==========  ====================
+
+The W = 10 um pair met the specification's 1.5 mV at the three corners on
+the schematic (the plan's 1.1 mV only at tt), with noise at ff_hot down from
+236 uV to 183 uV and the decision time at ss_cold at 2.96 ns.
+
+Drawn wells, extraction and the decision time
+---------------------------------------------
+
+The drawn layout changed three things, each run at ff_hot (worst shift of 30
+samples):
+
+============================================================  =============  ==========
+Variant (W = 10 um unless stated)                             netlist        ff_hot
+============================================================  =============  ==========
+wrapper with the drawn well areas, no plate estimate          schematic      1.64 mV
+and C2/C3 5.2 x 7.4 um                                        schematic      2.62 mV
+and the low-threshold replica MR2 instead                     schematic      2.19 mV
+both                                                          schematic      3.71 mV
+both, RT n-well 72.8 um2                                      extracted      2.77 mV
+C2/C3 5.2 x 7.4 um, RT n-well 45.5 um2                        extracted      3.91 mV
+============================================================  =============  ==========
+
+The larger kick capacitors are what the extracted decision time needs
+(doc/failures/decision-extracted.rst); they raise the integration nodes at
+0.7 V input common mode, where the input PMOS then leaves saturation earlier
+in the window, so its share of the offset moves more with common mode. The
+replica change was reverted. Between runs of different netlists the worst
+of 30 samples moves by several tenths of a millivolt for the same design
+(the draws differ), which the two extracted rows show.
+
+The built comparator keeps the low-threshold pair at W = 8 um: W = 10 um put
+the extracted plate at ss, 125 C, 1.62 V with the high MIM corner at
+2.2002 pF, over the 2.2 pF limit, and W = 8 um gives 2.1920 pF.
+
+Status
+------
+
+Within this topology the offset over common mode and the extracted decision
+time pull the integration nodes' level in opposite directions, and the plate
+leaves no room for more input area. The row stays in signoff/pending with
+the figures of the sign-off run in the README.

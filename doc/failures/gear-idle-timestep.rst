@@ -48,3 +48,13 @@ converter) did not finish within signoff's 30-minute time-out, while other
 runs shared the machine. It now takes the decision bench's options; alone
 with three other simulations it finished in 15 min at tt (2.91 uA), and
 checks of its first 6 us took 3.1 min with the options and 3.6 min without.
+
+Dac bench with the extracted comparator
+---------------------------------------
+
+With the comparator extracted, the dac bench (abstol=1e-15, chgtol=1e-18)
+stopped at tt at 3.2 us with "Timestep too small" on the source that holds
+RB. Reruns of the same deck: with rshunt=1e12 and gmin=1e-11 added it
+completed with ctop_pf = 2.1009 pF; with abstol=1e-14, chgtol=1e-17 and
+gmin=1e-11 and no shunt, 2.1011 pF. The bench takes the second, so that no
+shunt leaks the plate charge that it integrates.
