@@ -156,6 +156,29 @@ The built comparator keeps the low-threshold pair at W = 8 um: W = 10 um put
 the extracted plate at ss, 125 C, 1.62 V with the high MIM corner at
 2.2002 pF, over the 2.2 pF limit, and W = 8 um gives 2.1920 pF.
 
+Attempt 5: input PMOS shape, after the layout
+---------------------------------------------
+
+With the built comparator's schematic (low-threshold NMOS W = 8 um, C2/C3
+5.2 x 7.4 um, drawn well areas) the offset bench gave 3.09 mV at ff_hot (12
+of 30 over). The input PMOS was then reshaped at the same 2.4 um2 of gate,
+on the schematic only:
+
+=======================  ==========  ==========  ==========  ====================
+Input PMOS (lvt)         tt          ss_cold     ff_hot      sigma, worst
+=======================  ==========  ==========  ==========  ====================
+W = 4, L = 0.6 (built)   .           .           3.09 mV     .
+W = 6.8, L = 0.35        .           .           9.10 mV     6.39 mV (0.7 V)
+W = 2.4, L = 1.0         1.17 mV     2.42 mV     1.48 mV     3.73 mV (0.7 V)
+=======================  ==========  ==========  ==========  ====================
+
+A stronger PMOS takes a larger share of the offset at 0.7 V, and a weaker one
+a smaller share, so with the low-threshold NMOS the weak PMOS helps, unlike
+with the standard NMOS of attempt 2. W = 2.4 um, L = 1.0 um met 1.5 mV at
+tt and ff_hot but not at ss_cold (5 of 30 over), with the decision time at
+ss_cold at 2.66 ns on the schematic. It is not built: it still misses the
+row at ss_cold, and its longer fingers need a new input-pair layout.
+
 Status
 ------
 
