@@ -9,26 +9,37 @@
 set child_labels {}
 
 # ----------------------------------------------------------------------------
-# FIA helpers
+# Shared helpers (coordinates in um)
 # ----------------------------------------------------------------------------
-
-proc fia_um {value} {
+proc layout_um {value} {
     return [format %.3fum $value]
 }
 
-proc fia_box {layer x1 y1 x2 y2} {
-    box [fia_um [expr {min($x1, $x2)}]] [fia_um [expr {min($y1, $y2)}]] \
-        [fia_um [expr {max($x1, $x2)}]] [fia_um [expr {max($y1, $y2)}]]
+proc layout_box {layer x1 y1 x2 y2} {
+    box [layout_um [expr {min($x1, $x2)}]] [layout_um [expr {min($y1, $y2)}]] \
+        [layout_um [expr {max($x1, $x2)}]] [layout_um [expr {max($y1, $y2)}]]
     paint $layer
 }
+
+# Label a child's net and keep it, so that the top cell can repeat it
+proc layout_label {cell name layer x1 y1 x2 y2} {
+    lappend ::child_labels [list $cell $name $layer $x1 $y1 $x2 $y2]
+    box [layout_um [expr {min($x1, $x2)}]] [layout_um [expr {min($y1, $y2)}]] \
+        [layout_um [expr {max($x1, $x2)}]] [layout_um [expr {max($y1, $y2)}]]
+    label $name c $layer
+}
+
+# ----------------------------------------------------------------------------
+# FIA helpers
+# ----------------------------------------------------------------------------
 
 # Horizontal or vertical wire between two points
 proc fia_wire {layer width x1 y1 x2 y2} {
     set half [expr {$width / 2.0}]
     if {$x1 == $x2} {
-        fia_box $layer [expr {$x1 - $half}] $y1 [expr {$x1 + $half}] $y2
+        layout_box $layer [expr {$x1 - $half}] $y1 [expr {$x1 + $half}] $y2
     } else {
-        fia_box $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y1 + $half}]
+        layout_box $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y1 + $half}]
     }
 }
 
@@ -42,7 +53,7 @@ proc fia_via {x y levels} {
         }
         foreach {layer size} $stack {
             set half [expr {$size / 2.0}]
-            fia_box $layer [expr {$x - $half}] [expr {$y - $half}] \
+            layout_box $layer [expr {$x - $half}] [expr {$y - $half}] \
                            [expr {$x + $half}] [expr {$y + $half}]
         }
     }
@@ -50,29 +61,23 @@ proc fia_via {x y levels} {
 
 # Tap strip up to metal1; kind is n or p
 proc fia_tap {kind x1 y1 x2 y2} {
-    fia_box ${kind}sd $x1 $y1 $x2 $y2
-    fia_box locali    [expr {$x1 + 0.12}] [expr {$y1 + 0.04}] [expr {$x2 - 0.12}] [expr {$y2 - 0.04}]
-    fia_box ${kind}sc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    fia_box viali     [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    fia_box metal1    [expr {$x1 + 0.09}] [expr {$y1 + 0.06}] [expr {$x2 - 0.09}] [expr {$y2 - 0.06}]
+    layout_box ${kind}sd $x1 $y1 $x2 $y2
+    layout_box locali    [expr {$x1 + 0.12}] [expr {$y1 + 0.04}] [expr {$x2 - 0.12}] [expr {$y2 - 0.04}]
+    layout_box ${kind}sc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    layout_box viali     [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    layout_box metal1    [expr {$x1 + 0.09}] [expr {$y1 + 0.06}] [expr {$x2 - 0.09}] [expr {$y2 - 0.06}]
 }
 
 # Kit device with its origin at (x, y). The generator drops its instance
 # by bounding box, so the instance is placed again by its origin.
 proc fia_device {name device x y orient args} {
-    box [fia_um $x] [fia_um $y] [fia_um $x] [fia_um $y]
+    box [layout_um $x] [layout_um $y] [layout_um $x] [layout_um $y]
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
     set cell [instance list celldef $name]
     select cell $name
     delete
-    getcell $cell $orient child 0 0 parent [fia_um $x] [fia_um $y]
+    getcell $cell $orient child 0 0 parent [layout_um $x] [layout_um $y]
     identify $name
-}
-
-proc fia_label {name x1 y1 x2 y2} {
-    lappend ::child_labels [list fia $name metal2 $x1 $y1 $x2 $y2]
-    box [fia_um $x1] [fia_um $y1] [fia_um $x2] [fia_um $y2]
-    label $name c metal2
 }
 
 # ----------------------------------------------------------------------------
@@ -148,20 +153,20 @@ proc draw_fia {} {
     # --------------------------------------------------------
 
     # N-well on RT
-    fia_box nwell  -7.25  -6.45  7.65  -3.4
+    layout_box nwell  -7.25  -6.45  7.65  -3.4
     fia_tap n      -5.2   -5.8  -4.7   -3.8
     fia_tap n       4.7   -5.8   5.2   -3.8
 
     # N-well on VDD
-    fia_box nwell   9.0   -8.4  13.6   -3.4
+    layout_box nwell   9.0   -8.4  13.6   -3.4
     fia_tap n      12.8   -7.8  13.3   -3.8
 
     # Deep n-well and its VDD ring; the hole is the p-well on RB
-    fia_box dnwell -6.15 -19.8   6.15 -13.0
-    fia_box nwell  -6.55 -14.05  6.55 -12.6
-    fia_box nwell  -6.55 -20.2   6.55 -18.75
-    fia_box nwell  -6.55 -20.2  -5.1  -12.6
-    fia_box nwell   5.1  -20.2   6.55 -12.6
+    layout_box dnwell -6.15 -19.8   6.15 -13.0
+    layout_box nwell  -6.55 -14.05  6.55 -12.6
+    layout_box nwell  -6.55 -20.2   6.55 -18.75
+    layout_box nwell  -6.55 -20.2  -5.1  -12.6
+    layout_box nwell   5.1  -20.2   6.55 -12.6
     fia_tap n      -6.0  -19.5  -5.5  -13.3
     fia_tap n       5.5  -19.5   6.0  -13.3
     fia_tap p      -4.95 -18.3  -4.45 -14.5
@@ -178,8 +183,8 @@ proc draw_fia {} {
 
     # Dummies tied to their taps
     foreach side {-1 1} {
-        fia_box metal1 [expr {$side * 3.19}]  -4.3  [expr {$side * 4.95}]  -3.565
-        fia_box metal1 [expr {$side * 3.09}] -18.79 [expr {$side * 4.7}]  -18.1
+        layout_box metal1 [expr {$side * 3.19}]  -4.3  [expr {$side * 4.95}]  -3.565
+        layout_box metal1 [expr {$side * 3.09}] -18.79 [expr {$side * 4.7}]  -18.1
     }
 
     # Drain columns from PMOS to NMOS
@@ -358,14 +363,14 @@ proc draw_fia {} {
     # --------------------------------------------------------
 
     foreach {name x} {CLK 0  OUTP -2.0  OUTN 2.0  VSS -6.0  VSS 6.0  VDD -9.0  VDD 9.0} {
-        fia_label $name [expr {$x - 0.25}] -0.5 [expr {$x + 0.25}] 0
+        layout_label fia $name metal2 [expr {$x - 0.25}] -0.5 [expr {$x + 0.25}] 0
     }
     foreach {name x y} [list \
             INP   -2.8  $inp_top    INN   2.8  $inn_top \
             RT    -3.4  $rt         RB   -3.4  $rb_clk \
             SP     3.4  $sp         SN   -3.4  $sn_clk2 \
             CLKB   9.0  $rb_clkb    CLK2 11.6  $sn_clk2] {
-        fia_label $name [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+        layout_label fia $name metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
     }
 
     select clear
@@ -375,27 +380,8 @@ proc draw_fia {} {
 # Latch helpers
 # ----------------------------------------------------------------------------
 
-proc latch_um {value} {
-    return [format %.3fum $value]
-}
-
-proc latch_box {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [latch_um $x1] [latch_um $y1] [latch_um $x2] [latch_um $y2]
-    paint $layer
-}
-
-proc latch_label {name layer x1 y1 x2 y2} {
-    lappend ::child_labels [list latch $name $layer $x1 $y1 $x2 $y2]
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [latch_um $x1] [latch_um $y1] [latch_um $x2] [latch_um $y2]
-    label $name c $layer
-}
-
 proc latch_square {layer x y half} {
-    latch_box $layer [expr {$x - $half}] [expr {$y - $half}] \
+    layout_box $layer [expr {$x - $half}] [expr {$y - $half}] \
         [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -407,19 +393,19 @@ proc latch_via {x y low high {flat 0}} {
             1 {
                 set across [expr {$flat ? 0.16 : 0.13}]
                 set along  [expr {$flat ? 0.13 : 0.16}]
-                latch_box metal1 [expr {$x - $across}] [expr {$y - $along}] \
+                layout_box metal1 [expr {$x - $across}] [expr {$y - $along}] \
                     [expr {$x + $across}] [expr {$y + $along}]
                 latch_square metal2 $x $y 0.185
                 latch_square via1   $x $y 0.13
             }
             2 {
                 latch_square metal2 $x $y 0.185
-                latch_box metal3 [expr {$x - 0.36}] [expr {$y - 0.17}] \
+                layout_box metal3 [expr {$x - 0.36}] [expr {$y - 0.17}] \
                     [expr {$x + 0.36}] [expr {$y + 0.17}]
                 latch_square via2   $x $y 0.14
             }
             3 {
-                latch_box metal3 [expr {$x - 0.36}] [expr {$y - 0.17}] \
+                layout_box metal3 [expr {$x - 0.36}] [expr {$y - 0.17}] \
                     [expr {$x + 0.36}] [expr {$y + 0.17}]
                 latch_square metal4 $x $y 0.17
                 latch_square via3   $x $y 0.16
@@ -430,19 +416,19 @@ proc latch_via {x y low high {flat 0}} {
 
 proc latch_track {y x1 x2} {
     if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    latch_box metal3 [expr {$x1 - 0.25}] [expr {$y - 0.17}] \
+    layout_box metal3 [expr {$x1 - 0.25}] [expr {$y - 0.17}] \
         [expr {$x2 + 0.25}] [expr {$y + 0.17}]
 }
 
 proc latch_riser {x y1 y2} {
-    latch_box metal4 [expr {$x - 0.17}] [expr {$y1 - 0.2}] \
+    layout_box metal4 [expr {$x - 0.17}] [expr {$y1 - 0.2}] \
         [expr {$x + 0.17}] [expr {$y2 + 0.2}]
 }
 
 proc latch_jog {name x1 x2 y} {
-    latch_box metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    layout_box metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     if {$name ne ""} {
-        latch_label $name metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+        layout_label latch $name metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     }
 }
 
@@ -473,8 +459,8 @@ proc latch_fet {name type width length x edge rail gate} {
         viagt [expr {$rail > 0 ? 100 : 0}] viagb [expr {$rail < 0 ? 100 : 0}]
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    move to [latch_um [expr {$x - ($x2 - $x1) / 2.0}]] \
-        [latch_um [expr {$centre - ($y2 - $y1) / 2.0}]]
+    move to [layout_um [expr {$x - ($x2 - $x1) / 2.0}]] \
+        [layout_um [expr {$centre - ($y2 - $y1) / 2.0}]]
     select clear
 
     set latch_fet_data($name) [dict create x $x length $length edge $edge \
@@ -493,9 +479,9 @@ proc latch_rail {name side} {
     set inner [expr {$x + $side * ($length / 2.0 + 0.03)}]
     set outer [expr {$x + $side * ($length / 2.0 + 0.26)}]
     if {$rail > 0} {
-        latch_box metal1 $inner [expr {$high - 0.1}] $outer [expr {$edge - 0.05}]
+        layout_box metal1 $inner [expr {$high - 0.1}] $outer [expr {$edge - 0.05}]
     } else {
-        latch_box metal1 $inner [expr {$low + 0.1}] $outer [expr {$edge + 0.05}]
+        layout_box metal1 $inner [expr {$low + 0.1}] $outer [expr {$edge + 0.05}]
     }
 }
 
@@ -515,15 +501,15 @@ proc latch_lane {name side dir yend} {
         set start [expr {$low + 0.3}]
         set stop  [expr {$gate < 0 ? $pad - 0.115 : $low}]
     }
-    latch_box metal1 $stub $start $outer $stop
-    latch_box metal1 $inner $start $outer [expr {$yend + $dir * 0.2}]
+    layout_box metal1 $stub $start $outer $stop
+    layout_box metal1 $inner $start $outer [expr {$yend + $dir * 0.2}]
 }
 
 proc latch_gate {name yend} {
     set data [latch_get $name]
     dict with data {}
     set dir [expr {$yend > $pad ? 1 : -1}]
-    latch_box metal1 [expr {$x - 0.145}] [expr {$pad - $dir * 0.115}] \
+    layout_box metal1 [expr {$x - 0.145}] [expr {$pad - $dir * 0.115}] \
         [expr {$x + 0.145}] [expr {$yend + $dir * 0.2}]
 }
 
@@ -589,8 +575,8 @@ proc latch_half {s devices nets trackNode trackOutput} {
     # input strap
     # Flat via pad: a tall one would come within 0.12 um of the source strip.
     set strap [expr {$s * 2.0}]
-    latch_box metal2 [expr {$strap - 0.25}] 0 [expr {$strap + 0.25}] 2.08
-    latch_label $input metal2 [expr {$strap - 0.25}] 0.1 [expr {$strap + 0.25}] 0.9
+    layout_box metal2 [expr {$strap - 0.25}] 0 [expr {$strap + 0.25}] 2.08
+    layout_label latch $input metal2 [expr {$strap - 0.25}] 0.1 [expr {$strap + 0.25}] 0.9
     latch_via [expr {$s * 2.2}] [dict get [latch_get $pair] pad] 1 2 1
 
     # input pair and drain precharge
@@ -623,7 +609,7 @@ proc latch_half {s devices nets trackNode trackOutput} {
     latch_via [expr {$s * 5.05}] $trackNode 1 3
     latch_via [expr {$s * 8.8}]  $trackNode 1 3
     latch_via [expr {-$s * 4.4}] $trackNode 1 3
-    latch_label $node metal3 [expr {$s * 6.6}] [expr {$trackNode - 0.17}] \
+    layout_label latch $node metal3 [expr {$s * 6.6}] [expr {$trackNode - 0.17}] \
         [expr {$s * 7.6}] [expr {$trackNode + 0.17}]
 
     # buffers
@@ -644,7 +630,7 @@ proc latch_half {s devices nets trackNode trackOutput} {
     latch_via $riser $latch::trackSet 3 4
     latch_track $latch::trackSet $riser [expr {$s * 9.6}]
     latch_via [expr {$s * 9.6}] $latch::trackSet 1 3
-    latch_label $drive metal3 [expr {$s * 10.2}] [expr {$latch::trackSet - 0.17}] \
+    layout_label latch $drive metal3 [expr {$s * 10.2}] [expr {$latch::trackSet - 0.17}] \
         [expr {$s * 11.0}] [expr {$latch::trackSet + 0.17}]
 
     # NAND gate
@@ -668,8 +654,8 @@ proc latch_half {s devices nets trackNode trackOutput} {
     latch_via [expr {-$s * 11.8}] $trackOutput 1 3
     set exit [expr {$s * 8.3}]
     latch_via $exit $trackOutput 2 3
-    latch_box metal2 [expr {$exit - 0.15}] $trackOutput [expr {$exit + 0.15}] $latch::top
-    latch_label $output metal2 [expr {$exit - 0.15}] [expr {$latch::top - 0.4}] \
+    layout_box metal2 [expr {$exit - 0.15}] $trackOutput [expr {$exit + 0.15}] $latch::top
+    layout_label latch $output metal2 [expr {$exit - 0.15}] [expr {$latch::top - 0.4}] \
         [expr {$exit + 0.15}] $latch::top
 }
 
@@ -690,26 +676,26 @@ proc draw_latch {} {
         {INN DI2 LP BP SP QN X2} $latch::trackLp $latch::trackQn
 
     # rails and well
-    latch_box metal1 -$side 1.2   $side  1.55
-    latch_box metal1 -12.7  13.1  12.7   13.9
-    latch_box metal1 -$side 22.95 $side  23.23
-    latch_box metal1 -$side 1.2   -13.0  23.23
-    latch_box metal1 13.0   1.2   $side  23.23
-    latch_box nwell  -12.855 9.12 12.855 16.62
+    layout_box metal1 -$side 1.2   $side  1.55
+    layout_box metal1 -12.7  13.1  12.7   13.9
+    layout_box metal1 -$side 22.95 $side  23.23
+    layout_box metal1 -$side 1.2   -13.0  23.23
+    layout_box metal1 13.0   1.2   $side  23.23
+    layout_box nwell  -12.855 9.12 12.855 16.62
 
     # supply straps
     foreach s {-1 1} {
         set vss [expr {$s * 6.0}]
-        latch_box metal2 [expr {$vss - 0.25}] 0 [expr {$vss + 0.25}] 1.6
+        layout_box metal2 [expr {$vss - 0.25}] 0 [expr {$vss + 0.25}] 1.6
         latch_via $vss 1.375 1 2
-        latch_label VSS metal2 [expr {$vss - 0.25}] 0.1 [expr {$vss + 0.25}] 0.9
+        layout_label latch VSS metal2 [expr {$vss - 0.25}] 0.1 [expr {$vss + 0.25}] 0.9
 
         set vdd [expr {$s * 9.0}]
-        latch_box metal2 [expr {$vdd - 0.25}] 0 [expr {$vdd + 0.25}] 1.6
+        layout_box metal2 [expr {$vdd - 0.25}] 0 [expr {$vdd + 0.25}] 1.6
         latch_via $vdd 1.3 2 4
         latch_riser $vdd 1.3 13.5
         latch_via $vdd 13.5 1 4
-        latch_label VDD metal2 [expr {$vdd - 0.25}] 0.1 [expr {$vdd + 0.25}] 0.9
+        layout_label latch VDD metal2 [expr {$vdd - 0.25}] 0.1 [expr {$vdd + 0.25}] 0.9
     }
 
     # tail
@@ -720,7 +706,7 @@ proc draw_latch {} {
     latch_gate M0 $latch::trackClkd
     latch_via 0 $latch::trackClkd 1 3
     latch_track $latch::trackT -1.55 1.55
-    latch_label T metal3 -1.2 [expr {$latch::trackT - 0.17}] -0.4 \
+    layout_label latch T metal3 -1.2 [expr {$latch::trackT - 0.17}] -0.4 \
         [expr {$latch::trackT + 0.17}]
 
     # firing clock
@@ -730,15 +716,15 @@ proc draw_latch {} {
     latch_via -7.25 $latch::trackClkd 3 4
     latch_riser -7.25 $latch::trackClkd $latch::trackSet
     latch_via -7.25 $latch::trackSet 1 4
-    latch_label CLKD metal3 -5.6 [expr {$latch::trackClkd - 0.17}] -4.8 \
+    layout_label latch CLKD metal3 -5.6 [expr {$latch::trackClkd - 0.17}] -4.8 \
         [expr {$latch::trackClkd + 0.17}]
 
     # clock strap
-    latch_box metal2 -0.25 0 0.25 1.6
+    layout_box metal2 -0.25 0 0.25 1.6
     latch_via 0 1.3 2 4
     latch_riser 0 1.3 $latch::trackSet
     latch_via 0 $latch::trackSet 1 4
-    latch_label CLK metal2 -0.25 0.1 0.25 0.9
+    layout_label latch CLK metal2 -0.25 0.1 0.25 0.9
 
     # replica reservoir
     latch_fet MR1 pfet_01v8 1    0.15 0    $latch::r1high -1  1
@@ -784,7 +770,7 @@ proc draw_latch {} {
     foreach x {-2.2 0.65 3.0 6.1} {
         latch_via $x $latch::trackRtr 1 3
     }
-    latch_label RTR metal3 4.0 [expr {$latch::trackRtr - 0.17}] 5.0 \
+    layout_label latch RTR metal3 4.0 [expr {$latch::trackRtr - 0.17}] 5.0 \
         [expr {$latch::trackRtr + 0.17}]
 
     select clear
@@ -818,10 +804,7 @@ proc draw_comparator {} {
 
     foreach entry $::child_labels {
         lassign $entry cell name layer x1 y1 x2 y2
-        set box [list [fia_um [expr {min($x1, $x2)}]] [fia_um [expr {min($y1, $y2)}]] \
-                      [fia_um [expr {max($x1, $x2)}]] [fia_um [expr {max($y1, $y2)}]]]
-        box {*}$box
-        paint $layer
+        layout_box $layer $x1 $y1 $x2 $y2
         label [comparator_net $cell $name] c $layer
     }
 }
