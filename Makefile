@@ -8,9 +8,9 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := exc_switch top_switch dac_array dac_driver fia latch
 NETLISTS  := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists layout layout-plot cosim synth setup test convert clean
+.PHONY: all netlists layout layout-plot cosim synth model flow setup test convert clean
 
-all: netlists layout cosim synth
+all: netlists layout cosim synth model
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -71,15 +71,49 @@ build/sar_logic_hd.spice: synth/synth.sh synth/spice_netlist.py rtl/sar_logic.sv
 	synth/synth.sh
 
 # ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+# parameters.sv goes first: its package serves every other model file
+MODEL_SRC := model/parameters.sv model/sensor.sv model/dac.sv model/plate.sv \
+             model/comparator.sv model/onager_model.sv rtl/sar_logic.sv
+
+model: build/model/model_tb.vvp build/model/logic_tb.vvp build/model/reset_tb.vvp
+
+build/model/model_tb.vvp: $(MODEL_SRC) benches/model_tb.sv
+build/model/logic_tb.vvp: $(MODEL_SRC) benches/logic_tb.sv
+build/model/reset_tb.vvp: rtl/sar_logic.sv benches/reset_tb.sv
+
+# iverilog warns of real trouble here (widths, sensitivity), so a warning fails
+build/model/model_tb.vvp build/model/logic_tb.vvp build/model/reset_tb.vvp:
+	mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^ 2> $(@:.vvp=.log) \
+	  || { cat $(@:.vvp=.log); rm -f $@; exit 1; }
+	@! grep -qi 'warning\|error' $(@:.vvp=.log) || { cat $(@:.vvp=.log); rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Place and route of the SAR logic
+# ----------------------------------------------------------------------------
+FLOW_SOURCES := rtl/sar_logic.sv flow/config.mk flow/constraint.sdc flow/corner_slack.tcl flow/run.sh
+FLOW_REPORT  := build/flow/logs/sky130hd/sar_logic/base/6_report.log
+
+flow: $(FLOW_REPORT)
+	$(PYTHON) -m onager.flow_report build/flow
+
+# The flow streams its GDS again on every make, so the final report is the
+# target. A failed run leaves no report behind to pass for a finished one.
+$(FLOW_REPORT): $(FLOW_SOURCES)
+	flow/run.sh || { rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 CONVERT_TABLE := build/convert/spec/convert/tt/conversions.txt
 
-# five conversions at tt, with their codes
-# signoff sim exits 1 when a row is missed or has no value (model_agreement
-# until the model is built), so its status is not used. onager.convert writes
-# the table only after every simulation and conversion has run, and --out
-# empties the folder first, so a missing table is the failure.
+# five conversions at tt, with their codes and the model's
+# signoff sim exits 1 when any row of the bench is missed, so its status is
+# not used. onager.convert writes the table only after every simulation and
+# conversion has run, and --out empties the folder first, so a missing table
+# is the failure.
 convert: all
 	signoff sim signoff/onager.toml convert --corner tt --out build/convert || true
 	@test -f $(CONVERT_TABLE) || { echo "no $(CONVERT_TABLE): a conversion or its simulation failed"; exit 1; }

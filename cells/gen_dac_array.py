@@ -13,6 +13,12 @@
 UNIT_W = 2.71
 UNIT_L = 2.71
 
+# The bridge unit is grown by 0.52 % over the unit for the 2.5 fF or so of
+# switch junction and wiring on BRIDGE at tt: with C_B = C_U + C_BRIDGE / 31
+# the LSB array weighs exactly 1/32 of the MSB unit again (w5 / w4 was 2.010).
+BRIDGE_W = 2.715
+BRIDGE_L = 2.72
+
 CA_NOMINAL = 2e-15
 DW_NOMINAL = 0.15
 
@@ -32,10 +38,10 @@ def unit_ff():
     return CA_NOMINAL * (UNIT_W + DW_NOMINAL) * (UNIT_L + DW_NOMINAL) * 1e15
 
 
-def capacitor(name, x, y, c0_net, c1_net):
+def capacitor(name, x, y, c0_net, c1_net, width=UNIT_W, length=UNIT_L):
     lines = [
         f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 "
-        f"{{name={name} model=cap_mim_m3_1 W={UNIT_W} L={UNIT_L} MF=1 spiceprefix=X}}",
+        f"{{name={name} model=cap_mim_m3_1 W={width} L={length} MF=1 spiceprefix=X}}",
         f"C {{lab_pin.sym}} {x} {y - 30} 0 0 {{name=l_{name}_t lab={c0_net}}}",
         f"C {{lab_pin.sym}} {x} {y + 30} 0 0 {{name=l_{name}_b lab={c1_net}}}",
     ]
@@ -84,8 +90,9 @@ def main():
     # The bridge unit turns round so that its metal-3 plate loads TOP, where
     # parasitic only adds to C_0, and not BRIDGE, where it bends the LSB weights.
     x, y = ORIGIN_X, ROW_Y["bridge"]
-    out.append(text(x, y - 90, "bridge unit: one unit against the 31 LSB units attenuates by 1/32"))
-    out += capacitor("CB", x, y, "BRIDGE", "TOP")
+    out.append(text(x, y - 90, "bridge unit: one unit against the 31 LSB units attenuates by 1/32,"))
+    out.append(text(x, y - 70, f"grown to {BRIDGE_W} x {BRIDGE_L} um for the bridge node's own capacitance"))
+    out += capacitor("CB", x, y, "BRIDGE", "TOP", BRIDGE_W, BRIDGE_L)
 
     out += bank(LSB_BITS, "BRIDGE", ROW_Y["lsb"])
 

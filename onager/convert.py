@@ -3,11 +3,10 @@
 # ============================================================================
 import math
 import os
-import re
-import subprocess
 import sys
 
-from onager import dac, dac_figures, spicelog
+from onager import dac, dac_figures, model, spicelog
+from onager.decks import environment, replaced_by_netlist, run_ngspice, subcircuits
 
 # ----------------------------------------------------------------------------
 # Frame timing
@@ -74,41 +73,6 @@ def bench_imbalances(weights_p, weights_n, v_cm, vexc):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
-SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-
-
-def subcircuits(text):
-    """Names of the subcircuits that a netlist defines, in lower case."""
-    return {name.lower() for name in SUBCIRCUIT.findall(text)}
-
-
-def replaced_by_netlist(path, root, defined):
-    """True for a project netlist whose every subcircuit signoff's netlist
-    already defines, such as the comparator's schematic once it is drawn."""
-    with open(os.path.join(root, path)) as handle:
-        names = subcircuits(handle.read())
-    return bool(names) and names <= defined
-
-
-def weight_deck(bench_text, header, netlist, root, defined=frozenset()):
-    """The dac bench with signoff's header and cells in place of its own."""
-    lines = bench_text.splitlines()
-    out = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        match = INCLUDE.match(line)
-        if match:
-            path = match.group(1)
-            if path.startswith("build/"):
-                continue
-            if not os.path.isabs(path):
-                if replaced_by_netlist(path, root, defined):
-                    continue
-                line = f".include {os.path.join(root, path)}"
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
 def cosim_netlist(text, library):
     """The d_cosim subcircuit pointed at the built library."""
     literal = 'simulation="build/sar_cosim.so"'
@@ -282,16 +246,26 @@ def results(values, weights_p, weights_n, vexc, imbalances, vdd):
     return rows, max(row["error"] for row in rows)
 
 
+def compare_model(rows, model_codes):
+    """Puts the model's code beside each conversion; the worst difference."""
+    if len(model_codes) != len(rows):
+        raise ValueError(f"the model gave {len(model_codes)} codes for {len(rows)} conversions")
+    for row, code in zip(rows, model_codes):
+        row["model"] = code
+    return max(abs(row["model"] - row["code"]) for row in rows)
+
+
 def table(rows):
     """Conversions as a text table, one line each, in run order."""
     if not rows:
         raise ValueError("no conversions to tabulate")
-    lines = [f"{'dC (fF)':>9}  {'code':>5}  {'expected':>8}  {'error (LSB)':>11}  {'V_CM (V)':>8}"]
+    lines = [f"{'dC (fF)':>9}  {'code':>5}  {'expected':>8}  {'error (LSB)':>11}  "
+             f"{'V_CM (V)':>8}  {'model':>5}"]
     for row in rows:
         error = row["code"] - row["expected"]
         signed = f"{error:+d}" if error else "0"
         lines.append(f"{row['dc_ff']:9.2f}  {row['code']:5d}  {row['expected']:8d}  "
-                     f"{signed:>11}  {row['v_cm']:8.4f}")
+                     f"{signed:>11}  {row['v_cm']:8.4f}  {row['model']:5d}")
     return "\n".join(lines) + "\n"
 
 
@@ -311,31 +285,6 @@ def extremes(values, count):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def run_ngspice(folder, name, deck):
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as init:
-        init.write("set num_threads=1\nset ngbehavior=hsa\n")
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    log_path = os.path.join(folder, f"{name}.log")
-    with open(log_path, "w") as log:
-        status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    with open(log_path) as log:
-        text = log.read()
-    if status != 0:
-        raise RuntimeError(f"ngspice {name} exited with {status}; see {log_path}")
-    return spicelog.figures(text)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise RuntimeError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
 def main():
     try:
         header = environment("SIGNOFF_HEADER")
@@ -347,11 +296,11 @@ def main():
 
         with open(netlist) as cells:
             defined = subcircuits(cells.read())
-        with open(os.path.join(root, "benches/dac.sp")) as bench:
-            deck = weight_deck(bench.read(), header, netlist, root, defined)
-        weight_values = run_ngspice(os.path.join(folder, "weights"), "dac", deck)
+        model_folder = os.path.join(folder, "model")
+        os.makedirs(model_folder, exist_ok=True)
+        _, parameter_path, figures = model.measure(header, netlist, root, model_folder)
         weights_p, weights_n, v_cm, vexc = dac_figures.read_bench(
-            weight_values, "the weight run")
+            figures["dac"], "the weight run")
         imbalances = bench_imbalances(weights_p, weights_n, v_cm, vexc)
 
         library = os.path.join(root, "build/sar_cosim.so")
@@ -370,6 +319,9 @@ def main():
 
         rows, worst = results(values, weights_p, weights_n, vexc, imbalances, vdd)
         levels = extremes(values, len(imbalances))
+        model_codes = model.model_codes(root, model_folder, parameter_path,
+                                        [value * 1e15 for value in imbalances])
+        model_worst = compare_model(rows, model_codes)
         with open(os.path.join(folder, TABLE_FILE), "w") as handle:
             handle.write(table(rows))
     except (OSError, RuntimeError, ValueError) as error:
@@ -386,7 +338,10 @@ def main():
         print(f"{node}_min_v = {low:.4f}")
         print(f"{node}_max_v = {high:.4f}")
         print(f"{node}_tail_min_v = {tail:.4f}")
+    for index, row in enumerate(rows, start=1):
+        print(f"model_code_{index} = {row['model']}")
     print(f"code_error_lsb = {worst}")
+    print(f"model_error_lsb = {model_worst}")
     return 0
 
 

@@ -66,27 +66,6 @@ def project(tmp_path):
     return str(tmp_path)
 
 
-def test_weight_deck_drops_cell_copies_and_roots_upper_levels(tmp_path):
-    root = project(tmp_path)
-    bench = ("* title\n.include build/fia.spice\n.include netlist/comparator.spice\n"
-             ".include /opt/lib.spice\nr1 a 0 1k\n")
-    deck = convert.weight_deck(bench, "/run/header.spice", "/run/cells.spice", root, {"fia"})
-    lines = deck.splitlines()
-    assert lines[:3] == ["* title", ".include /run/header.spice", ".include /run/cells.spice"]
-    assert "build/fia.spice" not in deck
-    assert f".include {root}/netlist/comparator.spice" in lines
-    assert ".include /opt/lib.spice" in lines
-
-
-def test_weight_deck_drops_a_drawn_parent_that_the_netlist_defines(tmp_path):
-    root = project(tmp_path)
-    bench = ("* title\n.include netlist/comparator.spice\n"
-             ".include netlist/comparator_wells.spice\n")
-    deck = convert.weight_deck(bench, "/h.spice", "/c.spice", root, {"fia", "comparator"})
-    assert "netlist/comparator.spice" not in deck
-    assert f".include {root}/netlist/comparator_wells.spice" in deck.splitlines()
-
-
 def test_conversion_deck_keeps_the_schematic_parent_until_drawn(tmp_path):
     root = project(tmp_path)
     schematic = convert.conversion_deck("/h", "/c", root, "/s", "/pdk", [0.0], {"fia"})
@@ -94,15 +73,6 @@ def test_conversion_deck_keeps_the_schematic_parent_until_drawn(tmp_path):
     assert f".include {root}/netlist/comparator.spice" in schematic.splitlines()
     assert "netlist/comparator.spice" not in drawn
     assert f".include {root}/netlist/comparator_wells.spice" in drawn.splitlines()
-
-
-def test_subcircuit_names_are_read_in_lower_case():
-    assert convert.subcircuits(".SUBCKT Fia a\n.ends\n  .subckt latch b\n") == {"fia", "latch"}
-
-
-def test_missing_project_netlist_fails(tmp_path):
-    with pytest.raises(OSError):
-        convert.weight_deck("* t\n.include netlist/none.spice\n", "/h", "/c", str(tmp_path), set())
 
 
 def test_cosim_library_path_is_replaced_once():
@@ -212,19 +182,34 @@ def test_extremes_pick_lowest_tail():
 # ----------------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------------
-def table_row(dc_ff, code, expected, v_cm=V_CM):
+def table_row(dc_ff, code, expected, v_cm=V_CM, model_code=None):
     return {"dc_ff": dc_ff, "code": code, "expected": expected, "unclipped": float(expected),
-            "v_cm": v_cm, "error": abs(code - expected)}
+            "v_cm": v_cm, "error": abs(code - expected),
+            "model": expected if model_code is None else model_code}
 
 
 def test_table_gives_signed_error_in_run_order():
-    rows = [table_row(500.0, 1021, 1023), table_row(-99.72, 412, 411, v_cm=0.8741),
-            table_row(87.83, 600, 600)]
+    rows = [table_row(500.0, 1021, 1023, model_code=1022),
+            table_row(-99.72, 412, 411, v_cm=0.8741), table_row(87.83, 600, 600)]
     lines = convert.table(rows).splitlines()
     assert len(lines) == 4
-    assert lines[1].split() == ["500.00", "1021", "1023", "-2", "0.8700"]
-    assert lines[2].split() == ["-99.72", "412", "411", "+1", "0.8741"]
-    assert lines[3].split() == ["87.83", "600", "600", "0", "0.8700"]
+    assert lines[1].split() == ["500.00", "1021", "1023", "-2", "0.8700", "1022"]
+    assert lines[2].split() == ["-99.72", "412", "411", "+1", "0.8741", "411"]
+    assert lines[3].split() == ["87.83", "600", "600", "0", "0.8700", "600"]
+
+
+def test_model_difference_is_the_worst_in_either_order():
+    for codes, models in (([1021, 412, 600], [1023, 411, 600]),
+                          ([600, 412, 1021], [600, 411, 1023])):
+        rows = [table_row(0.0, code, code) for code in codes]
+        assert convert.compare_model(rows, models) == 2
+        assert [row["model"] for row in rows] == models
+
+
+def test_model_with_a_code_short_fails():
+    rows = [table_row(0.0, 600, 600), table_row(1.0, 601, 601)]
+    with pytest.raises(ValueError, match="1 codes for 2 conversions"):
+        convert.compare_model(rows, [600])
 
 
 def test_table_without_conversions_fails():

@@ -1,0 +1,153 @@
+# ============================================================================
+# test_model.py            model parameters and the real-number model
+# ============================================================================
+import shutil
+from pathlib import Path
+
+import pytest
+
+from onager import dac, linearity, model
+
+ROOT = Path(__file__).resolve().parents[1]
+BINARY = ROOT / "tests" / "cases" / "model_parameters_binary.txt"
+UNIT = 16.35e-15
+V_CM = 0.865
+VEXC = 1.8
+
+DAC_DECK = "* dac\n.param c_arm  = 1p\n.param c_par  = 0.5p\n"
+KICK_DECK = "* kick\n.param c_arm    = 1p\n.param c_par    = 0.5p\n.param d_c      = 500f\n"
+
+
+# ----------------------------------------------------------------------------
+# Parameters from bench figures
+# ----------------------------------------------------------------------------
+def dac_values():
+    values = {"v_cm": 0.8657, "vexc": VEXC, "v_cm_p": 0.8655, "v_cm_n": 0.8659,
+              "ctop_p_pf": 2.091, "ctop_n_pf": 2.090}
+    for bit in range(dac.BITS):
+        values[f"w_p{bit}_ff"] = 16.35 * 2.0 ** (bit - 5)
+        values[f"w_n{bit}_ff"] = 16.36 * 2.0 ** (bit - 5)
+    return values
+
+
+OFFSET_VALUES = {"offset_0p7_mv": -0.2, "offset_0p8_mv": -0.1, "offset_mv": 0.05,
+                 "offset_1p0_mv": 0.1, "offset_1p1_mv": 0.3}
+KICK_VALUES = {"kick_pos_mv": -2.0, "kick_neg_mv": 1.5}
+
+
+def test_parameters_in_si_units():
+    values = model.parameters(dac_values(), OFFSET_VALUES, KICK_VALUES, DAC_DECK, KICK_DECK)
+    assert values["w_p9"] == pytest.approx(261.6e-15)
+    assert values["w_n0"] == pytest.approx(16.36e-15 / 32)
+    assert values["ctop_p"] == pytest.approx(2.091e-12)
+    assert values["v_cm_n"] == pytest.approx(0.8659)
+    assert values["offset_0p9"] == pytest.approx(0.05e-3)
+    assert values["offset_1p1"] == pytest.approx(0.3e-3)
+    assert values["kick_pos"] == pytest.approx(-2.0e-3)
+    assert values["kick_neg"] == pytest.approx(1.5e-3)
+    assert values["kick_imbalance"] == pytest.approx(500e-15)
+    assert values["c_arm"] == pytest.approx(1e-12)
+    assert values["c_parasitic"] == pytest.approx(0.5e-12)
+    assert values["sensor_c_parasitic_n"] == pytest.approx(0.5e-12)
+
+
+def test_missing_figure_fails():
+    values = dac_values()
+    del values["w_p4_ff"]
+    with pytest.raises(ValueError, match="w_p4_ff"):
+        model.parameters(values, OFFSET_VALUES, KICK_VALUES, DAC_DECK, KICK_DECK)
+    with pytest.raises(ValueError, match="offset_1p0_mv"):
+        model.parameters(dac_values(), {"offset_mv": 0.0}, KICK_VALUES, DAC_DECK, KICK_DECK)
+
+
+def test_benches_with_different_sensors_fail():
+    other = KICK_DECK.replace("0.5p", "0.4p")
+    with pytest.raises(ValueError, match="differ in c_par"):
+        model.parameters(dac_values(), OFFSET_VALUES, KICK_VALUES, DAC_DECK, other)
+
+
+def test_parameter_file_round_trip():
+    values = model.parameters(dac_values(), OFFSET_VALUES, KICK_VALUES, DAC_DECK, KICK_DECK)
+    lines = model.parameter_text(values).splitlines()
+    read = {name: float(value) for name, value in (line.split() for line in lines)}
+    assert read == pytest.approx(values)
+
+
+# ----------------------------------------------------------------------------
+# The model in Icarus
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def built():
+    assert (ROOT / model.MODEL).is_file(), "build/model/model_tb.vvp is missing: run make model"
+
+
+def parameter_file(tmp_path, changes):
+    text = BINARY.read_text()
+    lines = []
+    for line in text.splitlines():
+        name = line.split()[0]
+        lines.append(f"{name} {changes[name]:.9e}" if name in changes else line)
+    path = tmp_path / "parameters.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def binary_weights():
+    return [UNIT * 2.0 ** (bit - 5) for bit in range(dac.BITS)]
+
+
+@pytest.mark.usefixtures("built")
+def test_binary_dac_levels_match_the_charge_balance(tmp_path):
+    levels = model.transition_levels(str(ROOT), str(tmp_path), str(BINARY))
+    weights = binary_weights()
+    for code in (1, 256, 511, 512, 513, 767, 1023):
+        expected = dac.balance_imbalance(weights, weights, code, V_CM, VEXC) * 1e15
+        assert levels[code - 1] == pytest.approx(expected, abs=0.003)
+    step, inl, dnl = linearity.endpoint(levels)
+    assert step == pytest.approx(dac.step(weights, weights, V_CM, VEXC) * 1e15, rel=1e-4)
+    assert max(map(abs, inl)) < 0.01
+
+
+@pytest.mark.usefixtures("built")
+def test_heavy_msb_widens_the_code_below_reset(tmp_path):
+    # Bit 9 half a side unit heavy on each side, one differential LSB in all,
+    # moves every level below the reset code down by 1 LSB, so code 511
+    # (the last below it) is 2 LSB wide.
+    lsb = UNIT / 32
+    heavy = {"w_p9": 16 * UNIT + lsb, "w_n9": 16 * UNIT + lsb}
+    levels = model.transition_levels(str(ROOT), str(tmp_path), parameter_file(tmp_path, heavy))
+    _, inl, dnl = linearity.endpoint(levels)
+    assert dnl[510] == pytest.approx(1.0, abs=0.02)
+    assert linearity.worst(dnl) == pytest.approx(1.0, abs=0.02)
+    assert inl[510] == pytest.approx(-0.5, abs=0.02)
+    assert inl[511] == pytest.approx(0.5, abs=0.02)
+
+
+@pytest.mark.usefixtures("built")
+def test_offset_and_kick_move_codes_with_their_signs(tmp_path):
+    lsb_v = VEXC * (UNIT / 16) / 2.09e-12
+    imbalances = [0.4, 300.4, -300.4]
+    plain = model.model_codes(str(ROOT), str(tmp_path), str(BINARY), imbalances)
+    assert plain == [dac.ideal_code(binary_weights(), binary_weights(), dc * 1e-15, V_CM, VEXC, 1e-12)
+                     for dc in imbalances]
+
+    # a positive offset asks more of V(TOP_P), so codes fall by about 4 LSB
+    offsets = {f"offset_{point}": 4 * lsb_v for point in ("0p7", "0p8", "0p9", "1p0", "1p1")}
+    shifted = model.model_codes(str(ROOT), str(tmp_path), parameter_file(tmp_path, offsets),
+                                imbalances)
+    assert [a - b for a, b in zip(shifted, plain)] == pytest.approx([-4, -4, -4], abs=1)
+
+    # an odd kick that lowers V(TOP_P) - V(TOP_N) at +500 fF scales with dC
+    kick = {"kick_pos": -5 * lsb_v, "kick_neg": 5 * lsb_v}
+    kicked = model.model_codes(str(ROOT), str(tmp_path), parameter_file(tmp_path, kick),
+                               imbalances)
+    assert [a - b for a, b in zip(kicked, plain)] == pytest.approx([0, -3, 3], abs=1)
+
+
+@pytest.mark.usefixtures("built")
+def test_missing_parameter_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("".join(line + "\n" for line in BINARY.read_text().splitlines()
+                            if not line.startswith("kick_neg")))
+    with pytest.raises(RuntimeError, match="model run codes failed"):
+        model.model_codes(str(ROOT), str(tmp_path), str(path), [0.0])
