@@ -8,7 +8,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := exc_switch top_switch dac_array dac_driver fia latch
 NETLISTS  := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists layout layout-plot cosim synth model flow setup test convert clean
+.PHONY: all netlists layout layout-plot cosim synth model flow setup test convert datasheet clean
 
 all: netlists layout cosim synth model
 
@@ -118,6 +118,24 @@ convert: all
 	signoff sim signoff/onager.toml convert --corner tt --out build/convert || true
 	@test -f $(CONVERT_TABLE) || { echo "no $(CONVERT_TABLE): a conversion or its simulation failed"; exit 1; }
 	@cat $(CONVERT_TABLE)
+
+# Datasheet curves and tables: the model at each corner, the comparator over
+# common mode, the supply and the DAC against the supply. Each signoff sim
+# exits 1 when one of its rows is missed, so its status is not used; the
+# generator fails on any output that a run did not leave.
+DATASHEET := build/datasheet
+
+datasheet: all
+	@$(PYTHON) -c 'import matplotlib' 2> /dev/null \
+	  || $(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check matplotlib
+	rm -rf $(DATASHEET)
+	signoff sim signoff/onager.toml model --samples 0 --out $(DATASHEET)/model || true
+	signoff sim signoff/onager.toml model --out $(DATASHEET)/model_seeds || true
+	signoff sim signoff/onager.toml noise --at vcm=0.7,0.8,0.9,1.0,1.1 --out $(DATASHEET)/noise || true
+	signoff sim signoff/onager.toml decision --out $(DATASHEET)/decision || true
+	signoff sim signoff/onager.toml supply --corner tt --out $(DATASHEET)/supply || true
+	signoff sim signoff/onager.toml dac --corner tt --at vdd=1.62,1.8,1.98 --out $(DATASHEET)/dac_supply || true
+	$(PYTHON) -m onager.datasheet $(DATASHEET) doc/figures
 
 setup:
 	@$(PYTHON) -c 'import pytest' 2> /dev/null \

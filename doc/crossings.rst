@@ -43,7 +43,7 @@ the sigmas below were computed from the 30 samples' offsets in the run logs
 The excitation trial does not include the comparator, and exc_switch and
 top_switch have not changed since its runs on the schematic of commit "Kick
 compensation dropped for the plate", so its columns are from those runs.
-The three sign-off corners come from the sign-off run (README, section 5).
+The three sign-off corners come from the sign-off run (README, section 6).
 
 Comparator
 ----------

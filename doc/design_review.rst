@@ -70,8 +70,11 @@ ss_cold and ff_hot.
    * - R6
      - Model INL taken with the model's noise on reads 1.6 LSB to 2.1 LSB.
      - serious
-     - model_inl is taken with the noise off.
-     - model bench, not built yet. It stands in signoff/pending.
+     - model_inl is taken with the noise off. The model's comparator noise is
+       set by the bench (+noise_uv), never in the model, and the model bench
+       runs with it at 0.
+     - model bench (model_inl) at every corner. Run with noise on at ff_hot
+       in section 3.
    * - R7
      - Release with the SAR register at 0 codes the first conversion 512
        low. A reset in mid-frame switched both excitation gates on one edge.
@@ -207,15 +210,23 @@ extracted, are listed in doc/crossings.rst.
        convert bench are unchanged from the first cut.
    * - C9
      - The bridge-node parasitic bends the LSB weights (w5/w4 = 2.010 at tt).
-     - Marked for the model: the bridge unit is to be sized for the bridge
-       node's capacitance with the model.
-     - model_inl, not built yet (signoff/pending).
+     - The bridge unit is 2.715 x 2.72 um against the 2.71 um unit
+       (cells/gen_dac_array.py), 0.52 % larger for about 2.5 fF on BRIDGE.
+       The dac bench at tt then gives w5/w4 = 1.9999 (P) and 1.9990 (N).
+     - model_inl at every corner, and the planted fault
+       tests/faults/lsb_bit3_double.patch, which model_inl catches
+       (5.0 LSB at tt).
    * - C10
      - The kit's MIM mismatch (1.04 % a unit) puts model_inl at the mercy of
        the seeds.
-     - Marked for the model: its bench is to report the INL and DNL of every
-       locked seed.
-     - model_inl with 10 samples, not built yet (signoff/pending).
+     - The model bench takes the weights of each locked seed from the dac
+       bench's circuit, so the mismatch is the kit's own. The kit installed
+       here draws cap_mim_m3_1 with sw_mm_cmim = 0.47 % um, that is 0.16 %
+       for the unit, not 1.04 %, and the measured weights agree (w9 spreads
+       by 0.11 fF rms over 10 seeds at tt). The first run gave 0.20 LSB to
+       0.78 LSB of INL and at most 0.42 LSB of DNL, with no missing code, over
+       the 10 seeds at every corner (section 3).
+     - model_inl with 10 samples at every corner.
    * - C11
      - The planted C_RES fault would stop reaching the noise bench once fia
        is drawn.
@@ -247,3 +258,112 @@ extracted, are listed in doc/crossings.rst.
        extracted plate gives RB 14.8 fF to VSS and 7.4 fF to VDD, and no FIA
        signal runs under C_RES (bare substrate under its plate).
      - offset_cm on the extracted comparator at every corner.
+
+3. Model runs
+-------------
+
+The first run of the model bench (``signoff sim signoff/onager.toml model``,
+10 locked seeds at each corner, on the commit that added the model) gave the
+endpoint INL and DNL below, in LSB, with the largest magnitude of each and
+its sign. No seed has a missing code. The DNL is largest at the mid-scale
+transition, where bit 9 meets the other nine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - seed
+     - INL tt
+     - DNL tt
+     - INL ss_cold
+     - DNL ss_cold
+     - INL ff_hot
+     - DNL ff_hot
+   * - 1
+     - -0.55
+     - -0.41
+     - -0.64
+     - -0.42
+     - -0.51
+     - -0.39
+   * - 2
+     - -0.33
+     - +0.26
+     - -0.41
+     - +0.23
+     - -0.30
+     - +0.27
+   * - 3
+     - +0.23
+     - -0.13
+     - +0.24
+     - -0.14
+     - +0.23
+     - -0.11
+   * - 4
+     - +0.21
+     - +0.10
+     - +0.20
+     - -0.12
+     - +0.23
+     - +0.12
+   * - 5
+     - +0.25
+     - -0.27
+     - +0.38
+     - -0.28
+     - +0.22
+     - -0.26
+   * - 6
+     - +0.29
+     - +0.18
+     - +0.31
+     - +0.16
+     - +0.31
+     - +0.22
+   * - 7
+     - +0.63
+     - -0.15
+     - +0.78
+     - -0.17
+     - +0.52
+     - +0.18
+   * - 8
+     - -0.28
+     - -0.23
+     - -0.26
+     - -0.25
+     - -0.29
+     - +0.24
+   * - 9
+     - +0.26
+     - -0.16
+     - +0.27
+     - -0.17
+     - +0.24
+     - +0.19
+   * - 10
+     - -0.37
+     - -0.29
+     - -0.35
+     - -0.28
+     - -0.35
+     - -0.28
+
+With the comparator noise switched on in the same model (ff_hot, nominal
+parameters of the datasheet run, seed 1 of the noise source), the bisection
+of the transition levels reads the noise as nonlinearity, as R6 found:
+
+=============  =========  =========  =============
+Noise (uV)     INL (LSB)  DNL (LSB)  missing codes
+=============  =========  =========  =============
+0 (the row)    0.115      0.056      0
+197            0.836      0.793      0
+300            1.103      1.390      9
+=============  =========  =========  =============
+
+197 uV is the extracted noise at ff_hot of the sign-off run, 300 uV the
+specification's limit. Each line is one run of ``vvp -n
+build/model/model_tb.vvp +parameters=build/datasheet/model/spec/model/ff_hot/model_parameters.txt
++noise_uv=N +seed=1 +transitions=FILE`` after ``make datasheet``, read with
+``onager.linearity``.

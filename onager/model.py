@@ -100,6 +100,7 @@ def run_model(root, folder, parameter_path, arguments, name):
 
 def transition_levels(root, folder, parameter_path):
     """Levels in fF of every code, noise off."""
+    folder, parameter_path = os.path.abspath(folder), os.path.abspath(parameter_path)
     path = os.path.join(folder, TRANSITION_FILE)
     run_model(root, folder, parameter_path, ["+noise_uv=0", f"+transitions={path}"],
               "transitions")
@@ -109,6 +110,7 @@ def transition_levels(root, folder, parameter_path):
 
 def model_codes(root, folder, parameter_path, imbalances_ff):
     """Codes of the model for imbalances in fF, in order, noise off."""
+    folder, parameter_path = os.path.abspath(folder), os.path.abspath(parameter_path)
     source = os.path.join(folder, "imbalances.txt")
     path = os.path.join(folder, "model_codes.txt")
     with open(source, "w") as handle:
