@@ -80,13 +80,13 @@ MODEL_SRC := model/parameters.sv model/sensor.sv model/dac.sv model/plate.sv \
 model: build/model/model_tb.vvp build/model/logic_tb.vvp build/model/reset_tb.vvp
 
 build/model/model_tb.vvp: $(MODEL_SRC) benches/model_tb.sv
-build/model/logic_tb.vvp: $(MODEL_SRC) benches/logic_tb.sv
-build/model/reset_tb.vvp: rtl/sar_logic.sv benches/reset_tb.sv
+build/model/logic_tb.vvp: $(MODEL_SRC) benches/logic_tb.sv benches/frame_reference.svh
+build/model/reset_tb.vvp: rtl/sar_logic.sv benches/reset_tb.sv benches/frame_reference.svh
 
 # iverilog warns of real trouble here (widths, sensitivity), so a warning fails
 build/model/model_tb.vvp build/model/logic_tb.vvp build/model/reset_tb.vvp:
 	mkdir -p build/model
-	iverilog -g2012 -Wall -Wno-timescale -o $@ $^ 2> $(@:.vvp=.log) \
+	iverilog -g2012 -Wall -Wno-timescale -I benches -o $@ $(filter %.sv,$^) 2> $(@:.vvp=.log) \
 	  || { cat $(@:.vvp=.log); rm -f $@; exit 1; }
 	@! grep -qi 'warning\|error' $(@:.vvp=.log) || { cat $(@:.vvp=.log); rm -f $@; exit 1; }
 

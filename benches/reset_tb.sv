@@ -34,32 +34,7 @@ module reset_tb;
     // ------------------------------------------------------------------------
     // Clock and reference frame
     // ------------------------------------------------------------------------
-    int edge_index = 0;
-    int entry_edge = IDLE;
-
-    initial forever begin
-        #(HALF);
-        edge_index++;
-        clk = 1'b1;
-        #(HALF) clk = 1'b0;
-    end
-
-    function automatic int frame_cycle();
-        if (entry_edge == IDLE || edge_index < entry_edge)
-            return IDLE;
-        return (14 + edge_index - entry_edge) % 16;
-    endfunction
-
-    task automatic wait_for_cycle(input int cycle);
-        int edges;
-        edges = 0;
-        do begin
-            @(posedge clk);
-            edges++;
-            if (edges > MAX_WAIT)
-                $fatal(1, "reset_tb: the reference frame never reached cycle %0d", cycle);
-        end while (frame_cycle() != cycle);
-    endtask
+    `include "frame_reference.svh"
 
     // ------------------------------------------------------------------------
     // Comparator

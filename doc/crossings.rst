@@ -42,7 +42,10 @@ the sigmas below were computed from the 30 samples' offsets in the run logs
 
 The excitation trial does not include the comparator, and exc_switch and
 top_switch have not changed since its runs on the schematic of commit "Kick
-compensation dropped for the plate", so its columns are from those runs.
+compensation dropped for the plate", so its columns are from those runs. The
+dac columns were run again on 2026-12-25 after the bridge unit was grown for
+the bridge node's capacitance (commit "Real-number model of the
+converter…"), with the same scratch configuration.
 The three sign-off corners come from the sign-off run (README, section 6).
 
 Comparator
@@ -75,12 +78,12 @@ Corner          plate dip   EXC at      top plate   top plate   step       range
                 (mV)        release     reset (pF)  integr.     (fF)       (fF)
                             (mV)                    (pF)
 ==============  ==========  ==========  ==========  ==========  =========  =========
-ss_hot_lv       -49.8       1.86        2.1701      2.1920      1.124      574.5
-ff_cold_lv      -48.3       0.00        1.9889      2.0023      0.855      436.7
-ff_hot_lv       -57.5       0.18        1.9885      2.0069      0.853      436.0
-ss_cold_hv      -60.5       0.00        2.1767      2.1885      1.125      574.7
-ss_cold_mimlow  -40.5       0.00        1.9885      1.9977      0.856      437.1
-ff_hot_mimhigh  -77.8       0.02        2.1767      2.1930      1.123      573.7
+ss_hot_lv       -49.8       1.86        2.1702      2.1921      1.124      574.6
+ff_cold_lv      -48.3       0.00        1.9889      2.0023      0.855      436.9
+ff_hot_lv       -57.5       0.18        1.9886      2.0070      0.854      436.2
+ss_cold_hv      -60.5       0.00        2.1768      2.1886      1.125      574.8
+ss_cold_mimlow  -40.5       0.00        1.9886      1.9978      0.856      437.2
+ff_hot_mimhigh  -77.8       0.02        2.1769      2.1931      1.123      573.8
 ==============  ==========  ==========  ==========  ==========  =========  =========
 
 Limits: top plate 2.2 pF, range 500 fF; the step row holds at tt only. The
@@ -90,7 +93,7 @@ at -78 mV or above at the three sign-off corners.
 What missed, and where it stands
 --------------------------------
 
-- Range at the low MIM crossings (436.0 fF to 437.1 fF), as at ff_hot: the
+- Range at the low MIM crossings (436.2 fF to 437.2 fF), as at ff_hot: the
   range row in signoff/pending, with doc/failures/range-low-mim.rst.
 - Kickback at every crossing: the kickback row in signoff/pending, with
   doc/failures/comparator-kickback.rst.
@@ -102,7 +105,7 @@ What missed, and where it stands
 - Decision time over the plan's 3.2 ns target at ss_hot_lv (3.72 ns) and
   ss_cold_mimlow (3.54 ns), under the 4 ns limit
   (doc/failures/decision-extracted.rst).
-- The top plate at ss_hot_lv reads 2.1920 pF, over the plan's 2.19 pF target
+- The top plate at ss_hot_lv reads 2.1921 pF, over the plan's 2.19 pF target
   and under the 2.2 pF limit; with a 10 um input NMOS it read 2.2002 pF,
   which is why the pair stays at 8 um.
 - The cases where the first cut missed (decision time at ss_cold_mimlow,

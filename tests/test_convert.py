@@ -59,15 +59,8 @@ def test_bench_keeps_bits_four_and_three_and_both_ends():
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-def project(tmp_path):
-    (tmp_path / "netlist").mkdir()
-    (tmp_path / "netlist/comparator.spice").write_text(".subckt comparator a b\n.ends\n")
-    (tmp_path / "netlist/comparator_wells.spice").write_text(".SUBCKT comparator_wells a b\n.ends\n")
-    return str(tmp_path)
-
-
-def test_conversion_deck_keeps_the_schematic_parent_until_drawn(tmp_path):
-    root = project(tmp_path)
+def test_conversion_deck_keeps_the_schematic_parent_until_drawn(project_root):
+    root = project_root
     schematic = convert.conversion_deck("/h", "/c", root, "/s", "/pdk", [0.0], {"fia"})
     drawn = convert.conversion_deck("/h", "/c", root, "/s", "/pdk", [0.0], {"fia", "comparator"})
     assert f".include {root}/netlist/comparator.spice" in schematic.splitlines()

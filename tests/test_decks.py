@@ -6,15 +6,8 @@ import pytest
 from onager import decks
 
 
-def project(tmp_path):
-    (tmp_path / "netlist").mkdir()
-    (tmp_path / "netlist/comparator.spice").write_text(".subckt comparator a b\n.ends\n")
-    (tmp_path / "netlist/comparator_wells.spice").write_text(".SUBCKT comparator_wells a b\n.ends\n")
-    return str(tmp_path)
-
-
-def test_signoff_deck_drops_cell_copies_and_roots_upper_levels(tmp_path):
-    root = project(tmp_path)
+def test_signoff_deck_drops_cell_copies_and_roots_upper_levels(project_root):
+    root = project_root
     bench = ("* title\n.include build/fia.spice\n.include netlist/comparator.spice\n"
              ".include /opt/lib.spice\nr1 a 0 1k\n")
     deck = decks.signoff_deck(bench, "/run/header.spice", "/run/cells.spice", root, {"fia"})
@@ -25,8 +18,8 @@ def test_signoff_deck_drops_cell_copies_and_roots_upper_levels(tmp_path):
     assert ".include /opt/lib.spice" in lines
 
 
-def test_signoff_deck_drops_a_drawn_parent_that_the_netlist_defines(tmp_path):
-    root = project(tmp_path)
+def test_signoff_deck_drops_a_drawn_parent_that_the_netlist_defines(project_root):
+    root = project_root
     bench = ("* title\n.include netlist/comparator.spice\n"
              ".include netlist/comparator_wells.spice\n")
     deck = decks.signoff_deck(bench, "/h.spice", "/c.spice", root, {"fia", "comparator"})

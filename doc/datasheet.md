@@ -191,8 +191,8 @@ lists every run). The table gives the worst figure over the six crossings.
 | offset sigma, 0.7 V       | 3.61 mV (ff, 125 C, 1.98 V, MIM high) | 4 mV   |
 | offset shift              | 4.53 mV (ff, 125 C, 1.98 V, MIM high) | 1.5 mV, missed |
 | kick                      | 3.41 LSB (ff, 125 C, 1.62 V)    | 0.25 LSB, plan's target, missed |
-| top plate                 | 2.1920 pF (ss, 125 C, 1.62 V)   | 2.2 pF       |
-| range                     | 436.0 fF (ff, 125 C, 1.62 V)    | 500 fF, missed |
+| top plate                 | 2.1931 pF (ff, 125 C, 1.98 V, MIM high) | 2.2 pF |
+| range                     | 436.2 fF (ff, 125 C, 1.62 V)    | 500 fF, missed |
 | plate dip after a mid-frame reset | −77.8 mV (ff, 125 C, 1.98 V, MIM high) | none |
 
 ## 7. Typical curves
@@ -290,7 +290,7 @@ figure and the notes that record its attempts.
 
 | Row              | Best figure                                  | Notes |
 |------------------|----------------------------------------------|-------|
-| range            | 435.7 fF at ff_hot (limit 500 fF); 436.0 fF to 437.1 fF at the low-MIM crossings | doc/failures/range-low-mim.rst |
+| range            | 435.7 fF at ff_hot (limit 500 fF); 436.2 fF to 437.2 fF at the low-MIM crossings | doc/failures/range-low-mim.rst |
 | offset_cm        | 4.06 mV at ff_hot, 11 of 90 samples over 1.5 mV; up to 4.53 mV at the crossings | doc/failures/fia-cm-shift-ss-cold.rst, doc/failures/decision-extracted.rst |
 | kickback (plan's target) | 1.52 LSB to 3.90 LSB (target 0.25 LSB); the conversion rows hold at 2 LSB | doc/failures/comparator-kickback.rst |
 | offset_sigma_stretch | 2.96 mV (stretch 2 mV, gates nothing) | |
