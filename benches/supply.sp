@@ -51,11 +51,14 @@ xl clk rst_n cmp_p rst_top exc_hi exc_lo comp_clk
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + code_n9 code_n8 code_n7 code_n6 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
-+ vdd vss sar_logic_hd
-xload_n cmp_n vss vss vdd vdd cmp_n_load sky130_fd_sc_hd__buf_1
++ vdd_logic vss sar_logic_hd
+xload_n cmp_n vss vss vdd_logic vdd_logic cmp_n_load sky130_fd_sc_hd__buf_1
+
+* the logic's share of VDD, for the datasheet
+vlogic vdd vdd_logic 0
 
 .csparam vdd_v = {vdd}
-.save i(vdd) i(vexc) v(done)
+.save i(vdd) i(vexc) i(vlogic) v(done)
 * the idle comparator floats to where every device is off; see
 * doc/failures/gear-idle-timestep.rst for these tolerances
 .options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12 gmin=1e-11
@@ -66,12 +69,14 @@ run
 * preset, so that a failed measure is caught below
 let i_vdd = 1e99
 let i_vexc = 1e99
+let i_logic = 1e99
 let done_2 = 1e99
 meas tran i_vdd avg i(vdd) from=14.0625u to=24.0625u
+meas tran i_logic avg i(vlogic) from=14.0625u to=24.0625u
 meas tran i_vexc avg i(vexc) from=14.0625u to=24.0625u
 * DONE of the second frame, in its cycle 12
 meas tran done_2 find v(done) at=21.875u
-if i_vdd >= 1e99 | i_vexc >= 1e99 | done_2 >= 1e99
+if i_vdd >= 1e99 | i_vexc >= 1e99 | i_logic >= 1e99 | done_2 >= 1e99
   echo "supply: a measure failed"
   quit 1
 end
@@ -81,8 +86,10 @@ if done_2 < 0.9 * vdd_v
 end
 let vdd_ua = -i_vdd * 1e6
 let vexc_ua = -i_vexc * 1e6
+let logic_ua = i_logic * 1e6
 let idd_ua = vdd_ua + vexc_ua
 echo "vdd_ua = $&vdd_ua"
+echo "logic_ua = $&logic_ua"
 echo "vexc_ua = $&vexc_ua"
 echo "idd_ua = $&idd_ua"
 quit 0

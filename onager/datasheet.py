@@ -230,7 +230,8 @@ def main(arguments):
                                                      "the decision run"))
                                 for cm in ("0p7", "1p1")]
         supply = figures(os.path.join(run_folder(runs, "supply", "tt"), "run.log"))
-        vdd_ua, vexc_ua = spicelog.require(supply, ["vdd_ua", "vexc_ua"], "the supply run")
+        vdd_ua, vexc_ua, logic_ua = spicelog.require(supply, ["vdd_ua", "vexc_ua", "logic_ua"],
+                                                     "the supply run")
         dac_rows = row_values(runs, "dac_supply", "step")
         step0, variants = sensitivities(runs)
         seeds = seed_levels(runs)
@@ -250,8 +251,9 @@ def main(arguments):
                    os.path.join(out, "inl_dnl.png"))
     plot_transfer(levels, os.path.join(out, "transfer.png"))
     plot_comparator(noise, decision, os.path.join(out, "comparator_cm.png"))
-    plot_supply({"VEXC (excitation, DAC drivers)": abs(vexc_ua),
-                 "VDD (comparator, switch gates, logic)": abs(vdd_ua)},
+    plot_supply({"excitation, DAC drivers (VEXC)": abs(vexc_ua),
+                 "SAR logic (VDD)": abs(logic_ua),
+                 "comparator, switch gates (VDD)": abs(vdd_ua) - abs(logic_ua)},
                 os.path.join(out, "supply.png"))
 
     lines = ["Transfer of the model at each corner, nominal, noise off.", "",
@@ -292,7 +294,8 @@ def main(arguments):
               "|---|---|---|"]
     for corner in CORNERS:
         lines.append(f"| {corner} | {decision[corner][0]:.2f} | {decision[corner][1]:.2f} |")
-    lines += ["", f"Supply at tt: VDD {abs(vdd_ua):.2f} uA, VEXC {abs(vexc_ua):.2f} uA.", ""]
+    lines += ["", f"Supply at tt: VDD {abs(vdd_ua):.2f} uA (SAR logic {abs(logic_ua):.2f} uA), "
+              f"VEXC {abs(vexc_ua):.2f} uA.", ""]
     with open(os.path.join(runs, "tables.md"), "w") as handle:
         handle.write("\n".join(lines))
     print("\n".join(lines))

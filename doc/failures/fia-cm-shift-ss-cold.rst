@@ -179,10 +179,51 @@ tt and ff_hot but not at ss_cold (5 of 30 over), with the decision time at
 ss_cold at 2.66 ns on the schematic. It is not built: it still misses the
 row at ss_cold, and its longer fingers need a new input-pair layout.
 
+Attempt 6: input NMOS body on VSS, a schematic study
+----------------------------------------------------
+
+The study started from the input PMOS of attempt 5 (W = 2.4 um, L = 1.0 um)
+and added 18 fF to VSS on each of OUTP and OUTN as a stand-in for the drawn
+wiring, on the schematic, 30 samples at each sign-off corner. The runs were
+made in a scratch copy of the commit "Real-number model of the converter…"
+with the offset, decision and noise decks' probe names changed to the
+schematic's.
+
+=====================================  =====================  ================  =========  ==========
+Variant                                shift tt / ss_cold /   sigma 0.7 / 1.1   decision   noise
+                                       ff_hot (over 1.5 mV)   V, worst          worst      worst
+=====================================  =====================  ================  =========  ==========
+PMOS 2.4 / 1.0                         0.86 (0) / 2.03 (3) /  3.71 / 3.70 mV    2.75 ns    240.7 uV
+                                       0.70 (0) mV
+and the input NMOS body on VSS, no     0.55 (0) / 1.21 (0) /  3.70 / 3.77 mV    2.76 ns    242.6 uV
+isolated p-well or deep n-well         0.59 (0) mV
+=====================================  =====================  ================  =========  ==========
+
+Both variants draw the same mismatch, so the shift fell sample for sample.
+The reservoir plates must float up with the common mode before the NMOS and
+PMOS currents balance, and the charge for that comes from a current
+imbalance into the plates' parasitics. The p-well junction on RB (about
+20 fF) was half of that parasitic; with the body on VSS it is gone, and the
+body effect makes RB follow the common mode less, so the PMOS share of the
+offset moves half as much over the window and the FIA gain no longer rises
+with common mode. The cost is a smaller current (droop at ss_cold 33 mV
+against 39 mV), 2 uV to 6 uV more noise, the offset sigma over the plan's
+3.5 mV target at every corner (under the 4 mV limit), and RB dipping to
+-0.26 V at ff_hot during reset.
+
+It meets the specification's shift at the three corners on the schematic.
+It is not built here: it drops the isolated p-well that the plan asks for
+(a change of the architecture that needs its own review), and it needs a new
+input-pair layout, a new extraction, the top plate (the NMOS gate now loads
+VSS instead of the floating RB) and the crossings rerun.
+
 Status
 ------
 
-Within this topology the offset over common mode and the extracted decision
-time pull the integration nodes' level in opposite directions, and the plate
-leaves no room for more input area. The row stays in signoff/pending with
-the figures of the sign-off run in the README.
+With the NMOS in the isolated p-well on RB, the offset over common mode and
+the extracted decision time pull the integration nodes' level in opposite
+directions, and the plate leaves no room for more input area. The row stays
+in signoff/pending with the figures of the sign-off run in the README. The
+study of attempt 6 gives the next step: the long input PMOS with the input
+NMOS body on VSS, drawn and extracted, once the plan's well arrangement is
+reviewed for it.

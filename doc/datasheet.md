@@ -221,11 +221,12 @@ Comparator noise and decision time against the input common mode, extracted:
 The table above gives the noise in µV. The converter's plates sit at
 0.866 V (tt), 0.745 V (ss_cold) and 0.98 V to 0.99 V (ff_hot).
 
-Supply current at tt by supply, from the supply bench (two conversions with
-the synthesised logic as the kit's cell transistors, mean over the second).
-VEXC feeds the sensor's excitation and the DAC drivers, and VDD the
-comparator, the switches' gate drive and the SAR logic; the bench does not
-split VDD further by block.
+Supply current at tt by block, from the supply bench (two conversions with
+the synthesised logic as the kit's cell transistors, mean over the second):
+VEXC feeds the sensor's excitation and the DAC drivers, and VDD the SAR
+logic (measured on its own supply branch) and the analog core (the
+comparator and the switches' gate drive, which the bench does not split
+further). The three add up to the 3.27 µA of the supply row.
 
 ![supply current](figures/supply.png)
 
