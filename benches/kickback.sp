@@ -11,7 +11,7 @@
 .include netlist/comparator.spice
 .include netlist/comparator_wells.spice
 .include netlist/onager_analog.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and bench sensor

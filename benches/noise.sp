@@ -10,7 +10,7 @@
 .include build/latch.spice
 .include netlist/comparator.spice
 .include netlist/comparator_wells.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
