@@ -39,7 +39,8 @@ def signoff_deck(bench_text, header, netlist, root, defined=frozenset()):
             path = match.group(1)
             if path.startswith("build/"):
                 continue
-            if not os.path.isabs(path):
+            # ngspice expands $PDK_ROOT itself
+            if not os.path.isabs(path) and not path.startswith("$"):
                 if replaced_by_netlist(path, root, defined):
                     continue
                 line = f".include {os.path.join(root, path)}"

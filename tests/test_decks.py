@@ -18,6 +18,12 @@ def test_signoff_deck_drops_cell_copies_and_roots_upper_levels(project_root):
     assert ".include /opt/lib.spice" in lines
 
 
+def test_signoff_deck_leaves_pdk_root_to_ngspice(project_root):
+    library = ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    deck = decks.signoff_deck(f"* title\n{library}\n", "/h.spice", "/c.spice", project_root)
+    assert library in deck.splitlines()
+
+
 def test_signoff_deck_drops_a_drawn_parent_that_the_netlist_defines(project_root):
     root = project_root
     bench = ("* title\n.include netlist/comparator.spice\n"
