@@ -298,7 +298,7 @@ def main():
             defined = subcircuits(cells.read())
         model_folder = os.path.join(folder, "model")
         os.makedirs(model_folder, exist_ok=True)
-        _, parameter_path, figures = model.measure(header, netlist, root, model_folder)
+        _, parameter_path, figures = model.measure(header, netlist, root, model_folder, "dac")
         weights_p, weights_n, v_cm, vexc = dac_figures.read_bench(
             figures["dac"], "the weight run")
         imbalances = bench_imbalances(weights_p, weights_n, v_cm, vexc)

@@ -9,7 +9,16 @@ from onager import dac_figures, linearity, spicelog
 from onager.decks import (deck_parameter, environment, run_ngspice, signoff_deck,
                           subcircuits)
 
-PARAMETER_BENCHES = ("dac", "offset", "kickback")
+# The weights bench is the dac bench on one pair of plates without the
+# integration phase, so its C_T is the plate in reset, about 0.7 % below the
+# dac bench's. That moves the endpoint INL by under 0.005 LSB.
+#
+# The offset and the kick are measured although the endpoint line removes a
+# fixed error. The plate's C_T + dC makes a fixed voltage about 6 % fewer fF
+# at the ends of the range than in the middle, and a 6 mV offset moves the
+# endpoint INL of a mismatched DAC by up to 0.4 LSB.
+WEIGHT_BENCH = "weights"
+COMPARATOR_BENCHES = ("offset", "kickback")
 MODEL = "build/model/model_tb.vvp"
 PARAMETER_FILE = "model_parameters.txt"
 TRANSITION_FILE = "transitions.txt"
@@ -22,17 +31,19 @@ OFFSET_FIGURES = {"0p7": "offset_0p7_mv", "0p8": "offset_0p8_mv", "0p9": "offset
 # ----------------------------------------------------------------------------
 # Parameters
 # ----------------------------------------------------------------------------
-def parameters(dac_values, offset_values, kick_values, dac_text, kick_text):
+def parameters(weight_values, offset_values, kick_values, weight_text, kick_text,
+               weight_bench=WEIGHT_BENCH):
     """Model parameters in SI units from the three benches' figures and decks."""
-    weights_p, weights_n, _, vexc = dac_figures.read_bench(dac_values, "the dac run")
+    run = f"the {weight_bench} run"
+    weights_p, weights_n, _, vexc = dac_figures.read_bench(weight_values, run)
     v_cm_p, v_cm_n, ctop_p, ctop_n = spicelog.require(
-        dac_values, ["v_cm_p", "v_cm_n", "ctop_p_pf", "ctop_n_pf"], "the dac run")
+        weight_values, ["v_cm_p", "v_cm_n", "ctop_p_pf", "ctop_n_pf"], run)
 
     sensor = {}
     for name, deck_name in (("c_arm", "c_arm"), ("c_parasitic", "c_par")):
-        value = deck_parameter(dac_text, deck_name, "the dac bench")
+        value = deck_parameter(weight_text, deck_name, f"the {weight_bench} bench")
         if abs(deck_parameter(kick_text, deck_name, "the kickback bench") - value) > 1e-18:
-            raise ValueError(f"the dac and kickback benches differ in {deck_name}")
+            raise ValueError(f"the {weight_bench} and kickback benches differ in {deck_name}")
         sensor[name] = value
 
     # the model's sensor is the bench's own, the one the plate was measured with
@@ -62,18 +73,19 @@ def parameter_text(values):
     return "".join(f"{name} {value:.9e}\n" for name, value in values.items())
 
 
-def measure(header, netlist, root, folder):
-    """Runs the dac, offset and kickback benches at this corner and sample."""
+def measure(header, netlist, root, folder, weight_bench=WEIGHT_BENCH):
+    """Runs a weight bench, the offset and the kickback bench at this corner
+    and sample."""
     with open(netlist) as cells:
         defined = subcircuits(cells.read())
     texts, figures = {}, {}
-    for bench in PARAMETER_BENCHES:
+    for bench in (weight_bench, *COMPARATOR_BENCHES):
         with open(os.path.join(root, f"benches/{bench}.sp")) as handle:
             texts[bench] = handle.read()
         deck = signoff_deck(texts[bench], header, netlist, root, defined)
         figures[bench] = run_ngspice(os.path.join(folder, bench), bench, deck)
-    values = parameters(figures["dac"], figures["offset"], figures["kickback"],
-                        texts["dac"], texts["kickback"])
+    values = parameters(figures[weight_bench], figures["offset"], figures["kickback"],
+                        texts[weight_bench], texts["kickback"], weight_bench)
     path = os.path.join(folder, PARAMETER_FILE)
     with open(path, "w") as handle:
         handle.write(parameter_text(values))

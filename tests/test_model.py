@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from onager import dac, linearity, model
+from onager.decks import deck_parameter
 
 ROOT = Path(__file__).resolve().parents[1]
 BINARY = ROOT / "tests" / "cases" / "model_parameters_binary.txt"
@@ -64,6 +65,27 @@ def test_benches_with_different_sensors_fail():
     other = KICK_DECK.replace("0.5p", "0.4p")
     with pytest.raises(ValueError, match="differ in c_par"):
         model.parameters(dac_values(), OFFSET_VALUES, KICK_VALUES, DAC_DECK, other)
+
+
+def test_weight_run_is_named_in_errors():
+    values = dac_values()
+    del values["ctop_n_pf"]
+    with pytest.raises(ValueError, match="the weights run has no figure ctop_n_pf"):
+        model.parameters(values, OFFSET_VALUES, KICK_VALUES, DAC_DECK, KICK_DECK)
+    with pytest.raises(ValueError, match="the dac run has no figure ctop_n_pf"):
+        model.parameters(values, OFFSET_VALUES, KICK_VALUES, DAC_DECK, KICK_DECK, "dac")
+
+
+def test_weights_bench_holds_the_dac_bench_sensor_and_steps():
+    benches = {name: (ROOT / "benches" / f"{name}.sp").read_text()
+               for name in ("weights", "dac", "kickback")}
+    for name in ("c_arm", "c_par"):
+        values = {deck_parameter(text, name) for text in benches.values()}
+        assert len(values) == 1, name
+    assert deck_parameter(benches["weights"], "dvstep") == deck_parameter(benches["dac"], "dvstep")
+    hold = [line.split() for text in (benches["weights"], benches["dac"])
+            for line in text.splitlines() if line.startswith(".param vhold")]
+    assert len(hold) == 2 and hold[0] == hold[1]
 
 
 def test_parameter_file_round_trip():
@@ -151,3 +173,4 @@ def test_missing_parameter_fails(tmp_path):
                             if not line.startswith("kick_neg")))
     with pytest.raises(RuntimeError, match="model run codes failed"):
         model.model_codes(str(ROOT), str(tmp_path), str(path), [0.0])
+
