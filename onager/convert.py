@@ -5,7 +5,7 @@ import math
 import os
 import sys
 
-from onager import dac, dac_figures, model, spicelog
+from onager import dac, dac_figures, linearity, model, spicelog
 from onager.decks import environment, replaced_by_netlist, run_ngspice, subcircuits
 
 # ----------------------------------------------------------------------------
@@ -24,9 +24,11 @@ RELEASE_TO_FRAME_EDGES = 4
 C_ARM = 1e-12
 C_PARASITIC = 0.5e-12
 
-# Codes of the mid-range imbalances: 600 keeps bits 4 and 3, 383 and 767 end
-# in long carries on either side of the reset code.
-BENCH_CODES = (600, 383, 767)
+# Code 600 keeps bits 4 and 3. The model's largest transfer errors of either
+# sign are sought where |dC| is at most this share of the corner's range.
+BITS_CODE = 600
+SEARCH_SHARE = 0.8
+END_FF = 500.0
 
 TABLE_FILE = "conversions.txt"
 
@@ -63,11 +65,28 @@ def mid_bin_imbalance(weights_p, weights_n, code, v_cm, vexc):
     return (low + high) / 2
 
 
-def bench_imbalances(weights_p, weights_n, v_cm, vexc):
-    """The five imbalances in run order; the first follows reset."""
-    middle = [mid_bin_imbalance(weights_p, weights_n, code, v_cm, vexc)
-              for code in BENCH_CODES]
-    return [500e-15, middle[0], -500e-15, middle[1], middle[2]]
+def searched_codes(weights_p, weights_n, v_cm, vexc, share=SEARCH_SHARE):
+    """Codes whose mid-bin imbalance lies within the share of the range."""
+    limit = share * dac.span(weights_p, weights_n, v_cm, vexc)
+    return [code for code in range(1, dac.CODES - 1)
+            if abs(mid_bin_imbalance(weights_p, weights_n, code, v_cm, vexc)) <= limit]
+
+
+def bench_imbalances(weights_p, weights_n, v_cm, vexc, errors):
+    """The five imbalances in run order as (dC, how it was chosen, its code or
+    None); the first follows reset. errors are the model's e(k), index 0 for
+    code 1."""
+    extremes = linearity.error_extremes(
+        errors, searched_codes(weights_p, weights_n, v_cm, vexc))
+
+    def middle(code, choice):
+        return mid_bin_imbalance(weights_p, weights_n, code, v_cm, vexc), choice, code
+
+    return [(END_FF * 1e-15, "end of range", None),
+            middle(BITS_CODE, "bits 4 and 3"),
+            (-END_FF * 1e-15, "end of range", None),
+            middle(extremes["positive"][0], "largest e_k > 0"),
+            middle(extremes["negative"][0], "largest e_k < 0")]
 
 
 # ----------------------------------------------------------------------------
@@ -255,17 +274,20 @@ def compare_model(rows, model_codes):
     return max(abs(row["model"] - row["code"]) for row in rows)
 
 
-def table(rows):
-    """Conversions as a text table, one line each, in run order."""
+def table(rows, chosen):
+    """Conversions as a text table, one line each, in run order, with how
+    each imbalance was chosen."""
     if not rows:
         raise ValueError("no conversions to tabulate")
+    if len(chosen) != len(rows):
+        raise ValueError(f"{len(chosen)} choices for {len(rows)} conversions")
     lines = [f"{'dC (fF)':>9}  {'code':>5}  {'expected':>8}  {'error (LSB)':>11}  "
-             f"{'V_CM (V)':>8}  {'model':>5}"]
-    for row in rows:
+             f"{'V_CM (V)':>8}  {'model':>5}  chosen"]
+    for row, choice in zip(rows, chosen):
         error = row["code"] - row["expected"]
         signed = f"{error:+d}" if error else "0"
         lines.append(f"{row['dc_ff']:9.2f}  {row['code']:5d}  {row['expected']:8d}  "
-                     f"{signed:>11}  {row['v_cm']:8.4f}  {row['model']:5d}")
+                     f"{signed:>11}  {row['v_cm']:8.4f}  {row['model']:5d}  {choice}")
     return "\n".join(lines) + "\n"
 
 
@@ -301,7 +323,16 @@ def main():
         _, parameter_path, figures = model.measure(header, netlist, root, model_folder, "dac")
         weights_p, weights_n, v_cm, vexc = dac_figures.read_bench(
             figures["dac"], "the weight run")
-        imbalances = bench_imbalances(weights_p, weights_n, v_cm, vexc)
+
+        # The model's whole range comes first, because it picks two of the
+        # imbalances. Its ideal takes the dac run's V_CM, as the conversions'
+        # own is known only after the transistor run.
+        _, _, step, errors = model.transfer(root, model_folder, parameter_path,
+                                            weights_p, weights_n, v_cm, vexc, C_ARM)
+        transfer_extremes = linearity.error_extremes(errors)
+        picks = bench_imbalances(weights_p, weights_n, v_cm, vexc, errors)
+        imbalances = [imbalance for imbalance, _, _ in picks]
+        chosen = [choice for _, choice, _ in picks]
 
         library = os.path.join(root, "build/sar_cosim.so")
         if not os.path.isfile(library):
@@ -323,7 +354,7 @@ def main():
                                         [value * 1e15 for value in imbalances])
         model_worst = compare_model(rows, model_codes)
         with open(os.path.join(folder, TABLE_FILE), "w") as handle:
-            handle.write(table(rows))
+            handle.write(table(rows, chosen))
     except (OSError, RuntimeError, ValueError) as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
@@ -340,6 +371,17 @@ def main():
         print(f"{node}_tail_min_v = {tail:.4f}")
     for index, row in enumerate(rows, start=1):
         print(f"model_code_{index} = {row['model']}")
+    for index, (_, _, code) in enumerate(picks, start=1):
+        if code is not None:
+            print(f"mid_bin_{index}_code = {code}")
+            print(f"mid_bin_{index}_e_lsb = {errors[code - 1]:.4f}")
+    print(f"transfer_error_code = {transfer_extremes['worst'][0]}")
+    print(f"transfer_error_ff = {transfer_extremes['worst'][1] * step:.4f}")
+    for sign in ("positive", "negative"):
+        code, error = transfer_extremes[sign]
+        print(f"transfer_error_{sign}_code = {code}")
+        print(f"transfer_error_{sign}_lsb = {error:.4f}")
+    print(f"transfer_error_lsb = {abs(transfer_extremes['worst'][1]):.4f}")
     print(f"code_error_lsb = {worst}")
     print(f"model_error_lsb = {model_worst}")
     return 0

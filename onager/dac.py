@@ -57,6 +57,43 @@ def keep(weights_p, weights_n, code, dc, v_cm, vexc, c_a):
     return margin > 0
 
 
+def threshold(weights_p, weights_n, code, v_cm, vexc, c_a):
+    """Imbalance above which an ideal comparator keeps the trial code; the
+    margin of keep() is linear in dC."""
+    d_p = dac_charge(weights_p, code)
+    d_n = dac_charge(weights_n, code)
+    slope = 2.0 * _gain(v_cm, vexc) + (d_p - d_n) * v_cm / (vexc * c_a)
+    if not slope > 0:
+        raise ValueError(f"the margin of code {code} does not rise with dC")
+    return (d_p + d_n) / slope
+
+
+def transition_levels(weights_p, weights_n, v_cm, vexc, c_a):
+    """Level k in farads for k = 1 to 1023: the least imbalance that a SAR
+    with an ideal comparator codes to k or more; index 0 is code 1."""
+    thresholds = {}
+
+    def level_of(trial):
+        if trial not in thresholds:
+            thresholds[trial] = threshold(weights_p, weights_n, trial, v_cm, vexc, c_a)
+        return thresholds[trial]
+
+    # The code reaches k when every trial of a 1 of k is kept and then either
+    # the path ends at k or a trial of a 0 of k is kept as well.
+    levels = []
+    for code in range(1, CODES):
+        kept = -math.inf
+        least = math.inf
+        for bit in reversed(range(BITS)):
+            trial = (code >> (bit + 1) << (bit + 1)) | (1 << bit)
+            if (code >> bit) & 1:
+                kept = max(kept, level_of(trial))
+            else:
+                least = min(least, max(kept, level_of(trial)))
+        levels.append(min(least, kept))
+    return levels
+
+
 def ideal_code(weights_p, weights_n, dc, v_cm, vexc, c_a):
     """Code of a SAR with an ideal comparator on these weights."""
     code = 0

@@ -10,6 +10,11 @@ gain and offset drop out:
     DNL(k) = (T(k + 1) - T(k)) / step - 1,   k = 1 to 1022
 
 A code whose DNL is -1 (within the search's resolution) is missing.
+
+The transfer error of level k is its distance from the level of an ideal
+comparator on the same DAC, in ideal steps, with gain and offset left in:
+
+    e(k) = (T(k) - T_ideal(k)) / step_ideal
 """
 
 import math
@@ -65,3 +70,28 @@ def worst(values):
     if not values:
         raise ValueError("no values")
     return max(values, key=abs)
+
+
+def transfer_errors(levels, ideal, step):
+    """e(k) in LSB; index 0 is code 1."""
+    for name, values in (("model", levels), ("ideal", ideal)):
+        if len(values) != dac.CODES - 1:
+            raise ValueError(f"expected {dac.CODES - 1} {name} levels, got {len(values)}")
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"the {name} levels are not all finite")
+    if not (math.isfinite(step) and step > 0):
+        raise ValueError(f"the ideal step {step!r} is not a positive number")
+    return [(level - expected) / step for level, expected in zip(levels, ideal)]
+
+
+def error_extremes(errors, codes=None):
+    """The largest |e|, the most positive and the most negative e, each as
+    (code, e); codes limits the search, and index 0 of errors is code 1."""
+    if codes is None:
+        codes = range(1, len(errors) + 1)
+    pairs = [(code, errors[code - 1]) for code in codes]
+    if not pairs:
+        raise ValueError("no codes to search")
+    return {"worst": max(pairs, key=lambda pair: abs(pair[1])),
+            "positive": max(pairs, key=lambda pair: pair[1]),
+            "negative": min(pairs, key=lambda pair: pair[1])}

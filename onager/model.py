@@ -5,7 +5,7 @@ import os
 import subprocess
 import sys
 
-from onager import dac_figures, linearity, spicelog
+from onager import dac, dac_figures, linearity, spicelog
 from onager.decks import (deck_parameter, environment, run_ngspice, signoff_deck,
                           subcircuits)
 
@@ -118,6 +118,16 @@ def transition_levels(root, folder, parameter_path):
               "transitions")
     with open(path) as handle:
         return linearity.read_levels(handle.read(), path)
+
+
+def transfer(root, folder, parameter_path, weights_p, weights_n, v_cm, vexc, c_a):
+    """Every level of the model in fF, the ideal comparator's on the same
+    weights, the ideal step in fF and e(k) in LSB, noise off."""
+    ideal = [level * 1e15 for level in
+             dac.transition_levels(weights_p, weights_n, v_cm, vexc, c_a)]
+    step = dac.step(weights_p, weights_n, v_cm, vexc) * 1e15
+    levels = transition_levels(root, folder, parameter_path)
+    return levels, ideal, step, linearity.transfer_errors(levels, ideal, step)
 
 
 def model_codes(root, folder, parameter_path, imbalances_ff):

@@ -43,17 +43,54 @@ def test_control_steps_from_old_to_new_value():
 # Bench imbalances
 # ----------------------------------------------------------------------------
 def test_mid_bin_imbalance_codes_to_its_code():
-    for code in convert.BENCH_CODES:
+    for code in (convert.BITS_CODE, 383, 767):
         dc = convert.mid_bin_imbalance(WEIGHTS, WEIGHTS, code, V_CM, VDD)
         assert dac.ideal_code(WEIGHTS, WEIGHTS, dc, V_CM, VDD, convert.C_ARM) == code
 
 
+def errors_with(peaks):
+    errors = [0.01 * ((code % 7) - 3) for code in range(1, dac.CODES)]
+    for code, error in peaks.items():
+        errors[code - 1] = error
+    return errors
+
+
+def bench(errors):
+    return convert.bench_imbalances(WEIGHTS, WEIGHTS, V_CM, VDD, errors)
+
+
 def test_bench_keeps_bits_four_and_three_and_both_ends():
-    dcs = convert.bench_imbalances(WEIGHTS, WEIGHTS, V_CM, VDD)
-    assert dcs[0] == pytest.approx(500e-15)
-    assert dcs[2] == pytest.approx(-500e-15)
-    code = dac.ideal_code(WEIGHTS, WEIGHTS, dcs[1], V_CM, VDD, convert.C_ARM)
-    assert code & 0b11000 == 0b11000
+    picks = bench(errors_with({}))
+    assert picks[0][0] == pytest.approx(500e-15)
+    assert picks[2][0] == pytest.approx(-500e-15)
+    assert [pick[1] for pick in picks] == ["end of range", "bits 4 and 3", "end of range",
+                                           "largest e_k > 0", "largest e_k < 0"]
+    code = dac.ideal_code(WEIGHTS, WEIGHTS, picks[1][0], V_CM, VDD, convert.C_ARM)
+    assert code == 600 and code & 0b11000 == 0b11000
+
+
+def test_largest_errors_of_each_sign_pick_their_mid_bins():
+    for peaks in ({300: 1.4, 800: -0.9}, {800: 0.9, 300: -1.4}):
+        picks = bench(errors_with(peaks))
+        positive = max(peaks, key=peaks.get)
+        negative = min(peaks, key=peaks.get)
+        assert (picks[3][2], picks[4][2]) == (positive, negative)
+        for pick in picks[3:]:
+            assert pick[0] == pytest.approx(
+                convert.mid_bin_imbalance(WEIGHTS, WEIGHTS, pick[2], V_CM, VDD))
+            assert dac.ideal_code(WEIGHTS, WEIGHTS, pick[0], V_CM, VDD, convert.C_ARM) == pick[2]
+
+
+def test_errors_beyond_the_search_share_are_passed_over():
+    # the range is 511 fF at 0.98 fF a code here, so 0.8 of it is about 417
+    # codes from the reset code; codes 40 and 1000 lie outside
+    span = dac.span(WEIGHTS, WEIGHTS, V_CM, VDD)
+    codes = convert.searched_codes(WEIGHTS, WEIGHTS, V_CM, VDD)
+    for code in codes:
+        assert abs(convert.mid_bin_imbalance(WEIGHTS, WEIGHTS, code, V_CM, VDD)) <= 0.8 * span
+    assert 40 not in codes and 1000 not in codes and 512 in codes
+    picks = bench(errors_with({40: 5.0, 1000: -5.0, 450: 0.7, 620: -0.6}))
+    assert (picks[3][2], picks[4][2]) == (450, 620)
 
 
 # ----------------------------------------------------------------------------
@@ -108,7 +145,7 @@ def test_codes_read_from_dout_levels():
 
 
 def test_worst_error_in_either_order():
-    dcs = convert.bench_imbalances(WEIGHTS, WEIGHTS, V_CM, VDD)
+    dcs = [pick[0] for pick in bench(errors_with({300: 1.0, 700: -1.0}))]
     expected = expected_codes(dcs)
     for shifts in ([3, 0, -1, 0, 0], [0, 1, 0, 0, -3]):
         codes = [code + shift for code, shift in zip(expected, shifts)]
@@ -181,14 +218,21 @@ def table_row(dc_ff, code, expected, v_cm=V_CM, model_code=None):
             "model": expected if model_code is None else model_code}
 
 
-def test_table_gives_signed_error_in_run_order():
+def test_table_gives_signed_error_and_choice_in_run_order():
     rows = [table_row(500.0, 1021, 1023, model_code=1022),
             table_row(-99.72, 412, 411, v_cm=0.8741), table_row(87.83, 600, 600)]
-    lines = convert.table(rows).splitlines()
+    chosen = ["end of range", "largest e_k < 0", "bits 4 and 3"]
+    lines = convert.table(rows, chosen).splitlines()
     assert len(lines) == 4
-    assert lines[1].split() == ["500.00", "1021", "1023", "-2", "0.8700", "1022"]
-    assert lines[2].split() == ["-99.72", "412", "411", "+1", "0.8741", "411"]
-    assert lines[3].split() == ["87.83", "600", "600", "0", "0.8700", "600"]
+    assert lines[0].split()[-1] == "chosen"
+    assert lines[1].split() == ["500.00", "1021", "1023", "-2", "0.8700", "1022", "end", "of", "range"]
+    assert lines[2].split() == ["-99.72", "412", "411", "+1", "0.8741", "411", "largest", "e_k", "<", "0"]
+    assert lines[3].split() == ["87.83", "600", "600", "0", "0.8700", "600", "bits", "4", "and", "3"]
+
+
+def test_table_with_a_choice_short_fails():
+    with pytest.raises(ValueError, match="2 choices for 3 conversions"):
+        convert.table([table_row(0.0, 512, 512)] * 3, ["end of range"] * 2)
 
 
 def test_model_difference_is_the_worst_in_either_order():
@@ -207,4 +251,4 @@ def test_model_with_a_code_short_fails():
 
 def test_table_without_conversions_fails():
     with pytest.raises(ValueError, match="no conversions"):
-        convert.table([])
+        convert.table([], [])

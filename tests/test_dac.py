@@ -90,3 +90,38 @@ def test_bad_inputs_fail():
         dac.step(IDEAL, IDEAL, 2.0, VEXC)
     with pytest.raises(ValueError):
         dac.step(IDEAL, IDEAL, 0.0, VEXC)
+
+
+def test_transition_levels_of_a_binary_dac():
+    # half of VEXC at the plates: level k lies k - 512 fF from balance
+    levels = dac.transition_levels(IDEAL, IDEAL, VEXC / 2, VEXC, C_A)
+    assert len(levels) == 1023
+    for code in (1, 300, 512, 513, 1023):
+        assert levels[code - 1] == pytest.approx((code - 512) * 1e-15, abs=1e-21)
+
+
+def test_transition_levels_agree_with_ideal_codes_on_mismatch():
+    heavy = [weight * (1 + 0.013 * ((bit * 7) % 5 - 2)) for bit, weight in enumerate(IDEAL)]
+    v_cm = 0.865
+    levels = dac.transition_levels(heavy, IDEAL, v_cm, VEXC, C_A)
+    assert any(upper <= lower for lower, upper in zip(levels, levels[1:]))
+    for code, level in enumerate(levels, start=1):
+        assert dac.ideal_code(heavy, IDEAL, level + 1e-21, v_cm, VEXC, C_A) >= code
+        assert dac.ideal_code(heavy, IDEAL, level - 1e-21, v_cm, VEXC, C_A) < code
+
+
+def test_transition_levels_follow_the_second_order_term():
+    heavy = list(IDEAL)
+    heavy[9] *= 1.01
+    levels = dac.transition_levels(heavy, IDEAL, VEXC / 2, VEXC, C_A)
+    swapped = dac.transition_levels(IDEAL, heavy, VEXC / 2, VEXC, C_A)
+    # code 315 of test_second_order_term_sign lies between -199.7 fF on the
+    # heavy P side and above it on the heavy N side
+    assert levels[314] < -199.7e-15 < swapped[314]
+
+
+def test_transition_levels_with_bad_weights_fail():
+    with pytest.raises(ValueError):
+        dac.transition_levels(IDEAL[:9], IDEAL, VEXC / 2, VEXC, C_A)
+    with pytest.raises(ValueError):
+        dac.transition_levels(IDEAL, IDEAL, VEXC, VEXC, C_A)

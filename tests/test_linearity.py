@@ -78,3 +78,50 @@ def test_garbled_or_repeated_line_fails():
 def test_reversed_levels_fail():
     with pytest.raises(ValueError, match="below the first"):
         linearity.endpoint(list(reversed(ideal_levels())))
+
+
+# ----------------------------------------------------------------------------
+# Transfer error against an ideal comparator
+# ----------------------------------------------------------------------------
+def test_gain_and_offset_stay_in_the_transfer_error():
+    ideal = ideal_levels()
+    levels = [level * 1.002 + 0.5 * STEP_FF for level in ideal]
+    errors = linearity.transfer_errors(levels, ideal, STEP_FF)
+    # 0.2 % of the 500 fF below zero at level 1 is 1.0204 LSB, of the
+    # 501.56 fF at level 1023 1.0236 LSB
+    assert errors[0] == pytest.approx(0.5 - 1.0204, abs=1e-4)
+    assert errors[-1] == pytest.approx(0.5 + 1.0236, abs=1e-4)
+    extremes = linearity.error_extremes(errors)
+    assert extremes["positive"] == (1023, pytest.approx(errors[-1]))
+    assert extremes["negative"] == (1, pytest.approx(errors[0]))
+    assert extremes["worst"] == (1023, pytest.approx(errors[-1]))
+
+
+def test_extremes_in_either_order():
+    for errors, worst in (([0.3, -0.8, 0.5], (2, -0.8)), ([0.5, -0.8, 0.3], (2, -0.8)),
+                          ([0.9, -0.2, 0.1], (1, 0.9)), ([0.1, -0.2, 0.9], (3, 0.9))):
+        extremes = linearity.error_extremes(errors)
+        assert extremes["worst"] == worst
+        assert extremes["positive"][1] == max(errors)
+        assert extremes["negative"][1] == min(errors)
+
+
+def test_extremes_only_among_the_codes_given():
+    errors = [5.0, 0.2, -0.1, -4.0]
+    extremes = linearity.error_extremes(errors, [2, 3])
+    assert extremes["positive"] == (2, 0.2)
+    assert extremes["negative"] == (3, -0.1)
+    with pytest.raises(ValueError, match="no codes"):
+        linearity.error_extremes(errors, [])
+
+
+def test_short_or_garbled_transfer_input_fails():
+    ideal = ideal_levels()
+    with pytest.raises(ValueError, match="1023 model levels, got 1022"):
+        linearity.transfer_errors(ideal[:-1], ideal, STEP_FF)
+    with pytest.raises(ValueError, match="ideal levels"):
+        linearity.transfer_errors(ideal, ideal[:-1], STEP_FF)
+    with pytest.raises(ValueError, match="not all finite"):
+        linearity.transfer_errors(ideal[:5] + [float("nan")] + ideal[6:], ideal, STEP_FF)
+    with pytest.raises(ValueError, match="ideal step"):
+        linearity.transfer_errors(ideal, ideal, 0.0)

@@ -174,3 +174,57 @@ def test_missing_parameter_fails(tmp_path):
     with pytest.raises(RuntimeError, match="model run codes failed"):
         model.model_codes(str(ROOT), str(tmp_path), str(path), [0.0])
 
+
+# ----------------------------------------------------------------------------
+# Transfer error of the whole range
+# ----------------------------------------------------------------------------
+C_T = 2.09e-12
+
+
+def implied_error(level_ff, offset, kick_odd, kick_imbalance, step_ff):
+    """e(k) of a constant offset and an odd kick on equal weights: the plate
+    pair turns dC - T_ideal into 2 C_T (VEXC - V_CM) / (C_T^2 - dC^2) volts."""
+    dc = level_ff * 1e-15
+    volts = offset + kick_odd * dc / kick_imbalance
+    return volts * (C_T ** 2 - dc ** 2) / (2 * C_T * (VEXC - V_CM)) * 1e15 / step_ff
+
+
+@pytest.mark.usefixtures("built")
+def test_gain_and_offset_give_the_transfer_error_they_imply(tmp_path):
+    # the kick lowers V(TOP_P) - V(TOP_N) by 1.5 mV at +500 fF, a gain error,
+    # so e(k) runs from about -1.18 LSB at code 1 to +2.04 LSB at code 1023
+    offset, kick = 0.4e-3, 1.5e-3
+    changes = {f"offset_{point}": offset for point in ("0p7", "0p8", "0p9", "1p0", "1p1")}
+    changes.update({"kick_pos": -kick, "kick_neg": kick})
+    weights = binary_weights()
+    levels, ideal, step, errors = model.transfer(
+        str(ROOT), str(tmp_path), parameter_file(tmp_path, changes),
+        weights, weights, V_CM, VEXC, 1e-12)
+    assert step == pytest.approx(0.98362, abs=1e-5)
+    for code in range(1, 1024, 17):
+        expected = implied_error(levels[code - 1], offset, kick, 500e-15, step)
+        assert errors[code - 1] == pytest.approx(expected, abs=0.01)
+    extremes = linearity.error_extremes(errors)
+    assert extremes["positive"][0] == 1023
+    assert extremes["positive"][1] == pytest.approx(2.035, abs=0.02)
+    assert extremes["negative"][0] == 1
+    assert extremes["negative"][1] == pytest.approx(-1.178, abs=0.02)
+    assert extremes["worst"] == extremes["positive"]
+
+
+def test_transfer_with_bad_weights_fails_before_the_model_runs(tmp_path):
+    weights = binary_weights()
+    with pytest.raises(ValueError, match="expected 10 weights"):
+        model.transfer(str(ROOT), str(tmp_path), str(BINARY), weights[:9], weights,
+                       V_CM, VEXC, 1e-12)
+
+
+@pytest.mark.usefixtures("built")
+def test_transfer_with_a_missing_parameter_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("".join(line + "\n" for line in BINARY.read_text().splitlines()
+                            if not line.startswith("offset_0p9")))
+    weights = binary_weights()
+    with pytest.raises(RuntimeError, match="model run transitions failed"):
+        model.transfer(str(ROOT), str(tmp_path), str(path), weights, weights,
+                       V_CM, VEXC, 1e-12)
