@@ -1,4 +1,4 @@
-* onager-bridge kickback bench: comparator kick on a 500 fF bridge of either sign
+* onager-bridge kickback bench: comparator kick on a 400 fF bridge of either sign
 * ============================================================================
 * kickback.sp              comparator kick on unequal plates
 * ============================================================================
@@ -19,7 +19,10 @@
 .param vexc_v   = {vdd}
 .param c_arm    = 1p
 .param c_par    = 0.5p
-.param d_c      = 500f
+* 400 fF lies inside the range at every corner and crossing, where the
+* comparator decides on a small input; kick_lsb is quoted at d_report
+.param d_c      = 400f
+.param d_report = 500f
 * codes of the decision, set by the first pass from the plates at CODE = 512
 .param code_pos = 512
 .param code_neg = 512
@@ -37,9 +40,11 @@ vss  vss  0 0
 .param t_code    = 1750n
 .param t_decide  = 2062.5n
 .param t_reset   = 2375n
-.param t_flip    = 2687.5n
+.param t_lsb     = 2687.5n
 .param t_stop    = 3000n
 .param flip_lsb  = 32
+* bit 5 flips before the decision in the first pass, which stops there
+.param t_flip    = 1900n
 
 vrst s_rst 0 pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 velo s_elo 0 pwl(0 {vdd} {t_exc_lo} {vdd} {t_exc_lo+2n} 0)
@@ -55,7 +60,7 @@ xbuf mid VSS VSS VDD VDD OUT sky130_fd_sc_hd__buf_2
 .ends ctl_buf
 
 * CODE = 512 through reset and excitation, then the decision code at t_code;
-* bit 5 (flip_lsb codes) flips after the decision to measure the LSB. The code
+* bit 5 (flip_lsb codes) flips at t_flip to measure the LSB. The code
 * moves in one step where the SAR walks it bit by bit, which leaves the same
 * charge on the floating plates and bridge nodes.
 .subckt code_word C9 C8 C7 C6 C5 C4 C3 C2 C1 C0
@@ -140,9 +145,12 @@ xneg vdd vexc vss s_rst s_elo s_ehi s_clk bridge_frame imbalance={-d_c} code={co
 
 .csparam t_settled = {t_decide-1n}
 .csparam t_decide  = {t_decide}
-.csparam t_before  = {t_flip-1n}
+.csparam t_probe   = {t_flip-1n}
+.csparam t_lsb     = {t_lsb}
+.csparam t_before  = {t_lsb-1n}
 .csparam t_after   = {t_stop-1n}
 .csparam flip_lsb  = {flip_lsb}
+.csparam d_scale   = {d_report/d_c}
 .csparam supply    = {vdd}
 
 * the idle comparator floats to where every device is off; see
@@ -159,20 +167,18 @@ set firing = xa.xcmp.xcore.xlatch_clkd
 save v(xpos.top_p) v(xpos.top_n) v(xneg.top_p) v(xneg.top_n) v(xpos.$firing) v(xneg.$firing)
 let half = supply / 2
 
-run
+tran 1n $&t_settled
 let diff_pos = v(xpos.top_p) - v(xpos.top_n)
 let diff_neg = v(xneg.top_p) - v(xneg.top_n)
 * a failed measure keeps the preset value, which the checks below catch
-set measures = ( open_pos open_neg open_before_pos open_after_pos open_before_neg open_after_neg )
+set measures = ( open_pos open_neg open_after_pos open_after_neg )
 foreach name $measures
   let $name = 1e99
 end
-meas tran open_pos        find diff_pos at=$&t_settled
-meas tran open_neg        find diff_neg at=$&t_settled
-meas tran open_before_pos find diff_pos at=$&t_before
-meas tran open_after_pos  find diff_pos at=$&t_after
-meas tran open_before_neg find diff_neg at=$&t_before
-meas tran open_after_neg  find diff_neg at=$&t_after
+meas tran open_pos       find diff_pos at=$&t_probe
+meas tran open_neg       find diff_neg at=$&t_probe
+meas tran open_after_pos find diff_pos at=$&t_settled
+meas tran open_after_neg find diff_neg at=$&t_settled
 let failed = 0
 foreach name $measures
   if $name >= 1e99
@@ -185,8 +191,8 @@ if failed > 0
 end
 
 * a higher code lowers V(TOP_P) - V(TOP_N), so balance is 512 + difference / LSB
-let code_pos = floor(512 + open_pos / abs(open_after_pos - open_before_pos) * flip_lsb + 0.5)
-let code_neg = floor(512 + open_neg / abs(open_after_neg - open_before_neg) * flip_lsb + 0.5)
+let code_pos = floor(512 + open_pos / abs(open_after_pos - open_pos) * flip_lsb + 0.5)
+let code_neg = floor(512 + open_neg / abs(open_after_neg - open_neg) * flip_lsb + 0.5)
 if code_pos > 1023
   let code_pos = 1023
 end
@@ -201,8 +207,10 @@ if code_neg < 0
 end
 set code_pos = "$&code_pos"
 set code_neg = "$&code_neg"
+set t_lsb = "$&t_lsb"
 alterparam code_pos = $code_pos
 alterparam code_neg = $code_neg
+alterparam t_flip = $t_lsb
 reset
 
 run
@@ -238,13 +246,20 @@ end
 let lsb_pos_mv  = abs(after_pos - before_pos) / flip_lsb * 1e3
 let lsb_neg_mv  = abs(after_neg - before_neg) / flip_lsb * 1e3
 let lsb_mv      = (lsb_pos_mv + lsb_neg_mv) / 2
+* kick_pos_mv and kick_neg_mv are at +-d_c, unscaled, as the model takes
+* them with d_c. The kick's even part is fixed and its odd part grows with the
+* imbalance, so the kick at +-d_report is even +- odd * d_report / d_c.
 let kick_pos_mv = (fired_pos - settled_pos) * 1e3
 let kick_neg_mv = (fired_neg - settled_neg) * 1e3
+let kick_even_mv = (kick_pos_mv + kick_neg_mv) / 2
+let kick_odd_mv = (kick_pos_mv - kick_neg_mv) / 2
+let kick_report_pos_mv = kick_even_mv + kick_odd_mv * d_scale
+let kick_report_neg_mv = kick_even_mv - kick_odd_mv * d_scale
 let rest_pos_lsb = settled_pos * 1e3 / lsb_mv
 let rest_neg_lsb = settled_neg * 1e3 / lsb_mv
-let kick_lsb = abs(kick_pos_mv) / lsb_mv
-if abs(kick_neg_mv) / lsb_mv > kick_lsb
-  let kick_lsb = abs(kick_neg_mv) / lsb_mv
+let kick_lsb = abs(kick_report_pos_mv) / lsb_mv
+if abs(kick_report_neg_mv) / lsb_mv > kick_lsb
+  let kick_lsb = abs(kick_report_neg_mv) / lsb_mv
 end
 echo "code_pos = $code_pos"
 echo "code_neg = $code_neg"
@@ -252,6 +267,8 @@ echo "rest_pos_lsb = $&rest_pos_lsb"
 echo "rest_neg_lsb = $&rest_neg_lsb"
 echo "kick_pos_mv = $&kick_pos_mv"
 echo "kick_neg_mv = $&kick_neg_mv"
+echo "kick_report_pos_mv = $&kick_report_pos_mv"
+echo "kick_report_neg_mv = $&kick_report_neg_mv"
 echo "lsb_mv = $&lsb_mv"
 echo "kick_lsb = $&kick_lsb"
 .endc

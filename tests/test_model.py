@@ -88,6 +88,15 @@ def test_weights_bench_holds_the_dac_bench_sensor_and_steps():
     assert len(hold) == 2 and hold[0] == hold[1]
 
 
+def test_kick_is_measured_inside_the_range_and_quoted_at_500_ff():
+    text = (ROOT / "benches" / "kickback.sp").read_text()
+    # 435.7 fF is the range at ff_hot, the smallest over the corners
+    assert deck_parameter(text, "d_c") < 435e-15
+    assert deck_parameter(text, "d_report") == pytest.approx(500e-15)
+    values = model.parameters(dac_values(), OFFSET_VALUES, KICK_VALUES, DAC_DECK, text)
+    assert values["kick_imbalance"] == deck_parameter(text, "d_c")
+
+
 def test_parameter_file_round_trip():
     values = model.parameters(dac_values(), OFFSET_VALUES, KICK_VALUES, DAC_DECK, KICK_DECK)
     lines = model.parameter_text(values).splitlines()
