@@ -115,8 +115,7 @@ def change_times(count):
             for conversion in range(1, count)]
 
 
-def conversion_deck(header, netlist, root, cosim_path, pdk_root, imbalances,
-                    defined=frozenset()):
+def conversion_deck(header, netlist, root, cosim_path, imbalances, defined=frozenset()):
     bits = " ".join(f"code{bit}" for bit in reversed(range(dac.BITS)))
     bits_n = " ".join(f"code_n{bit}" for bit in reversed(range(dac.BITS)))
     douts = " ".join(f"dout{bit}" for bit in reversed(range(dac.BITS)))
@@ -130,7 +129,7 @@ def conversion_deck(header, netlist, root, cosim_path, pdk_root, imbalances,
         *[f".include {os.path.join(root, path)}" for path in upper],
         f".include {os.path.join(root, 'netlist/onager_analog.spice')}",
         f".include {cosim_path}",
-        f".include {pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+        ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
         "",
         "vdd  vdd  0 {vdd}",
         "vexc vexc 0 {vdd}",
@@ -314,7 +313,6 @@ def main():
         folder = environment("SIGNOFF_DIR")
         vdd = float(environment("SIGNOFF_VDD"))
         root = os.getcwd()
-        pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
 
         with open(netlist) as cells:
             defined = subcircuits(cells.read())
@@ -344,8 +342,7 @@ def main():
         cosim_path = os.path.join(run_folder, "sar_logic_cosim.spice")
         with open(cosim_path, "w") as handle:
             handle.write(cosim)
-        deck = conversion_deck(header, netlist, root, cosim_path, pdk_root, imbalances,
-                               defined)
+        deck = conversion_deck(header, netlist, root, cosim_path, imbalances, defined)
         values = run_ngspice(run_folder, "convert", deck)
 
         rows, worst = results(values, weights_p, weights_n, vexc, imbalances, vdd)

@@ -98,11 +98,18 @@ def test_errors_beyond_the_search_share_are_passed_over():
 # ----------------------------------------------------------------------------
 def test_conversion_deck_keeps_the_schematic_parent_until_drawn(project_root):
     root = project_root
-    schematic = convert.conversion_deck("/h", "/c", root, "/s", "/pdk", [0.0], {"fia"})
-    drawn = convert.conversion_deck("/h", "/c", root, "/s", "/pdk", [0.0], {"fia", "comparator"})
+    schematic = convert.conversion_deck("/h", "/c", root, "/s", [0.0], {"fia"})
+    drawn = convert.conversion_deck("/h", "/c", root, "/s", [0.0], {"fia", "comparator"})
     assert f".include {root}/netlist/comparator.spice" in schematic.splitlines()
     assert "netlist/comparator.spice" not in drawn
     assert f".include {root}/netlist/comparator_wells.spice" in drawn.splitlines()
+
+
+def test_conversion_deck_names_the_kit_through_pdk_root(project_root):
+    deck = convert.conversion_deck("/h", "/c", project_root, "/s", [0.0])
+    library = ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    assert library in deck.splitlines()
+    assert "/opt/pdk" not in deck
 
 
 def test_cosim_library_path_is_replaced_once():

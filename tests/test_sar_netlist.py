@@ -114,7 +114,9 @@ def test_committed_netlist_matches_cosim_ports():
 
 
 def test_committed_netlist_pin_counts():
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    library = Path(os.environ["PDK_ROOT"]) / \
         "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     if not library.is_file():
         pytest.fail(f"kit cell library {library} is missing")

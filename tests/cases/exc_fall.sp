@@ -5,7 +5,7 @@
 * Run as a bench deck of a trial configuration listing exc_switch and top_switch.
 .include build/exc_switch.spice
 .include build/top_switch.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 vdd vdd 0 {vdd}
 vss vss 0 0
 .subckt ctl_buf IN OUT VDD VSS

@@ -2,8 +2,8 @@
 * ============================================================================
 * sar_cosim_convert.sp     d_cosim conversion of a fixed input
 * ============================================================================
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include netlist/sar_logic_cosim.spice
 
 .param vdd    = 1.8
