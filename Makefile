@@ -141,8 +141,23 @@ setup:
 	@$(PYTHON) -c 'import pytest' 2> /dev/null \
 	  || $(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check pytest
 
+# The ngspice and Icarus tests take most of the time, so each file of them
+# runs in a pytest of its own beside the rest. Every log is printed, and any
+# failed group fails the target.
+TEST_APART := tests/test_sar_cosim.py tests/test_model.py
+
 test: all setup
-	$(PYTHON) -m pytest -q tests
+	@mkdir -p build/tests; pids=(); \
+	for group in $(TEST_APART) rest; do \
+	  if [ $$group = rest ]; then arguments="tests $(TEST_APART:%=--ignore=%)"; else arguments=$$group; fi; \
+	  $(PYTHON) -m pytest -q -p no:cacheprovider $$arguments \
+	    > build/tests/$$(basename $$group .py).log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for group in $(TEST_APART) rest; do \
+	  echo "== $$group"; cat build/tests/$$(basename $$group .py).log; \
+	done; \
+	exit $$status
 
 build $(HOME)/.xschem:
 	mkdir -p $@
