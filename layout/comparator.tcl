@@ -339,7 +339,10 @@ proc draw_fia {} {
     # --------------------------------------------------------
 
     # The INN tracks run on past the OUTP trunk so that each input
-    # crosses both output trunks.
+    # crosses both output trunks. The OUTN track runs on to the left above
+    # RB, so that both integration nodes carry the same load and the same
+    # coupling to RB: the kick in reset sets their level by a capacitor
+    # ratio, and an unequal load is an offset.
     foreach {y x1 x2} [list \
             $doneb     7.25  12.585 \
             $inp_top  -3.2    2.95 \
@@ -350,7 +353,7 @@ proc draw_fia {} {
             $outp     -7.54   1.73      $g7        8.015 11.78 \
             $enb      12.46  14.585 \
             $clkb     16.26  17.835     $xb       19.985 21.135 \
-            $outn     -2.29   7.54      $clk2     14.46  15.485 \
+            $outn     -4.0    7.54      $clk2     14.46  15.485 \
             $db1      18.135 19.685     $kick     23.01  24.135 \
             $rb       -9.74   0.185     $r        20.57  23.135 \
             $sn       -8.64   3.08 \
@@ -661,7 +664,7 @@ proc latch_half {s devices nets trackNode trackOutput} {
 
     # input pair and drain precharge
     latch_lane $pair $inward 1 $latch::trackT
-    latch_via [expr {$s * 1.55}] $latch::trackT 1 3
+    latch_via [expr {$s * 1.55}] $latch::trackT 1 2
     latch_lane $pair $s 1 $lower
     latch_lane $precharge $s -1 $lower
     latch_rail $precharge $inward
@@ -782,11 +785,14 @@ proc draw_latch {} {
     latch_fet M0 nfet_01v8 2 0.15 0 $latch::r0 -1 1
     latch_rail M0 -1
     latch_lane M0 1 1 $latch::trackT
-    latch_via 0.65 $latch::trackT 1 3
+    latch_via 0.65 $latch::trackT 1 2
     latch_gate M0 $latch::trackClkd
     latch_via 0 $latch::trackClkd 1 3
-    latch_track $latch::trackT -1.55 1.55
-    layout_label latch T metal3 -1.2 [expr {$latch::trackT - 0.17}] -0.4 \
+    # The tail runs in metal2, under the metal3 channel: on metal3 it would
+    # lie beside the LN track only, and its fall at the firing would couple
+    # into LN alone.
+    layout_box metal2 -1.8 [expr {$latch::trackT - 0.17}] 1.8 [expr {$latch::trackT + 0.17}]
+    layout_label latch T metal2 -1.2 [expr {$latch::trackT - 0.17}] -0.4 \
         [expr {$latch::trackT + 0.17}]
 
     # firing clock

@@ -13,8 +13,9 @@ xcore INP INN CLK QP QN VDD VSS RT RB  comparator
 * ----------------------------------------------------------------------------
 * Well junction, drawn areas and perimeters (um2, um) of layout/comparator.tcl
 * ----------------------------------------------------------------------------
-* n-well of the input PMOS (RT), 14.9 x 3.05, into the substrate; the kit's
+* n-well of the input PMOS and the reservoir switches (RT), into the
+* substrate; the kit's
 * combined models carry no ps2nw, so the ps2dn junction stands in (area term
 * 14 % low, sidewall 40 % high)
-xnw  VSS RT   sky130_fd_pr__model__parasitic__diode_ps2dn  area=45.45  perim=35.9
+xnw  VSS RT   sky130_fd_pr__model__parasitic__diode_ps2dn  area=34.885 perim=39.40
 .ends comparator_wells
