@@ -49,7 +49,9 @@ xelo  s_elo  c_elo  vdd vss ctl_buf
 xehi  s_ehi  c_ehi  vdd vss ctl_buf
 
 * held pair's comparator integrates from 6.6 us, after the weights
-vck   s_ck   0 pwl(0 0 6.6u 0 6.602u {vdd})
+* a decision on the grounded plates at 0.3 us sets the comparator's reset
+* state, as cycle 15 of the frame does
+vck   s_ck   0 pwl(0 0 0.3u 0 0.302u {vdd} 0.5u {vdd} 0.502u 0 6.6u 0 6.602u {vdd})
 xck   s_ck   c_ck   vdd vss ctl_buf
 
 * held pair toggles each bit away from CODE = 512 for 200 ns, MSB first
@@ -97,7 +99,7 @@ xcn0  s_cn0  cn0  vdd vss ctl_buf
 * ----------------------------------------------------------------------------
 * Floating pair: reset, release and excitation, as in a conversion
 * ----------------------------------------------------------------------------
-xf vdd vexc vss exc_f top_pf top_nf c_rst c_ehi c_elo c_lo
+xf vdd vexc vss exc_f top_pf top_nf c_rst c_ehi c_elo c_ck
 + c_hi c_lo c_lo c_lo c_lo c_lo c_lo c_lo c_lo c_lo
 + c_lo c_hi c_hi c_hi c_hi c_hi c_hi c_hi c_hi c_hi
 + cmp_pf cmp_nf onager_analog

@@ -31,7 +31,11 @@ cn  inn 0 {c_plate}
 * ----------------------------------------------------------------------------
 * Comparator clock of the converter, through a kit buffer
 * ----------------------------------------------------------------------------
-vck s_ck 0 pulse(0 {vdd} 312.5n 1n 1n 311.5n 625n)
+vck s_ck0 0 pulse(0 {vdd} 312.5n 1n 1n 311.5n 625n)
+* one decision at 50 ns sets the reset state that every later decision
+* starts from, as the grounded-plate decision of cycle 15 does in the
+* converter
+vck0 s_ck s_ck0 pwl(0 0 50n 0 51n {vdd} 150n {vdd} 151n 0)
 rck s_ck ck_m 1k
 xck ck_m vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
@@ -50,7 +54,8 @@ xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
 + v(xdut.xcore.xlatch_clkd) v(xdut.xcore.xlatch_rtr) v(xdut.xcore.xlatch_sr) v(xdut.xcore.xlatch_d1)
 + v(xdut.xcore.xlatch_d2) v(xdut.xcore.xlatch_ln) v(xdut.xcore.xlatch_lp) v(xdut.xcore.xlatch_di1)
 + v(xdut.xcore.xlatch_di2) v(xdut.xcore.xlatch_t) v(xdut.xcore.xlatch_bn) v(xdut.xcore.xlatch_bp)
-+ v(xdut.xcore.xlatch_sn) v(xdut.xcore.xlatch_sp)
++ v(xdut.xcore.xlatch_sn) v(xdut.xcore.xlatch_sp) v(xdut.xcore.xfia_g7) v(xdut.xcore.xfia_kick)
++ v(xdut.xcore.xfia_r) v(xdut.xcore.doneb)
 .tran 0.5n 3.75u
 
 * ----------------------------------------------------------------------------
@@ -193,6 +198,22 @@ let fia_clk2_min_v = vecmin(v(xdut.xcore.xfia_clk2))
 let fia_clk2_max_v = vecmax(v(xdut.xcore.xfia_clk2))
 echo "fia_clk2_min_v = $&fia_clk2_min_v"
 echo "fia_clk2_max_v = $&fia_clk2_max_v"
+let fia_g7_min_v = vecmin(v(xdut.xcore.xfia_g7))
+let fia_g7_max_v = vecmax(v(xdut.xcore.xfia_g7))
+echo "fia_g7_min_v = $&fia_g7_min_v"
+echo "fia_g7_max_v = $&fia_g7_max_v"
+let fia_kick_min_v = vecmin(v(xdut.xcore.xfia_kick))
+let fia_kick_max_v = vecmax(v(xdut.xcore.xfia_kick))
+echo "fia_kick_min_v = $&fia_kick_min_v"
+echo "fia_kick_max_v = $&fia_kick_max_v"
+let fia_r_min_v = vecmin(v(xdut.xcore.xfia_r))
+let fia_r_max_v = vecmax(v(xdut.xcore.xfia_r))
+echo "fia_r_min_v = $&fia_r_min_v"
+echo "fia_r_max_v = $&fia_r_max_v"
+let doneb_min_v = vecmin(v(xdut.xcore.doneb))
+let doneb_max_v = vecmax(v(xdut.xcore.doneb))
+echo "doneb_min_v = $&doneb_min_v"
+echo "doneb_max_v = $&doneb_max_v"
 let latch_clkd_min_v = vecmin(v(xdut.xcore.xlatch_clkd))
 let latch_clkd_max_v = vecmax(v(xdut.xcore.xlatch_clkd))
 echo "latch_clkd_min_v = $&latch_clkd_min_v"
@@ -255,8 +276,8 @@ let gate_m5 = vecmax(abs(v(clk) - v(xdut.rt)))
 let gate_m5 = max(gate_m5, vecmax(abs(v(clk) - supply)))
 let gate_m6 = vecmax(abs(v(xdut.xcore.xfia_clkb) - v(xdut.rb)))
 let gate_m6 = max(gate_m6, vecmax(abs(v(xdut.xcore.xfia_clkb))))
-let gate_m7 = vecmax(abs(v(xdut.xcore.xfia_clkb) - v(xdut.rt)))
-let gate_m7 = max(gate_m7, vecmax(abs(v(xdut.xcore.xfia_clkb) - v(xdut.xcore.xfia_sp))))
+let gate_m7 = vecmax(abs(v(xdut.xcore.xfia_g7) - v(xdut.rt)))
+let gate_m7 = max(gate_m7, vecmax(abs(v(xdut.xcore.xfia_g7) - v(xdut.xcore.xfia_sp))))
 let gate_m8 = vecmax(abs(v(xdut.xcore.xfia_clk2) - v(xdut.xcore.xfia_sn)))
 let gate_m8 = max(gate_m8, vecmax(abs(v(xdut.xcore.xfia_clk2) - v(xdut.rb))))
 let switch_gate_max_v = max(max(gate_m5, gate_m6), max(gate_m7, gate_m8))

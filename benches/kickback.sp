@@ -49,7 +49,9 @@ vss  vss  0 0
 vrst s_rst 0 pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 velo s_elo 0 pwl(0 {vdd} {t_exc_lo} {vdd} {t_exc_lo+2n} 0)
 vehi s_ehi 0 pwl(0 0 {t_exc} 0 {t_exc+2n} {vdd})
-vclk s_clk 0 pwl(0 0 {t_decide} 0 {t_decide+2n} {vdd} {t_reset} {vdd} {t_reset+2n} 0)
+* a decision on the grounded plates at 100 ns sets the comparator's reset
+* state, as cycle 15 of the frame does
+vclk s_clk 0 pwl(0 0 100n 0 102n {vdd} 200n {vdd} 202n 0 {t_decide} 0 {t_decide+2n} {vdd} {t_reset} {vdd} {t_reset+2n} 0)
 
 * ----------------------------------------------------------------------------
 * Control through kit buffers, 2 ns edges from a 1 kOhm source

@@ -201,9 +201,10 @@ module logic_tb;
         if ((rst_top !== 1'b0 || exc_hi !== 1'b1) && code !== MID_CODE)
             fail($sformatf("CODE %b while the plates are reset or unexcited", code));
 
-        // decide on excited, settled plates
-        if (comp_clk !== 1'b0 && (clk !== 1'b0 || exc_hi !== 1'b1 || rst_top !== 1'b0))
-            fail("COMP_CLK high outside the low half of an excited cycle");
+        // decide on excited, settled plates, or on grounded ones in cycle 15
+        if (comp_clk !== 1'b0 && (clk !== 1'b0 || !((exc_hi === 1'b1 && rst_top === 1'b0)
+                                                   || (exc_hi === 1'b0 && rst_top === 1'b1))))
+            fail("COMP_CLK high outside the low half of an excited or grounded cycle");
 
         // complementary DAC drive
         if (code_n !== ~code)
@@ -221,7 +222,7 @@ module logic_tb;
             want_rst_top  = cycle == 15 || cycle == 0 || edge_index == entry_edge;
             want_exc_hi   = (cycle >= 2 && cycle <= 12) || (cycle == 13 && high);
             want_exc_lo   = cycle >= 14 || cycle == 0 || (cycle == 1 && high);
-            want_comp_clk = cycle >= 2 && cycle <= 11 && !high;
+            want_comp_clk = ((cycle >= 2 && cycle <= 11) || cycle == 15) && !high;
             want_done     = cycle == 12;
             if (cycle >= 2 && cycle <= 11)
                 want_code = expected_trial[11 - cycle];

@@ -36,9 +36,10 @@ vss vss 0 0
 * ----------------------------------------------------------------------------
 * Transient: window, hold voltages and FIA gain
 * ----------------------------------------------------------------------------
-* +vd in the first decision, -vd in the second
-vip s_p 0 pwl(0 {vcm+vd/2} 30n {vcm+vd/2} 31n {vcm-vd/2})
-vin s_n 0 pwl(0 {vcm-vd/2} 30n {vcm-vd/2} 31n {vcm+vd/2})
+* the first decision only sets up the reset state that every later one
+* starts from; +vd in the second decision, -vd in the third
+vip s_p 0 pwl(0 {vcm+vd/2} 70n {vcm+vd/2} 71n {vcm-vd/2})
+vin s_n 0 pwl(0 {vcm-vd/2} 70n {vcm-vd/2} 71n {vcm+vd/2})
 rp  s_p inp {r_source}
 rn  s_n inn {r_source}
 cp  inp 0 {c_plate}
@@ -91,7 +92,7 @@ lh_ndi2 h_di xnz.xcore.xlatch_di2 1n
 vlz_p lz_p 0 dc {vdd/2} ac 1
 vlz_n lz_n 0 dc {vdd/2}
 vlz_ck lz_ck 0 dc 0
-xlz  lz_p lz_n lz_ck lz_qp lz_qn vdd vss latch
+xlz  lz_p lz_n lz_ck lz_qp lz_qn vdd vss lz_doneb latch
 xlzp lz_qp vss vss vdd vdd lz_qp_b sky130_fd_sc_hd__inv_1
 xlzn lz_qn vss vss vdd vdd lz_qn_b sky130_fd_sc_hd__inv_1
 
@@ -116,18 +117,18 @@ set hold_points = ( 10 25 50 75 90 )
 * ----------------------------------------------------------------------------
 * Decision window and gain
 * ----------------------------------------------------------------------------
-tran 20p 56n
+tran 20p 96n
 let dout = v(xdut.xcore.outp) - v(xdut.xcore.outn)
 * a failed measure keeps the preset value, which the check below catches
 set window_measures = ( t_start_1 t_fire_1 t_start_2 t_fire_2 t_latch_1 d_fire_1 d_fire_2 v_top v_bottom cm_fire ln_1 lp_1 di1_1 di2_1 )
 foreach name $window_measures
   let $name = 1e99
 end
-meas tran t_start_1 when v(xdut.xcore.xfia_clk2)=$&half rise=1
-meas tran t_fire_1  when v(xdut.xcore.xlatch_clkd)=$&half rise=1
-meas tran t_start_2 when v(xdut.xcore.xfia_clk2)=$&half rise=2
-meas tran t_fire_2  when v(xdut.xcore.xlatch_clkd)=$&half rise=2
-meas tran t_latch_1 when v(xdut.xcore.xlatch_ln)=$&half fall=1
+meas tran t_start_1 when v(xdut.xcore.xfia_clk2)=$&half rise=2
+meas tran t_fire_1  when v(xdut.xcore.xlatch_clkd)=$&half rise=2
+meas tran t_start_2 when v(xdut.xcore.xfia_clk2)=$&half rise=3
+meas tran t_fire_2  when v(xdut.xcore.xlatch_clkd)=$&half rise=3
+meas tran t_latch_1 when v(xdut.xcore.xlatch_ln)=$&half fall=1 from=$&t_fire_1
 meas tran d_fire_1  find dout at=$&t_fire_1
 meas tran d_fire_2  find dout at=$&t_fire_2
 meas tran v_top     find v(xdut.rt) at=$&t_fire_1

@@ -14,6 +14,7 @@ C {opin.sym} 50 -240 0 0 {name=p4 lab=QP}
 C {opin.sym} 50 -220 0 0 {name=p5 lab=QN}
 C {iopin.sym} 50 -200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 50 -180 0 0 {name=p7 lab=VSS}
+C {opin.sym} 50 -160 0 0 {name=p8 lab=DONEB}
 T {Firing clock from a replica reservoir} 0 -100 0 0 0.3 0.3 {}
 T {RTR is a small reservoir that droops through a scaled copy of the FIA input NMOS; CLKD rises when it has drooped} 0 -80 0 0 0.2 0.2 {}
 T {to the detector threshold, so the window follows the FIA current over corners instead of a fixed gate delay} 0 -65 0 0 0.2 0.2 {}
@@ -253,3 +254,29 @@ C {lab_pin.sym} 980 1600 0 0 {name=l154 lab=QP}
 C {lab_pin.sym} 1020 1630 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 1020 1600 0 0 {name=l156 lab=VSS}
 T {same as MS1} 1050 1580 0 0 0.2 0.2 {}
+T {Decision detector} 0 1800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1930 0 0 {name=MDN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1900 0 0 {name=lx1 lab=VDD}
+C {lab_pin.sym} 180 1930 0 0 {name=lx2 lab=BN}
+C {lab_pin.sym} 220 1960 0 0 {name=lx3 lab=DX1}
+C {lab_pin.sym} 220 1930 0 0 {name=lx4 lab=VDD}
+T {NOR of BN and BP: DONEB falls once either latch node has fallen,} 250 1910 0 0 0.2 0.2 {}
+T {which opens the FIA series switches; minimum size, off the SR path} 250 1925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1930 0 0 {name=MDN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1900 0 0 {name=lx5 lab=DX1}
+C {lab_pin.sym} 580 1930 0 0 {name=lx6 lab=BP}
+C {lab_pin.sym} 620 1960 0 0 {name=lx7 lab=DONEB}
+C {lab_pin.sym} 620 1930 0 0 {name=lx8 lab=VDD}
+T {same as MDN1} 650 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2080 0 0 {name=MDN3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2050 0 0 {name=lx9 lab=DONEB}
+C {lab_pin.sym} 180 2080 0 0 {name=lx10 lab=BN}
+C {lab_pin.sym} 220 2110 0 0 {name=lx11 lab=VSS}
+C {lab_pin.sym} 220 2080 0 0 {name=lx12 lab=VSS}
+T {minimum width} 250 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2080 0 0 {name=MDN4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2050 0 0 {name=lx13 lab=DONEB}
+C {lab_pin.sym} 580 2080 0 0 {name=lx14 lab=BP}
+C {lab_pin.sym} 620 2110 0 0 {name=lx15 lab=VSS}
+C {lab_pin.sym} 620 2080 0 0 {name=lx16 lab=VSS}
+T {same as MDN3} 650 2060 0 0 0.2 0.2 {}

@@ -2,9 +2,9 @@
 # comparator.tcl           Magic layout of the comparator core
 # ============================================================================
 # Run by make layout from build/layout. Coordinates are in um. fia lies
-# below y = 0 and latch above it, both symmetric about x = 0; OUTP, OUTN,
-# CLK, VSS and VDD cross y = 0 as metal2 straps at fixed x, so the two cells
-# connect by abutment.
+# below y = 0 and latch above it, with their input stages symmetric about
+# x = 0. OUTP, OUTN, CLK, DONEB, VSS and VDD cross y = 0 as metal2 straps at
+# fixed x, so the two cells connect by abutment.
 
 set child_labels {}
 
@@ -80,6 +80,29 @@ proc fia_device {name device x y orient args} {
     identify $name
 }
 
+# One gate of the clock logic: PMOS above with its gate contact on top,
+# NMOS below with its gate contact underneath, and a metal3 trunk joining
+# the two gates. The trunk runs on to $low and $high when they are given.
+proc fia_column {x length pname pwidth nname nwidth ptop ntop {high {}} {low {}}} {
+    set pgate [expr {$ptop + 0.32}]
+    fia_device $pname pfet_01v8 $x [expr {$ptop - $pwidth / 2.0 + 0.18}] 0 \
+        w $pwidth l $length nf 1 guard 0 topc 1 botc 0
+    if {$nname eq ""} {
+        return
+    }
+
+    # The via sits 0.05 um below the NMOS gate contact to keep its metal1
+    # clear of the drain and source strips.
+    set ngate [expr {$ntop - $nwidth - 0.325}]
+    fia_device $nname nfet_01v8 $x [expr {$ntop - $nwidth / 2.0 - 0.155}] 0 \
+        w $nwidth l $length nf 1 guard 0 topc 0 botc 1
+    fia_via $x $pgate {1 2}
+    fia_via $x $ngate {1 2}
+    set top    [expr {$high eq "" ? $pgate : $high}]
+    set bottom [expr {$low eq "" ? $ngate : $low}]
+    fia_wire metal3 0.4 $x $top $x $bottom
+}
+
 # ----------------------------------------------------------------------------
 # Cell fia
 # ----------------------------------------------------------------------------
@@ -101,43 +124,73 @@ proc draw_fia {} {
     set vdd       -7.9
     set outp      -8.6
     set outn      -9.3
-    set rb_clkb  -10.0
-    set sn_clk2  -10.7
+    set rb       -10.0
+    set sn       -10.7
     set vss      -11.4
     set inn_bot  -20.4
     set inp_bot  -21.0
-    set clkb_bot -21.6
-    set rb_clk   -22.2
+    set r_bot    -21.6
+    set clkb_bot -22.2
     set clk2_bot -22.8
-    set vss_bot  -23.4
+    set kick_bot -23.4
     set capbar   -24.1
+
+    # Clock logic tracks, at the heights of core tracks that end short of it
+    set doneb     $inp_top
+    set g7_top    $inn_top
+    set g7        $outp
+    set enb       $outp
+    set clkb      $outp
+    set xb        $outp
+    set clk2      $outn
+    set db1       $outn
+    set kick      $outn
+    set r         $rb
 
     # --------------------------------------------------------
     # Devices
     # --------------------------------------------------------
 
     # PMOS pair, dummy A B B A dummy
-    foreach {name x} {XD1 -3.75  XM9a -2.25  XM11a -0.75  XM11b 0.75  XM9b 2.25  XD2 3.75} {
-        fia_device $name pfet_01v8_lvt $x [expr {$ptop - 0.82}] 0 \
-            w 2 l 0.6 nf 1 guard 0 topc 1 botc 0
+    foreach {name x} {XD1 -4.625  XM9a -2.775  XM11a -0.925  XM11b 0.925  XM9b 2.775  XD2 4.625} {
+        fia_device $name pfet_01v8_lvt $x [expr {$ptop - 0.42}] 0 \
+            w 1.2 l 1.0 nf 1 guard 0 topc 1 botc 0
     }
 
-    # NMOS pair, same order, in the isolated p-well
-    foreach {name x} {XD3 -3.6  XM10a -2.2  XM12a -0.8  XM12b 0.8  XM10b 2.2  XD4 3.6} {
+    # NMOS pair, same order, on the substrate
+    foreach {name x} {XD3 -3.875  XM10a -2.525  XM12a -1.175  XM12b 1.175  XM10b 2.525  XD4 3.875} {
         fia_device $name nfet_01v8_lvt $x [expr {$ntop - 2.155}] 0 \
             w 4 l 0.5 nf 1 guard 0 topc 0 botc 1
     }
 
-    # Clock PMOS, gate contact above
-    foreach {name x w} {XM5 -6.6 2  XM7a 6.0 2  XM7b 7.0 2  XM1 9.8 3  XM3a 10.9 4  XM3b 12.0 4} {
-        fia_device $name pfet_01v8 $x [expr {$ptop - $w / 2.0 + 0.18}] 0 \
-            w $w l 0.15 nf 1 guard 0 topc 1 botc 0
+    # Reservoir PMOS in the RT well, gate contact above
+    foreach {name x} {XM5 -7.0  XM7a 7.0  XM7b 8.0} {
+        fia_device $name pfet_01v8 $x [expr {$ptop - 0.82}] 0 \
+            w 2 l 0.15 nf 1 guard 0 topc 1 botc 0
     }
 
-    # Clock NMOS on the substrate, gate contact below
-    foreach {name x w} {XM6 -9.8 1  XM8 -8.7 2  XM13 -7.6 1  XM14 7.6 1  XM2 9.8 1.5  XM4 10.9 1} {
+    # Switch NMOS on the substrate, gate contact below
+    foreach {name x w} {XM6 -9.8 1  XM8 -8.7 2  XM13 -7.6 1  XM14 7.6 1} {
         fia_device $name nfet_01v8 $x [expr {$ntop - $w / 2.0 - 0.155}] 0 \
             w $w l 0.15 nf 1 guard 0 topc 0 botc 1
+    }
+
+    # Clock logic, left to right: the G7 and ENB gates, the CLK2 driver,
+    # the CLKB inverter, the slow CLKB delay, the R gate and the KICK driver
+    foreach {x length pname pwidth nname nwidth high low} [list \
+            10.4  0.15 XMG1  1    XMG3 1    {}       {} \
+            11.4  0.15 XMG2  1    XMG4 1    $doneb   {} \
+            12.4  0.15 XME2  1    XME4 1    $doneb   {} \
+            13.4  0.15 XME1  1    XME3 1    {}       {} \
+            14.4  0.15 XM3   2    XM4  1    {}       {} \
+            16.2  0.15 XM1   3    XM2  1.5  {}       {} \
+            17.65 1.0  XMD1  0.42 XMD2 0.42 {}       $clkb_bot \
+            19.5  1.0  XMD3  0.42 XMD4 0.42 {}       {} \
+            20.95 0.15 XMR2  2    XMR4 1    {}       {} \
+            21.95 0.15 XMR1  2    XMR3 1    {}       {} \
+            22.95 0.15 XMK1a 4    XMK2 1    {}       $r_bot \
+            23.95 0.15 XMK1b 4    {}   0    {}       {}] {
+        fia_column $x $length $pname $pwidth $nname $nwidth $ptop $ntop $high $low
     }
 
     # MIM capacitors; the kit cell has its plate centre 0.73 um left of
@@ -152,30 +205,24 @@ proc draw_fia {} {
     # Wells and taps
     # --------------------------------------------------------
 
-    # N-well on RT
-    layout_box nwell  -7.25  -6.45  7.65  -3.4
-    fia_tap n      -5.2   -5.8  -4.7   -3.8
-    fia_tap n       4.7   -5.8   5.2   -3.8
+    # N-well on RT, only as tall as the pair's own wells because its
+    # junction loads the reservoir. The wider reservoir PMOS keep their
+    # device wells, which reach 0.8 um lower.
+    layout_box nwell  -7.545 -5.51  8.545 -3.5
+    fia_tap n      -6.275  -5.2  -5.775  -3.8
+    fia_tap n       5.775  -5.2   6.275  -3.8
 
     # N-well on VDD
-    layout_box nwell   9.0   -8.4  13.6   -3.4
-    fia_tap n      12.8   -7.8  13.3   -3.8
-
-    # Deep n-well and its VDD ring; the hole is the p-well on RB
-    layout_box dnwell -6.15 -19.8   6.15 -13.0
-    layout_box nwell  -6.55 -14.05  6.55 -12.6
-    layout_box nwell  -6.55 -20.2   6.55 -18.75
-    layout_box nwell  -6.55 -20.2  -5.1  -12.6
-    layout_box nwell   5.1  -20.2   6.55 -12.6
-    fia_tap n      -6.0  -19.5  -5.5  -13.3
-    fia_tap n       5.5  -19.5   6.0  -13.3
-    fia_tap p      -4.95 -18.3  -4.45 -14.5
-    fia_tap p       4.45 -18.3   4.95 -14.5
+    layout_box nwell   9.855 -8.31 25.48  -3.5
+    fia_tap n      15.05   -5.0  15.55   -3.8
+    fia_tap n      24.8    -5.0  25.3    -3.8
 
     # Substrate taps on VSS
     fia_tap p     -10.95 -16.3 -10.45 -14.5
-    fia_tap p       8.35 -16.3   8.85 -14.5
-    fia_tap p      11.7  -16.3  12.2  -14.5
+    fia_tap p      -5.275 -18.4 -4.775 -14.4
+    fia_tap p       4.775 -18.4  5.275 -14.4
+    fia_tap p       8.35  -16.3   8.85 -14.5
+    fia_tap p      24.8   -15.4  25.3  -14.4
 
     # --------------------------------------------------------
     # Input pairs
@@ -183,86 +230,106 @@ proc draw_fia {} {
 
     # Dummies tied to their taps
     foreach side {-1 1} {
-        layout_box metal1 [expr {$side * 3.19}]  -4.3  [expr {$side * 4.95}]  -3.565
-        layout_box metal1 [expr {$side * 3.09}] -18.79 [expr {$side * 4.7}]  -18.1
+        layout_box metal1 [expr {$side * 3.865}]  -4.3  [expr {$side * 6.025}]  -3.565
+        layout_box metal1 [expr {$side * 3.365}] -18.79 [expr {$side * 5.025}] -18.1
     }
 
     # Drain columns from PMOS to NMOS
-    foreach x {-1.805 -1.195 1.195 1.805} {
-        fia_wire metal1 0.23 $x [expr {$ptop - 2.0}] $x $ntop
+    foreach x {-2.13 -1.57 1.57 2.13} {
+        fia_wire metal1 0.23 $x [expr {$ptop - 1.2}] $x $ntop
     }
-    foreach x {-1.195 1.195} {fia_via $x $outp 1}
-    foreach x {-1.805 1.805} {fia_via $x $outn 1}
+    foreach x {-1.57 1.57} {fia_via $x $outp 1}
+    layout_box metal2 -2.185 [expr {$outp - 0.185}] -1.41 [expr {$outp + 0.185}]
+    foreach x {-2.13 2.13} {fia_via $x $outn 1}
 
     # Sources
-    foreach x {-2.695 -0.305 0.305 2.695} {
-        fia_wire metal1 0.23 $x [expr {$ptop - 2.0}] $x $sp
+    foreach x {-3.42 -0.28 0.28 3.42} {
+        fia_wire metal1 0.23 $x [expr {$ptop - 1.2}] $x $sp
         fia_via $x $sp 1
     }
-    foreach x {-2.595 -0.405 0.405 2.595} {
-        fia_wire metal1 0.23 $x $ntop $x $sn_clk2
-        fia_via $x $sn_clk2 1
+    foreach x {-2.92 -0.78 0.78 2.92} {
+        fia_wire metal1 0.23 $x $ntop $x $sn
+        fia_via $x $sn 1
     }
 
     # Gates
     foreach {x y track} [list \
-            -2.25  -3.6  $inp_top    2.25  -3.6  $inp_top \
-            -0.75  -3.6  $inn_top    0.75  -3.6  $inn_top \
-            -2.2  -18.6  $inp_bot    2.2  -18.6  $inp_bot \
-            -0.8  -18.6  $inn_bot    0.8  -18.6  $inn_bot] {
+            -2.775  -3.6  $inp_top    2.775  -3.6  $inp_top \
+            -0.925  -3.6  $inn_top    0.925  -3.6  $inn_top \
+            -2.525 -18.6  $inp_bot    2.525 -18.6  $inp_bot \
+            -1.175 -18.6  $inn_bot    1.175 -18.6  $inn_bot] {
         fia_wire metal1 0.3 $x $y $x $track
         fia_via $x $track 1
     }
+    layout_box metal2 -3.185 [expr {$inp_bot - 0.185}] -2.365 [expr {$inp_bot + 0.185}]
 
     # --------------------------------------------------------
-    # Clock devices and taps
+    # Switches, logic and taps
     # --------------------------------------------------------
 
     # PMOS strips and n-taps down to their track
     foreach {x track} [list \
-            -6.82  $vdd      -6.38  $rt      -4.95  $rt       4.95  $rt \
-             5.78  $rt        6.22  $sp       6.78  $sp       7.22  $rt \
-             9.58  $vdd     10.68  $vdd \
-            11.78  $vdd      12.22  $sn_clk2 13.05  $vdd] {
+            -7.22  $vdd     -6.78  $rt      -6.025 $rt       6.025 $rt \
+             6.78  $rt       7.22  $sp       7.78  $sp       8.22  $rt \
+            10.62  $vdd     11.18  $vdd     11.62  $g7      12.18  $vdd \
+            12.62  $enb     13.62  $vdd     14.18  $vdd     15.3   $vdd \
+            15.98  $vdd \
+            17.005 $vdd     18.855 $vdd     22.17  $vdd     22.73  $vdd \
+            24.17  $vdd     25.05  $vdd] {
         fia_wire metal1 0.23 $x $ptop $x $track
         fia_via $x $track 1
     }
 
-    # Inverter drains joined from PMOS to NMOS
-    fia_wire metal1 0.23 10.02 $ptop 10.02 $ntop
-    fia_via 10.02 $rb_clkb 1
-    fia_wire metal1 0.23 11.12 $ptop 11.12 $ntop
-    fia_via 11.12 $sn_clk2 1
-
-    # NMOS strips, p-taps and ring taps up to their track
+    # Gate outputs joined from PMOS to NMOS
     foreach {x track} [list \
-           -10.7   $vss     -10.02  $vss      -9.58  $rb_clkb  -8.92  $rb_clkb \
-            -8.48  $sn_clk2  -7.82  $vss      -7.38  $outp     -5.75  $vdd \
-            -4.7   $rb_clkb   5.75  $vdd       7.38  $outn      7.82  $vss \
-             8.6   $vss       9.58  $vss      10.68  $vss      11.95  $vss] {
+            10.18 $g7  14.62 $clk2  16.42 $clkb  18.295 $db1 \
+            20.145 $xb  20.73 $r  23.17 $kick] {
+        fia_wire metal1 0.23 $x $ptop $x $ntop
+        fia_via $x $track 1
+    }
+
+    # NMOS strips and p-taps up to their track
+    foreach {x track} [list \
+           -10.7   $vss     -10.02  $vss      -9.58  $rb       -8.92  $rb \
+            -8.48  $sn       -7.82  $vss      -7.38  $outp     -5.025 $vss \
+             5.025 $vss       7.38  $outn      7.82  $vss       8.6   $vss \
+            11.62  $vss      12.18  $vss      13.62  $enb      14.18  $vss \
+            15.98  $vss      17.005 $vss      18.855 $vss      21.17  $vss \
+            21.73  $vss      22.17  $r        22.73  $vss      25.05  $vss] {
         fia_wire metal1 0.23 $x [expr {$ntop - 0.4}] $x $track
         fia_via $x $track 1
     }
 
-    # P-well taps down to RB below the pair
-    foreach x {-4.7 4.7} {
-        fia_wire metal1 0.32 $x -18.2 $x $rb_clk
-        fia_via $x $rb_clk 1
+    # Series and parallel nodes joined beside the diffusion
+    foreach {x1 x2 y} [list \
+            12.62 13.18 [expr {$ptop - 1.3}]   21.17 21.73 [expr {$ptop - 2.3}] \
+            23.17 23.73 [expr {$ptop - 4.3}]   10.62 11.18 [expr {$ntop + 0.3}] \
+            12.62 13.18 [expr {$ntop + 0.3}]] {
+        foreach x [list $x1 $x2] {
+            set from [expr {$y > $ntop + 1.0 ? $ptop : $ntop - 0.4}]
+            fia_wire metal1 0.23 $x $from $x $y
+        }
+        fia_wire metal1 0.3 [expr {$x1 - 0.115}] $y [expr {$x2 + 0.115}] $y
     }
 
-    # PMOS gates
-    foreach x {-6.6 9.8} {
+    # Second KICK finger takes its gate from the first
+    fia_wire metal1 0.23 22.95 [expr {$ptop + 0.32}] 23.95 [expr {$ptop + 0.32}]
+
+    # PMOS gates on CLK
+    foreach x {-7.0 10.4 13.4 16.2 21.95} {
         fia_wire metal1 0.3 $x -3.6 $x [expr {$clkbus + 0.15}]
     }
-    foreach x {6.0 7.0 10.9 12.0} {
-        fia_wire metal1 0.3 $x -3.6 $x $inp_top
-        fia_via $x $inp_top 1
+
+    # Series switch gates on G7
+    foreach x {7.0 8.0} {
+        fia_wire metal1 0.3 $x -3.6 $x $g7_top
+        fia_via $x $g7_top 1
     }
 
-    # NMOS gates
+    # NMOS switch gates
     foreach {x y track} [list \
-            -9.8  -15.6  $clkb_bot   -8.7  -16.6  $clk2_bot   -7.6  -15.6  $clkb_bot \
-             7.6  -15.6  $clkb_bot    9.8  -16.1  $rb_clk     10.9  -15.6  $clkb_bot] {
+            -9.8  -15.6  $clkb_bot   -8.7  -16.6  $clk2_bot \
+            -7.6  -15.6  $r_bot       7.6  -15.6  $r_bot] {
         fia_wire metal1 0.3 $x $y $x $track
         fia_via $x $track 1
     }
@@ -272,31 +339,37 @@ proc draw_fia {} {
     # --------------------------------------------------------
 
     # The INN tracks run on past the OUTP trunk so that each input
-    # crosses both output trunks.
+    # crosses both output trunks. The OUTN track runs on to the left above
+    # RB, so that both integration nodes carry the same load and the same
+    # coupling to RB: the kick in reset sets their level by a capacitor
+    # ratio, and an unequal load is an offset.
     foreach {y x1 x2} [list \
-            $inp_top   -3.2    2.4      $inp_top    5.85  12.15 \
-            $inn_top   -2.4    3.2 \
-            $rt        -6.54   7.36 \
-            $sp        -2.855  7.08 \
-            $vdd       -9.16  13.21 \
-            $outp      -7.54   1.355 \
-            $outn      -1.965  7.54 \
-            $rb_clkb   -9.74  -4.54     $rb_clkb    8.04  10.18 \
-            $sn_clk2   -8.64   2.755    $sn_clk2   10.215 12.38 \
-            $vss      -10.86  -5.84     $vss        5.84  12.11 \
-            $inn_bot   -2.45   3.2 \
-            $inp_bot   -3.2    2.36 \
-            $clkb_bot  -9.95  11.05 \
-            $rb_clk    -4.86   4.86     $rb_clk     6.84   9.95 \
-            $clk2_bot  -9.58  10.585 \
-            $vss_bot   -6.19  -4.11     $vss_bot    4.11   6.19] {
+            $doneb     7.25  12.585 \
+            $inp_top  -3.2    2.95 \
+            $inn_top  -2.4    3.2       $g7_top    6.84   8.385 \
+            $rt       -6.94   8.38 \
+            $sp       -3.58   7.94 \
+            $vdd      -9.16  25.21 \
+            $outp     -7.54   1.73      $g7        8.015 11.78 \
+            $enb      12.46  14.585 \
+            $clkb     16.26  17.835     $xb       19.985 21.135 \
+            $outn     -4.0    7.54      $clk2     14.46  15.485 \
+            $db1      18.135 19.685     $kick     23.01  24.135 \
+            $rb       -9.74   0.185     $r        20.57  23.135 \
+            $sn       -8.64   3.08 \
+            $vss     -10.86  -4.865     $vss       4.865 25.21 \
+            $inn_bot  -2.45   3.2 \
+            $inp_bot  -3.2    2.75 \
+            $r_bot    -7.75  23.135 \
+            $clkb_bot -9.95  17.835 \
+            $clk2_bot -8.85  15.485 \
+            $kick_bot -9.65  24.135] {
         fia_wire metal2 0.3 $x1 $y $x2 $y
     }
 
     # CLK on metal1, under the straps
-    fia_wire metal1 0.3 -6.75 $clkbus 9.95 $clkbus
+    fia_wire metal1 0.3 -7.15 $clkbus 22.1 $clkbus
     fia_via 0 $clkbus 1
-    fia_via 7.0 $clkbus 1
 
     # --------------------------------------------------------
     # Straps and trunks
@@ -306,23 +379,32 @@ proc draw_fia {} {
     foreach x {-9.0 -6.0 -2.0 0 2.0 6.0 9.0} {
         fia_wire metal2 0.5 $x 0 $x -1.7
     }
+    fia_wire metal2 0.5 7.25 0 7.25 [expr {$doneb - 0.15}]
 
     # Metal3 trunks. The input trunks sit just outside the pairs to keep
-    # the plates' wiring short; CLK2 keeps clear of the INN trunk, which it
-    # would otherwise couple to alone.
+    # the plates' wiring short.
     foreach {x y1 y2} [list \
             -9.0   -1.45     $vdd       9.0  -1.45     $vdd \
-            -6.0   -1.45     $vss_bot   6.0  -1.45     $vss_bot \
-             7.0   $clkbus   $rb_clk \
-             8.2   $inp_top  $clkb_bot \
-            10.4   $sn_clk2  $clk2_bot \
+             8.2   $g7_top   $g7 \
+            15.3   $clk2     $clk2_bot \
+            23.95  $kick     $kick_bot \
            -3.0    $inp_top  $inp_bot   3.0  $inn_top  $inn_bot] {
         fia_wire metal3 0.4 $x $y1 $x $y2
         fia_via $x $y1 2
         fia_via $x $y2 2
     }
-    foreach {x y} [list -6.0 $vss  6.0 $vss  8.2 $rb_clkb] {
+    foreach {x y} [list 11.4 $doneb  12.4 $doneb  14.4 $enb  17.65 $clkb \
+            17.65 $clkb_bot  19.5 $db1  20.95 $xb  22.95 $r  22.95 $r_bot] {
         fia_via $x $y 2
+    }
+
+    # VSS trunks, which also take the bottom plates of C4 and C5
+    foreach side {-1 1} {
+        set x [expr {$side * 6.0}]
+        fia_wire metal3 0.4 $x -1.45 $x $kick_bot
+        fia_via $x -1.45 2
+        fia_via $x $vss 2
+        fia_wire metal3 0.5 [expr {$side * 4.3}] $kick_bot $x $kick_bot
     }
 
     # Output trunks from the straps down to the capacitor bars
@@ -340,8 +422,8 @@ proc draw_fia {} {
     # RT on metal4 and RB on metal3 down the axis into C_RES
     fia_via 0 $rt {2 3}
     fia_wire metal4 0.6 0 $rt 0 -35.5
-    fia_via 0 $rb_clk 2
-    fia_wire metal3 0.5 0 $rb_clk 0 -35.0
+    fia_via 0 $rb 2
+    fia_wire metal3 0.5 0 $rb 0 -35.0
 
     # Top plates of C2 to C5 from bars on metal4
     foreach side {-1 1} {
@@ -350,26 +432,27 @@ proc draw_fia {} {
         fia_wire metal4 0.6 [expr {$side * 9.4}] $capbar [expr {$side * 9.4}] -26.5
     }
 
-    # Bottom plates through metal3 tabs to CLK2 and VSS
+    # Bottom plates through metal3 tabs to KICK and VSS
     foreach side {-1 1} {
-        fia_wire metal3 0.5 [expr {$side * 9.4}] -25.8 [expr {$side * 9.4}] $clk2_bot
-        fia_via [expr {$side * 9.4}] $clk2_bot 2
-        fia_wire metal3 0.5 [expr {$side * 4.3}] -25.8 [expr {$side * 4.3}] $vss_bot
-        fia_via [expr {$side * 4.3}] $vss_bot 2
+        fia_wire metal3 0.5 [expr {$side * 9.4}] -25.8 [expr {$side * 9.4}] $kick_bot
+        fia_via [expr {$side * 9.4}] $kick_bot 2
+        fia_wire metal3 0.5 [expr {$side * 4.3}] -25.8 [expr {$side * 4.3}] $kick_bot
     }
 
     # --------------------------------------------------------
     # Labels
     # --------------------------------------------------------
 
-    foreach {name x} {CLK 0  OUTP -2.0  OUTN 2.0  VSS -6.0  VSS 6.0  VDD -9.0  VDD 9.0} {
+    foreach {name x} {CLK 0  OUTP -2.0  OUTN 2.0  VSS -6.0  VSS 6.0  VDD -9.0  VDD 9.0  DONEB 7.25} {
         layout_label fia $name metal2 [expr {$x - 0.25}] -0.5 [expr {$x + 0.25}] 0
     }
     foreach {name x y} [list \
             INP   -2.8  $inp_top    INN   2.8  $inn_top \
-            RT    -3.4  $rt         RB   -3.4  $rb_clk \
-            SP     3.4  $sp         SN   -3.4  $sn_clk2 \
-            CLKB   9.0  $rb_clkb    CLK2 11.6  $sn_clk2] {
+            RT    -3.4  $rt         RB   -3.4  $rb \
+            SP     3.4  $sp         SN   -3.4  $sn \
+            CLKB  17.0  $clkb       CLK2 15.0  $clk2 \
+            G7    10.9  $g7         R    21.5  $r \
+            KICK  23.5  $kick] {
         layout_label fia $name metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
     }
 
@@ -581,7 +664,7 @@ proc latch_half {s devices nets trackNode trackOutput} {
 
     # input pair and drain precharge
     latch_lane $pair $inward 1 $latch::trackT
-    latch_via [expr {$s * 1.55}] $latch::trackT 1 3
+    latch_via [expr {$s * 1.55}] $latch::trackT 1 2
     latch_lane $pair $s 1 $lower
     latch_lane $precharge $s -1 $lower
     latch_rail $precharge $inward
@@ -702,11 +785,14 @@ proc draw_latch {} {
     latch_fet M0 nfet_01v8 2 0.15 0 $latch::r0 -1 1
     latch_rail M0 -1
     latch_lane M0 1 1 $latch::trackT
-    latch_via 0.65 $latch::trackT 1 3
+    latch_via 0.65 $latch::trackT 1 2
     latch_gate M0 $latch::trackClkd
     latch_via 0 $latch::trackClkd 1 3
-    latch_track $latch::trackT -1.55 1.55
-    layout_label latch T metal3 -1.2 [expr {$latch::trackT - 0.17}] -0.4 \
+    # The tail runs in metal2, under the metal3 channel: on metal3 it would
+    # lie beside the LN track only, and its fall at the firing would couple
+    # into LN alone.
+    layout_box metal2 -1.8 [expr {$latch::trackT - 0.17}] 1.8 [expr {$latch::trackT + 0.17}]
+    layout_label latch T metal2 -1.2 [expr {$latch::trackT - 0.17}] -0.4 \
         [expr {$latch::trackT + 0.17}]
 
     # firing clock
@@ -773,6 +859,53 @@ proc draw_latch {} {
     layout_label latch RTR metal3 4.0 [expr {$latch::trackRtr - 0.17}] 5.0 \
         [expr {$latch::trackRtr + 0.17}]
 
+    # done detector, NMOS in the empty N1 slots and PMOS in the P2 row
+    latch_fet MDN3 nfet_01v8 0.42 0.15 -6.6 $latch::r0     -1 1
+    latch_fet MDN4 nfet_01v8 0.42 0.15  6.6 $latch::r0     -1 1
+    latch_fet MDN1 pfet_01v8 1    0.15  4.4 $latch::r1high -1 1
+    latch_fet MDN2 pfet_01v8 1    0.15  6.6 $latch::r1high -1 1
+    latch_rail MDN3 1
+    latch_rail MDN4 -1
+    latch_rail MDN1 -1
+    latch_lane MDN3 -1 1 3.2
+    latch_lane MDN4  1 1 3.2
+    latch_lane MDN1  1 1 15.9
+    latch_lane MDN2 -1 1 15.9
+    latch_lane MDN2  1 1 15.9
+    latch_jog "" 5.05 5.95 15.9
+    foreach name {MDN3 MDN4} {latch_gate $name 4.0}
+    foreach name {MDN1 MDN2} {latch_gate $name 16.0}
+
+    # BN to its gates on metal2. It crosses the axis high in the nwell tier,
+    # far from both latch-node tracks: under the LP track it coupled into
+    # LP alone and biased the decision.
+    foreach {x y} {-9.45 4.0  -6.6 4.0  -9.45 9.3  4.4 16.0} {
+        latch_via $x $y 1 2
+    }
+    layout_box metal2 -9.45 3.85 -6.6 4.15
+    layout_box metal2 -9.6  9.15 -9.3 11.75
+    layout_box metal2 -9.6  11.45 4.55 11.75
+    layout_box metal2  4.25 11.45 4.55 16.0
+
+    # BP on metal3 across the DONEB riser
+    foreach {x y} {6.6 4.0  9.45 4.0  9.45 9.3} {
+        latch_via $x $y 1 3
+    }
+    latch_track 4.0 6.6 9.45
+    latch_track 9.3 6.6 9.45
+    latch_via 6.6 9.3 2 3
+    latch_via 6.6 16.0 1 2
+    layout_box metal2 6.45 9.3 6.75 16.0
+
+    # DONEB down to its strap
+    foreach {x y} {-7.25 3.2  7.25 3.2  7.25 15.9} {
+        latch_via $x $y 1 2
+    }
+    layout_box metal2 -7.25 3.05 7.25 3.35
+    layout_box metal2  7.1  0    7.4  15.9
+    layout_box metal2  7.0  0    7.5  1.6
+    layout_label latch DONEB metal2 7.0 0.1 7.5 0.9
+
     select clear
     box values 0 0 0 0
 }
@@ -785,8 +918,8 @@ proc draw_latch {} {
 # the latch's inputs are OUTP and OUTN, and inner nets take the instance's
 # prefix, as in the extracted netlist.
 proc comparator_net {cell name} {
-    set ports(fia)   {INP INP INN INN CLK CLK OUTP OUTP OUTN OUTN VDD VDD VSS VSS RT RT RB RB}
-    set ports(latch) {INP OUTP INN OUTN CLK CLK QP QP QN QN VDD VDD VSS VSS}
+    set ports(fia)   {INP INP INN INN CLK CLK OUTP OUTP OUTN OUTN VDD VDD VSS VSS RT RT RB RB DONEB DONEB}
+    set ports(latch) {INP OUTP INN OUTN CLK CLK QP QP QN QN VDD VDD VSS VSS DONEB DONEB}
     set map [dict create {*}$ports($cell)]
     if {[dict exists $map $name]} {
         return [dict get $map $name]

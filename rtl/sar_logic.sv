@@ -67,7 +67,10 @@ module sar_logic (
             if (next_cycle == 4'd14) exc_lo_rise <= 1'b1;
             if (next_cycle == 4'd1)  exc_lo_rise <= 1'b0;
 
-            decide <= next_cycle >= 4'd2 && next_cycle <= 4'd11;
+            // Cycle 15 decides on the grounded plates: the comparator's
+            // reset that follows sets its integration nodes before the
+            // plates float, also in the first frame after reset.
+            decide <= (next_cycle >= 4'd2 && next_cycle <= 4'd11) || next_cycle == 4'd15;
             done   <= next_cycle == 4'd12;
         end
 

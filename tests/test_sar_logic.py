@@ -44,7 +44,7 @@ def frame_values(cycle, phase, pattern, dout, first_cycle):
         "rst_top": int(cycle in (15, 0) or first_cycle),
         "exc_hi": int(2 <= cycle <= 12 or (cycle == 13 and high)),
         "exc_lo": int(cycle in (14, 15, 0) or (cycle == 1 and high)),
-        "comp_clk": int(2 <= cycle <= 11 and not high),
+        "comp_clk": int((2 <= cycle <= 11 or cycle == 15) and not high),
         "code": code,
         "code_n": code ^ 1023,
         "dout": dout,
@@ -159,7 +159,9 @@ def test_comparator_clock_edges(trace):
     low_halves = sum(1 for line in trace.splitlines()
                      if line.startswith("S ") and line.split()[2] == "L"
                      and line.split()[6] == "1")
-    assert pulses == low_halves == 10 * 3 + 4
+    # ten decisions a frame, plus the grounded-plate decision of cycle 15
+    # in each of the five frames that the trace reaches
+    assert pulses == low_halves == 10 * 3 + 4 + 5
 
 
 def test_excitation_gates_never_overlap(trace):
