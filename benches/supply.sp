@@ -1,4 +1,4 @@
-* onager-bridge supply bench: two conversions, logic as kit-cell transistors
+* onager-bridge supply bench: one conversion, logic as kit-cell transistors
 * ============================================================================
 * supply.sp                mean supply current at 100 kS/s
 * ============================================================================
@@ -25,8 +25,7 @@ vss  vss  0 0
 * Clock and reset from 1 kOhm with 1 ns edges
 * ----------------------------------------------------------------------------
 * rising edges at 312.5 ns + k * 625 ns; the release at 1.4 us is caught at
-* 1.5625 us, so the first frame runs from 4.0625 us and the second from
-* 14.0625 us to 24.0625 us
+* 1.5625 us, so the first frame runs from 4.0625 us to 14.0625 us
 vclk s_clk 0 pulse(0 {vdd} 312.5n 1n 1n 311.5n 625n)
 rclk s_clk clk 1k
 vrst s_rst 0 pwl(0 0 1.4u 0 1.401u {vdd})
@@ -62,7 +61,10 @@ vlogic vdd vdd_logic 0
 * the idle comparator floats to where every device is off; see
 * doc/failures/gear-idle-timestep.rst for these tolerances
 .options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12 gmin=1e-11
-.tran 1n 24.0625u 0 2n
+* The first frame reads 0.4 % above the second, because its DOUT changes from
+* the reset value, and a 10 ns largest step 0.2 % below 2 ns (tt, 2.40 uA),
+* so one frame is simulated, at under half the time of two.
+.tran 1n 14.0625u 0 10n
 
 .control
 run
@@ -70,18 +72,18 @@ run
 let i_vdd = 1e99
 let i_vexc = 1e99
 let i_logic = 1e99
-let done_2 = 1e99
-meas tran i_vdd avg i(vdd) from=14.0625u to=24.0625u
-meas tran i_logic avg i(vlogic) from=14.0625u to=24.0625u
-meas tran i_vexc avg i(vexc) from=14.0625u to=24.0625u
-* DONE of the second frame, in its cycle 12
-meas tran done_2 find v(done) at=21.875u
-if i_vdd >= 1e99 | i_vexc >= 1e99 | i_logic >= 1e99 | done_2 >= 1e99
+let done_1 = 1e99
+meas tran i_vdd avg i(vdd) from=4.0625u to=14.0625u
+meas tran i_logic avg i(vlogic) from=4.0625u to=14.0625u
+meas tran i_vexc avg i(vexc) from=4.0625u to=14.0625u
+* DONE of the frame, in its cycle 12
+meas tran done_1 find v(done) at=11.875u
+if i_vdd >= 1e99 | i_vexc >= 1e99 | i_logic >= 1e99 | done_1 >= 1e99
   echo "supply: a measure failed"
   quit 1
 end
-if done_2 < 0.9 * vdd_v
-  echo "supply: DONE is not high in cycle 12 of the second frame"
+if done_1 < 0.9 * vdd_v
+  echo "supply: DONE is not high in cycle 12 of the frame"
   quit 1
 end
 let vdd_ua = -i_vdd * 1e6
