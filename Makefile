@@ -145,17 +145,18 @@ setup:
 # runs in a pytest of its own beside the rest. Every log is printed, and any
 # failed group fails the target.
 TEST_APART := tests/test_sar_cosim.py tests/test_model.py
+TEST_LOGS  ?= build/tests
 
 test: all setup
-	@mkdir -p build/tests; pids=(); \
+	@mkdir -p $(TEST_LOGS); pids=(); \
 	for group in $(TEST_APART) rest; do \
 	  if [ $$group = rest ]; then arguments="tests $(TEST_APART:%=--ignore=%)"; else arguments=$$group; fi; \
 	  $(PYTHON) -m pytest -q -p no:cacheprovider $$arguments \
-	    > build/tests/$$(basename $$group .py).log 2>&1 & pids+=($$!); \
+	    > $(TEST_LOGS)/$$(basename $$group .py).log 2>&1 & pids+=($$!); \
 	done; \
 	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
 	for group in $(TEST_APART) rest; do \
-	  echo "== $$group"; cat build/tests/$$(basename $$group .py).log; \
+	  echo "== $$group"; cat $(TEST_LOGS)/$$(basename $$group .py).log; \
 	done; \
 	exit $$status
 
