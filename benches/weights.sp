@@ -38,11 +38,16 @@ xbuf mid VSS VSS VDD VDD OUT sky130_fd_sc_hd__buf_2
 vlo  s_lo 0 0
 xlo  s_lo c_lo vdd vss ctl_buf
 
-* reset released at 200 ns and the electrode excited at 500 ns, as in a
+* a decision on the grounded plates at 100 ns sets the comparator's reset
+* state, as cycle 15 of the frame does
+vck   s_ck   0 pwl(0 0 100n 0 102n {vdd} 200n {vdd} 202n 0)
+xck   s_ck   c_ck   vdd vss ctl_buf
+
+* reset released at 500 ns and the electrode excited at 800 ns, as in a
 * conversion, after which the high-side gate holds the electrode at VEXC
-vrst  s_rst  0 pwl(0 {vdd} 200n {vdd} 202n 0)
-velo  s_elo  0 pwl(0 {vdd} 350n {vdd} 352n 0)
-vehi  s_ehi  0 pwl(0 0 500n 0 502n {vdd})
+vrst  s_rst  0 pwl(0 {vdd} 500n {vdd} 502n 0)
+velo  s_elo  0 pwl(0 {vdd} 650n {vdd} 652n 0)
+vehi  s_ehi  0 pwl(0 0 800n 0 802n {vdd})
 xrst  s_rst  c_rst  vdd vss ctl_buf
 xelo  s_elo  c_elo  vdd vss ctl_buf
 xehi  s_ehi  c_ehi  vdd vss ctl_buf
@@ -50,51 +55,51 @@ xehi  s_ehi  c_ehi  vdd vss ctl_buf
 * Each bit toggles away from CODE = 512 for 200 ns, MSB first, on the dac
 * bench's timing. After an LSB edge the floating bridge node leaks about 10 pA
 * onto the plate, so a shorter window would read other LSB weights.
-vc9  s_c9  0 pwl(0 {vdd} 2000n {vdd} 2002n 0 2200n 0 2202n {vdd})
-vcn9 s_cn9 0 pwl(0 0 2000n 0 2002n {vdd} 2200n {vdd} 2202n 0)
+vc9  s_c9  0 pwl(0 {vdd} 2300n {vdd} 2302n 0 2500n 0 2502n {vdd})
+vcn9 s_cn9 0 pwl(0 0 2300n 0 2302n {vdd} 2500n {vdd} 2502n 0)
 xc9  s_c9  c9  vdd vss ctl_buf
 xcn9 s_cn9 cn9 vdd vss ctl_buf
-vc8  s_c8  0 pwl(0 0 2400n 0 2402n {vdd} 2600n {vdd} 2602n 0)
-vcn8 s_cn8 0 pwl(0 {vdd} 2400n {vdd} 2402n 0 2600n 0 2602n {vdd})
+vc8  s_c8  0 pwl(0 0 2700n 0 2702n {vdd} 2900n {vdd} 2902n 0)
+vcn8 s_cn8 0 pwl(0 {vdd} 2700n {vdd} 2702n 0 2900n 0 2902n {vdd})
 xc8  s_c8  c8  vdd vss ctl_buf
 xcn8 s_cn8 cn8 vdd vss ctl_buf
-vc7  s_c7  0 pwl(0 0 2800n 0 2802n {vdd} 3000n {vdd} 3002n 0)
-vcn7 s_cn7 0 pwl(0 {vdd} 2800n {vdd} 2802n 0 3000n 0 3002n {vdd})
+vc7  s_c7  0 pwl(0 0 3100n 0 3102n {vdd} 3300n {vdd} 3302n 0)
+vcn7 s_cn7 0 pwl(0 {vdd} 3100n {vdd} 3102n 0 3300n 0 3302n {vdd})
 xc7  s_c7  c7  vdd vss ctl_buf
 xcn7 s_cn7 cn7 vdd vss ctl_buf
-vc6  s_c6  0 pwl(0 0 3200n 0 3202n {vdd} 3400n {vdd} 3402n 0)
-vcn6 s_cn6 0 pwl(0 {vdd} 3200n {vdd} 3202n 0 3400n 0 3402n {vdd})
+vc6  s_c6  0 pwl(0 0 3500n 0 3502n {vdd} 3700n {vdd} 3702n 0)
+vcn6 s_cn6 0 pwl(0 {vdd} 3500n {vdd} 3502n 0 3700n 0 3702n {vdd})
 xc6  s_c6  c6  vdd vss ctl_buf
 xcn6 s_cn6 cn6 vdd vss ctl_buf
-vc5  s_c5  0 pwl(0 0 3600n 0 3602n {vdd} 3800n {vdd} 3802n 0)
-vcn5 s_cn5 0 pwl(0 {vdd} 3600n {vdd} 3602n 0 3800n 0 3802n {vdd})
+vc5  s_c5  0 pwl(0 0 3900n 0 3902n {vdd} 4100n {vdd} 4102n 0)
+vcn5 s_cn5 0 pwl(0 {vdd} 3900n {vdd} 3902n 0 4100n 0 4102n {vdd})
 xc5  s_c5  c5  vdd vss ctl_buf
 xcn5 s_cn5 cn5 vdd vss ctl_buf
-vc4  s_c4  0 pwl(0 0 4000n 0 4002n {vdd} 4200n {vdd} 4202n 0)
-vcn4 s_cn4 0 pwl(0 {vdd} 4000n {vdd} 4002n 0 4200n 0 4202n {vdd})
+vc4  s_c4  0 pwl(0 0 4300n 0 4302n {vdd} 4500n {vdd} 4502n 0)
+vcn4 s_cn4 0 pwl(0 {vdd} 4300n {vdd} 4302n 0 4500n 0 4502n {vdd})
 xc4  s_c4  c4  vdd vss ctl_buf
 xcn4 s_cn4 cn4 vdd vss ctl_buf
-vc3  s_c3  0 pwl(0 0 4400n 0 4402n {vdd} 4600n {vdd} 4602n 0)
-vcn3 s_cn3 0 pwl(0 {vdd} 4400n {vdd} 4402n 0 4600n 0 4602n {vdd})
+vc3  s_c3  0 pwl(0 0 4700n 0 4702n {vdd} 4900n {vdd} 4902n 0)
+vcn3 s_cn3 0 pwl(0 {vdd} 4700n {vdd} 4702n 0 4900n 0 4902n {vdd})
 xc3  s_c3  c3  vdd vss ctl_buf
 xcn3 s_cn3 cn3 vdd vss ctl_buf
-vc2  s_c2  0 pwl(0 0 4800n 0 4802n {vdd} 5000n {vdd} 5002n 0)
-vcn2 s_cn2 0 pwl(0 {vdd} 4800n {vdd} 4802n 0 5000n 0 5002n {vdd})
+vc2  s_c2  0 pwl(0 0 5100n 0 5102n {vdd} 5300n {vdd} 5302n 0)
+vcn2 s_cn2 0 pwl(0 {vdd} 5100n {vdd} 5102n 0 5300n 0 5302n {vdd})
 xc2  s_c2  c2  vdd vss ctl_buf
 xcn2 s_cn2 cn2 vdd vss ctl_buf
-vc1  s_c1  0 pwl(0 0 5200n 0 5202n {vdd} 5400n {vdd} 5402n 0)
-vcn1 s_cn1 0 pwl(0 {vdd} 5200n {vdd} 5202n 0 5400n 0 5402n {vdd})
+vc1  s_c1  0 pwl(0 0 5500n 0 5502n {vdd} 5700n {vdd} 5702n 0)
+vcn1 s_cn1 0 pwl(0 {vdd} 5500n {vdd} 5502n 0 5700n 0 5702n {vdd})
 xc1  s_c1  c1  vdd vss ctl_buf
 xcn1 s_cn1 cn1 vdd vss ctl_buf
-vc0  s_c0  0 pwl(0 0 5600n 0 5602n {vdd} 5800n {vdd} 5802n 0)
-vcn0 s_cn0 0 pwl(0 {vdd} 5600n {vdd} 5602n 0 5800n 0 5802n {vdd})
+vc0  s_c0  0 pwl(0 0 5900n 0 5902n {vdd} 6100n {vdd} 6102n 0)
+vcn0 s_cn0 0 pwl(0 {vdd} 5900n {vdd} 5902n 0 6100n 0 6102n {vdd})
 xc0  s_c0  c0  vdd vss ctl_buf
 xcn0 s_cn0 cn0 vdd vss ctl_buf
 
 * ----------------------------------------------------------------------------
 * Converter core: plates float to V_CM, then the meters hold them
 * ----------------------------------------------------------------------------
-xa vdd vexc vss exc top_p top_n c_rst c_ehi c_elo c_lo
+xa vdd vexc vss exc top_p top_n c_rst c_ehi c_elo c_ck
 + c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 + cn9 cn8 cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0
 + cmp_p cmp_n onager_analog
@@ -103,17 +108,17 @@ carm_n exc top_n {c_arm}
 cpar_p top_p 0 {c_par}
 cpar_n top_n 0 {c_par}
 
-* the meters close at 1450 ns, once V_CM is read, and step the plates by
-* dvstep at 1600 ns; 100 Ohm in series keeps the step solvable at ff_hot and
+* the meters close at 1750 ns, once V_CM is read, and step the plates by
+* dvstep at 1900 ns; 100 Ohm in series keeps the step solvable at ff_hot and
 * settles in 1 ns
 .model meter_switch sw vt=0.5 vh=0 ron=1 roff=1e15
-vclose close 0 pwl(0 0 1450n 0 1452n 1)
+vclose close 0 pwl(0 0 1750n 0 1752n 1)
 smp top_p held_p close 0 meter_switch
 smn top_n held_n close 0 meter_switch
 rmp meter_p held_p 100
 rmn meter_n held_n 100
-vmp meter_p 0 pwl(0 {vhold} 1600n {vhold} 1610n {vhold+dvstep})
-vmn meter_n 0 pwl(0 {vhold} 1600n {vhold} 1610n {vhold+dvstep})
+vmp meter_p 0 pwl(0 {vhold} 1900n {vhold} 1910n {vhold+dvstep})
+vmn meter_n 0 pwl(0 {vhold} 1900n {vhold} 1910n {vhold+dvstep})
 
 * reservoir plates held at the rails, as at the start of a decision, where the
 * input pair's gates load the plates most; in reset the FIA's own switches
@@ -126,7 +131,7 @@ vrb xa.xcmp.rb 0 0
 
 * tolerances for the extracted comparator: doc/failures/gear-idle-timestep.rst
 .options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17 gmin=1e-11
-.tran 1n 6u
+.tran 1n 6.1u
 
 .control
 run
@@ -146,70 +151,70 @@ foreach name $measures
   let $name = 1e99
 end
 * V_CM 900 ns after the excitation, as in the dac bench
-meas tran v_cm_p find v(top_p) at=1400n
-meas tran v_cm_n find v(top_n) at=1400n
-meas tran q_cp integ i(vmp) from=1550n to=1800n
-meas tran q_cn integ i(vmn) from=1550n to=1800n
-meas tran q_p9 integ i(vmp) from=1980n to=2180n
-meas tran va_p9 find v(xa.bp9) at=1980n
-meas tran vb_p9 find v(xa.bp9) at=2180n
-meas tran q_n9 integ i(vmn) from=1980n to=2180n
-meas tran va_n9 find v(xa.bn9) at=1980n
-meas tran vb_n9 find v(xa.bn9) at=2180n
-meas tran q_p8 integ i(vmp) from=2380n to=2580n
-meas tran va_p8 find v(xa.bp8) at=2380n
-meas tran vb_p8 find v(xa.bp8) at=2580n
-meas tran q_n8 integ i(vmn) from=2380n to=2580n
-meas tran va_n8 find v(xa.bn8) at=2380n
-meas tran vb_n8 find v(xa.bn8) at=2580n
-meas tran q_p7 integ i(vmp) from=2780n to=2980n
-meas tran va_p7 find v(xa.bp7) at=2780n
-meas tran vb_p7 find v(xa.bp7) at=2980n
-meas tran q_n7 integ i(vmn) from=2780n to=2980n
-meas tran va_n7 find v(xa.bn7) at=2780n
-meas tran vb_n7 find v(xa.bn7) at=2980n
-meas tran q_p6 integ i(vmp) from=3180n to=3380n
-meas tran va_p6 find v(xa.bp6) at=3180n
-meas tran vb_p6 find v(xa.bp6) at=3380n
-meas tran q_n6 integ i(vmn) from=3180n to=3380n
-meas tran va_n6 find v(xa.bn6) at=3180n
-meas tran vb_n6 find v(xa.bn6) at=3380n
-meas tran q_p5 integ i(vmp) from=3580n to=3780n
-meas tran va_p5 find v(xa.bp5) at=3580n
-meas tran vb_p5 find v(xa.bp5) at=3780n
-meas tran q_n5 integ i(vmn) from=3580n to=3780n
-meas tran va_n5 find v(xa.bn5) at=3580n
-meas tran vb_n5 find v(xa.bn5) at=3780n
-meas tran q_p4 integ i(vmp) from=3980n to=4180n
-meas tran va_p4 find v(xa.bp4) at=3980n
-meas tran vb_p4 find v(xa.bp4) at=4180n
-meas tran q_n4 integ i(vmn) from=3980n to=4180n
-meas tran va_n4 find v(xa.bn4) at=3980n
-meas tran vb_n4 find v(xa.bn4) at=4180n
-meas tran q_p3 integ i(vmp) from=4380n to=4580n
-meas tran va_p3 find v(xa.bp3) at=4380n
-meas tran vb_p3 find v(xa.bp3) at=4580n
-meas tran q_n3 integ i(vmn) from=4380n to=4580n
-meas tran va_n3 find v(xa.bn3) at=4380n
-meas tran vb_n3 find v(xa.bn3) at=4580n
-meas tran q_p2 integ i(vmp) from=4780n to=4980n
-meas tran va_p2 find v(xa.bp2) at=4780n
-meas tran vb_p2 find v(xa.bp2) at=4980n
-meas tran q_n2 integ i(vmn) from=4780n to=4980n
-meas tran va_n2 find v(xa.bn2) at=4780n
-meas tran vb_n2 find v(xa.bn2) at=4980n
-meas tran q_p1 integ i(vmp) from=5180n to=5380n
-meas tran va_p1 find v(xa.bp1) at=5180n
-meas tran vb_p1 find v(xa.bp1) at=5380n
-meas tran q_n1 integ i(vmn) from=5180n to=5380n
-meas tran va_n1 find v(xa.bn1) at=5180n
-meas tran vb_n1 find v(xa.bn1) at=5380n
-meas tran q_p0 integ i(vmp) from=5580n to=5780n
-meas tran va_p0 find v(xa.bp0) at=5580n
-meas tran vb_p0 find v(xa.bp0) at=5780n
-meas tran q_n0 integ i(vmn) from=5580n to=5780n
-meas tran va_n0 find v(xa.bn0) at=5580n
-meas tran vb_n0 find v(xa.bn0) at=5780n
+meas tran v_cm_p find v(top_p) at=1700n
+meas tran v_cm_n find v(top_n) at=1700n
+meas tran q_cp integ i(vmp) from=1850n to=2100n
+meas tran q_cn integ i(vmn) from=1850n to=2100n
+meas tran q_p9 integ i(vmp) from=2280n to=2480n
+meas tran va_p9 find v(xa.bp9) at=2280n
+meas tran vb_p9 find v(xa.bp9) at=2480n
+meas tran q_n9 integ i(vmn) from=2280n to=2480n
+meas tran va_n9 find v(xa.bn9) at=2280n
+meas tran vb_n9 find v(xa.bn9) at=2480n
+meas tran q_p8 integ i(vmp) from=2680n to=2880n
+meas tran va_p8 find v(xa.bp8) at=2680n
+meas tran vb_p8 find v(xa.bp8) at=2880n
+meas tran q_n8 integ i(vmn) from=2680n to=2880n
+meas tran va_n8 find v(xa.bn8) at=2680n
+meas tran vb_n8 find v(xa.bn8) at=2880n
+meas tran q_p7 integ i(vmp) from=3080n to=3280n
+meas tran va_p7 find v(xa.bp7) at=3080n
+meas tran vb_p7 find v(xa.bp7) at=3280n
+meas tran q_n7 integ i(vmn) from=3080n to=3280n
+meas tran va_n7 find v(xa.bn7) at=3080n
+meas tran vb_n7 find v(xa.bn7) at=3280n
+meas tran q_p6 integ i(vmp) from=3480n to=3680n
+meas tran va_p6 find v(xa.bp6) at=3480n
+meas tran vb_p6 find v(xa.bp6) at=3680n
+meas tran q_n6 integ i(vmn) from=3480n to=3680n
+meas tran va_n6 find v(xa.bn6) at=3480n
+meas tran vb_n6 find v(xa.bn6) at=3680n
+meas tran q_p5 integ i(vmp) from=3880n to=4080n
+meas tran va_p5 find v(xa.bp5) at=3880n
+meas tran vb_p5 find v(xa.bp5) at=4080n
+meas tran q_n5 integ i(vmn) from=3880n to=4080n
+meas tran va_n5 find v(xa.bn5) at=3880n
+meas tran vb_n5 find v(xa.bn5) at=4080n
+meas tran q_p4 integ i(vmp) from=4280n to=4480n
+meas tran va_p4 find v(xa.bp4) at=4280n
+meas tran vb_p4 find v(xa.bp4) at=4480n
+meas tran q_n4 integ i(vmn) from=4280n to=4480n
+meas tran va_n4 find v(xa.bn4) at=4280n
+meas tran vb_n4 find v(xa.bn4) at=4480n
+meas tran q_p3 integ i(vmp) from=4680n to=4880n
+meas tran va_p3 find v(xa.bp3) at=4680n
+meas tran vb_p3 find v(xa.bp3) at=4880n
+meas tran q_n3 integ i(vmn) from=4680n to=4880n
+meas tran va_n3 find v(xa.bn3) at=4680n
+meas tran vb_n3 find v(xa.bn3) at=4880n
+meas tran q_p2 integ i(vmp) from=5080n to=5280n
+meas tran va_p2 find v(xa.bp2) at=5080n
+meas tran vb_p2 find v(xa.bp2) at=5280n
+meas tran q_n2 integ i(vmn) from=5080n to=5280n
+meas tran va_n2 find v(xa.bn2) at=5080n
+meas tran vb_n2 find v(xa.bn2) at=5280n
+meas tran q_p1 integ i(vmp) from=5480n to=5680n
+meas tran va_p1 find v(xa.bp1) at=5480n
+meas tran vb_p1 find v(xa.bp1) at=5680n
+meas tran q_n1 integ i(vmn) from=5480n to=5680n
+meas tran va_n1 find v(xa.bn1) at=5480n
+meas tran vb_n1 find v(xa.bn1) at=5680n
+meas tran q_p0 integ i(vmp) from=5880n to=6080n
+meas tran va_p0 find v(xa.bp0) at=5880n
+meas tran vb_p0 find v(xa.bp0) at=6080n
+meas tran q_n0 integ i(vmn) from=5880n to=6080n
+meas tran va_n0 find v(xa.bn0) at=5880n
+meas tran vb_n0 find v(xa.bn0) at=6080n
 let failed = 0
 foreach name $measures
   if $name >= 1e99

@@ -10,8 +10,9 @@ from onager.decks import (deck_parameter, environment, run_ngspice, signoff_deck
                           subcircuits)
 
 # The weights bench is the dac bench on one pair of plates without the
-# integration phase, so its C_T is the plate in reset, about 0.7 % below the
-# dac bench's. That moves the endpoint INL by under 0.005 LSB.
+# integration phase, so its C_T is the plate in reset, about 2 % below the
+# dac bench's figure, which is the larger of reset and integration. That
+# moves the endpoint INL by under 0.01 LSB.
 #
 # The offset and the kick are measured although the endpoint line removes a
 # fixed error. The plate's C_T + dC makes a fixed voltage about 6 % fewer fF
