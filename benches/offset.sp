@@ -51,27 +51,57 @@ let offsets = vector(5)
 let point = 0
 let failed = 0
 
-* binary search, ten steps of the differential input over +-20 mV
+* Binary search of the differential input. The first point searches
+* +-20 mV in ten steps; each later point searches +-2.5 mV around the
+* offset of the point before in seven steps, the same 0.04 mV resolution,
+* and falls back to the full search if it ends at an edge of its window.
+set center = 0
 foreach vcm 0.7 0.8 0.9 1.0 1.1
-  set low = -$span
-  set high = $span
-  repeat 10
-    let middle = ($low + $high) / 2
-    set middle = "$&middle"
-    let vp = $vcm + $middle * 0.5e-3
-    let vn = $vcm - $middle * 0.5e-3
-    alter vip dc = $&vp
-    alter vin dc = $&vn
-    tran 20p 19n
-    let decision = v(qp)[length(v(qp)) - 1] - v(qn)[length(v(qn)) - 1]
-    if decision > 0
-      set high = "$middle"
-    else
-      set low = "$middle"
-    end
-    destroy all
+  set width = 2.5
+  let steps = 7
+  if point = 0
+    set width = $span
+    let steps = 10
+    set center = 0
   end
-  let offsets[point] = ($low + $high) / 2
+  let found = 0
+  while found = 0
+    let low = $center - $width
+    let high = $center + $width
+    set low = "$&low"
+    set high = "$&high"
+    let count = 0
+    while count < steps
+      let count = count + 1
+      let middle = ($low + $high) / 2
+      set middle = "$&middle"
+      let vp = $vcm + $middle * 0.5e-3
+      let vn = $vcm - $middle * 0.5e-3
+      alter vip dc = $&vp
+      alter vin dc = $&vn
+      tran 50p 19n
+      let decision = v(qp)[length(v(qp)) - 1] - v(qn)[length(v(qn)) - 1]
+      if decision > 0
+        set high = "$middle"
+      else
+        set low = "$middle"
+      end
+      destroy all
+    end
+    let result = ($low + $high) / 2
+    let edge = $width - abs(result - $center)
+    let found = 1
+    if $width < $span
+      if edge < 0.1
+        let found = 0
+        set width = $span
+        let steps = 10
+        set center = 0
+      end
+    end
+  end
+  let offsets[point] = result
+  set center = "$&result"
   if abs(offsets[point]) > $span - 0.1
     echo "offset: search hit its range at $vcm V"
     let failed = failed + 1

@@ -14,10 +14,13 @@ from onager.decks import (deck_parameter, environment, run_ngspice, signoff_deck
 # dac bench's figure, which is the larger of reset and integration. That
 # moves the endpoint INL by under 0.01 LSB.
 #
-# The offset and the kick are measured although the endpoint line removes a
-# fixed error. The plate's C_T + dC makes a fixed voltage about 6 % fewer fF
-# at the ends of the range than in the middle, and a 6 mV offset moves the
-# endpoint INL of a mismatched DAC by up to 0.4 LSB.
+# The offset is measured although the endpoint line removes a fixed error.
+# The plate's C_T + dC makes a fixed voltage about 6 % fewer fF at the ends
+# of the range than in the middle, and a 6 mV offset moves the endpoint INL
+# of a mismatched DAC by up to 0.4 LSB. The model bench leaves the kick out:
+# a kick of 2.3 LSB at +-500 fF moved that INL by 0.06 LSB, and the kick of
+# the comparator is under 0.3 LSB at every corner and crossing (kickback
+# bench), so its share is under 0.01 LSB. The convert bench measures it.
 WEIGHT_BENCH = "weights"
 COMPARATOR_BENCHES = ("offset", "kickback")
 MODEL = "build/model/model_tb.vvp"
@@ -74,15 +77,18 @@ def parameter_text(values):
     return "".join(f"{name} {value:.9e}\n" for name, value in values.items())
 
 
-def measure(header, netlist, root, folder, weight_bench=WEIGHT_BENCH):
-    """Runs a weight bench, the offset and the kickback bench at this corner
-    and sample."""
+def measure(header, netlist, root, folder, weight_bench=WEIGHT_BENCH, kick=True):
+    """Runs a weight bench, the offset and, with kick, the kickback bench at
+    this corner and sample; without it the model's kick is zero."""
     with open(netlist) as cells:
         defined = subcircuits(cells.read())
     texts, figures = {}, {}
     for bench in (weight_bench, *COMPARATOR_BENCHES):
         with open(os.path.join(root, f"benches/{bench}.sp")) as handle:
             texts[bench] = handle.read()
+        if bench == "kickback" and not kick:
+            figures[bench] = {"kick_pos_mv": 0.0, "kick_neg_mv": 0.0}
+            continue
         deck = signoff_deck(texts[bench], header, netlist, root, defined)
         figures[bench] = run_ngspice(os.path.join(folder, bench), bench, deck)
     values = parameters(figures[weight_bench], figures["offset"], figures["kickback"],
@@ -156,7 +162,7 @@ def main():
         netlist = environment("SIGNOFF_NETLIST")
         folder = environment("SIGNOFF_DIR")
         root = os.getcwd()
-        values, parameter_path, _ = measure(header, netlist, root, folder)
+        values, parameter_path, _ = measure(header, netlist, root, folder, kick=False)
         levels = transition_levels(root, folder, parameter_path)
         step, inl, dnl = linearity.endpoint(levels)
         missing = linearity.missing_codes(dnl)
