@@ -53,6 +53,12 @@ xehi  s_ehi  c_ehi  vdd vss ctl_buf
 * state, as cycle 15 of the frame does
 vck   s_ck   0 pwl(0 0 0.3u 0 0.302u {vdd} 0.5u {vdd} 0.502u 0 6.6u 0 6.602u {vdd})
 xck   s_ck   c_ck   vdd vss ctl_buf
+* The floating pair's comparator also decides once on the excited plates,
+* so that it sits in the reset state of a conversion, which depends on the
+* level that its inputs had at the last decision: without it V_CM read
+* 7 mV high at ff_hot.
+vckf  s_ckf  0 pwl(0 0 0.3u 0 0.302u {vdd} 0.5u {vdd} 0.502u 0 2.0u 0 2.002u {vdd} 2.2u {vdd} 2.202u 0)
+xckf  s_ckf  c_ckf  vdd vss ctl_buf
 
 * held pair toggles each bit away from CODE = 512 for 200 ns, MSB first
 vc9  s_c9  0 pwl(0 {vdd} 2.6u {vdd} 2.602u 0 2.8u 0 2.802u {vdd})
@@ -99,7 +105,7 @@ xcn0  s_cn0  cn0  vdd vss ctl_buf
 * ----------------------------------------------------------------------------
 * Floating pair: reset, release and excitation, as in a conversion
 * ----------------------------------------------------------------------------
-xf vdd vexc vss exc_f top_pf top_nf c_rst c_ehi c_elo c_ck
+xf vdd vexc vss exc_f top_pf top_nf c_rst c_ehi c_elo c_ckf
 + c_hi c_lo c_lo c_lo c_lo c_lo c_lo c_lo c_lo c_lo
 + c_lo c_hi c_hi c_hi c_hi c_hi c_hi c_hi c_hi c_hi
 + cmp_pf cmp_nf onager_analog
