@@ -24,97 +24,98 @@ ff_hot_mimhigh     ff       1.98 V  125 C    high
 Runs
 ----
 
-Every figure is from the drawn comparator, extracted (layout/comparator.tcl,
-with the low-threshold input NMOS and the 5.2 x 7.4 um kick capacitors), with
-the well diodes of comparator_wells at the drawn areas. The runs were made
-on 2026-12-25 from the project's working tree with ``signoff sim CONFIG
-BENCH --corner NAME``, where CONFIG was a scratch configuration of kind
-models that lists these six corners, the comparator with its layout and the
-benches of signoff/onager.toml. The offset runs used 30 fixed-seed samples;
-the sigmas below were computed from the 30 samples' offsets in the run logs
-(sample standard deviation). The blocks and their benches:
+Every figure is from the drawn comparator with the revised input stage,
+extracted (layout/comparator.tcl; doc/failures/fia-input-stage-reset-kick.rst),
+with the n-well diode of comparator_wells at the drawn area. The runs were
+made on 2026-12-26 from a copy of the working tree of the commit "Revised
+input stage restored..." with ``signoff sim CONFIG BENCH --corner NAME``,
+where CONFIG was a scratch configuration of kind models that lists these six
+corners, the comparator with its layout and the benches of
+signoff/onager.toml. The offset runs used 30 fixed-seed samples
+(``--samples 30``) and the offset bench of the commit "Offset bench: later
+common-mode points searched in a window..."; each sigma and worst shift
+below is the one the run printed. The dac runs came before the dac bench's
+floating pair was given a decision on the excited plates, which moves V_CM
+and so step and range by a few tenths of a percent, not the plate. The
+blocks and their benches:
 
 - fia and latch: noise, offset with mismatch, decision, kickback;
 - exc_switch and top_switch: the excitation settling trial
-  (tests/cases/exc_fall.sp: lowest plate level after a reset in mid-frame,
-  and EXC's residue when the plates are released);
+  (tests/cases/exc_fall.sp), unchanged since its runs on the schematic of
+  commit "Kick compensation dropped for the plate", since neither switch
+  nor the trial includes the comparator;
 - dac_array and dac_driver: dac (top plate, step, range).
-
-The excitation trial does not include the comparator, and exc_switch and
-top_switch have not changed since its runs on the schematic of commit "Kick
-compensation dropped for the plate", so its columns are from those runs. The
-dac columns were run again on 2026-12-25 after the bridge unit was grown for
-the bridge node's capacitance (commit "Real-number model of the
-converter…"), with the same scratch configuration.
-The three sign-off corners come from the sign-off run (README, section 6).
 
 Comparator
 ----------
 
-==============  ========  =========  ========  =========  ==========  ==========  ==========
-Corner          noise     decision   firing    kick       sigma       sigma       worst
-                (uV)      (ns)       (ns)      (LSB)      0.7 V (mV)  1.1 V (mV)  shift (mV)
-==============  ========  =========  ========  =========  ==========  ==========  ==========
-ss_hot_lv       196.0     3.721      3.01      1.00       3.15        3.01        1.88
-ff_cold_lv      145.1     2.274      1.69      2.94 (*)   2.98        2.91        1.13
-ff_hot_lv       210.0     2.646      2.04      3.41 (*)   3.00        2.88        2.19
-ss_cold_hv      133.7     2.077      1.68      2.05       3.31        3.07        2.15
-ss_cold_mimlow  145.3     3.544      2.55      2.65 (*)   3.37        3.07        1.95
-ff_hot_mimhigh  208.1     2.003      1.63      2.23       3.61        2.88        4.53
-==============  ========  =========  ========  =========  ==========  ==========  ==========
+==============  ========  =========  ========  ========  ==========  ==========  ==========  ========
+Corner          noise     decision   firing    kick      sigma       sigma       worst       M7 gate
+                (uV)      (ns)       (ns)      (LSB)     0.7 V (mV)  1.1 V (mV)  shift (mV)  (V)
+==============  ========  =========  ========  ========  ==========  ==========  ==========  ========
+ss_hot_lv       237.7     3.980      3.03      0.13      3.51        3.42        0.98        2.01
+ff_cold_lv      183.3     2.522      1.71      0.14      3.39        3.36        1.02        2.01
+ff_hot_lv       245.5     2.856      2.05      0.27      3.34        3.30        0.76        2.00
+ss_cold_hv      166.7     2.187      1.69      0.14      3.54        3.44        1.21        2.30
+ss_cold_mimlow  192.6     4.058      2.59      0.29      3.51        3.43        1.60        2.02
+ff_hot_mimhigh  234.3     2.067      1.63      0.19      3.63        3.33        2.03        2.31
+==============  ========  =========  ========  ========  ==========  ==========  ==========  ========
 
 Limits: noise 300 uV (plan's target 250 uV), decision time 4 ns (target
 3.2 ns), offset shift 1.5 mV for every sample (target 1.1 mV), offset sigma
-4 mV (the project's rows; target 3.5 mV), kick 0.25 LSB (the plan's target).
-The firing column is the firing time at 1.1 V.
-(*) the ±500 fF bridge lies outside the range at the low MIM corner, so the
-kick is taken with the code clipped and many LSB on the comparator's input.
+4 mV (the project's rows; target 3.5 mV), kick 0.25 LSB at ±500 fF (the
+plan's target; the bench runs at ±400 fF, inside the range at every
+crossing). The firing column is the firing time at 1.1 V, the M7 gate column
+the largest gate-to-channel voltage of the reservoir switch M7.
 
 Excitation and DAC
 ------------------
+
+The excitation columns are from the earlier runs; the plate columns are
+the dac bench with the revised comparator.
 
 ==============  ==========  ==========  ==========  ==========  =========  =========
 Corner          plate dip   EXC at      top plate   top plate   step       range
                 (mV)        release     reset (pF)  integr.     (fF)       (fF)
                             (mV)                    (pF)
 ==============  ==========  ==========  ==========  ==========  =========  =========
-ss_hot_lv       -49.8       1.86        2.1702      2.1921      1.124      574.6
-ff_cold_lv      -48.3       0.00        1.9889      2.0023      0.855      436.9
-ff_hot_lv       -57.5       0.18        1.9886      2.0070      0.854      436.2
-ss_cold_hv      -60.5       0.00        2.1768      2.1886      1.125      574.8
-ss_cold_mimlow  -40.5       0.00        1.9886      1.9978      0.856      437.2
-ff_hot_mimhigh  -77.8       0.02        2.1769      2.1931      1.123      573.8
+ss_hot_lv       -49.8       1.86        2.1406      2.1872      1.127      575.7
+ff_cold_lv      -48.3       0.00        1.9570      2.0004      0.858      438.5
+ff_hot_lv       -57.5       0.18        1.8555      2.0009      0.858      438.4
+ss_cold_hv      -60.5       0.00        2.1441      2.1879      1.128      576.2
+ss_cold_mimlow  -40.5       0.00        1.9574      1.9969      0.860      439.2
+ff_hot_mimhigh  -77.8       0.02        2.0396      2.1891      1.127      575.9
 ==============  ==========  ==========  ==========  ==========  =========  =========
 
-Limits: top plate 2.2 pF, range 500 fF; the step row holds at tt only. The
-plate dip is the lowest plate level after a reset in mid-frame, which stayed
-at -78 mV or above at the three sign-off corners.
+Limits: top plate 2.2 pF, range 500 fF; the step row holds at tt only.
 
 What missed, and where it stands
 --------------------------------
 
-- Range at the low MIM crossings (436.2 fF to 437.2 fF), as at ff_hot: the
-  range row in signoff/pending, with doc/failures/range-low-mim.rst.
-- Kickback at every crossing: the kickback row in signoff/pending, with
-  doc/failures/comparator-kickback.rst.
-- Offset shift at every crossing but ff_cold_lv (worst 4.53 mV at
-  ff_hot_mimhigh, 8 of 30 samples over): the offset_cm rows in
-  signoff/pending (onager and crossings), with
-  doc/failures/fia-cm-shift-ss-cold.rst. The offset sigma rows are met at
-  every crossing (worst 3.61 mV at 0.7 V at ff_hot_mimhigh).
-- Decision time over the plan's 3.2 ns target at ss_hot_lv (3.72 ns) and
-  ss_cold_mimlow (3.54 ns), under the 4 ns limit
-  (doc/failures/decision-extracted.rst).
-- The top plate at ss_hot_lv reads 2.1921 pF, over the plan's 2.19 pF target
-  and under the 2.2 pF limit; with a 10 um input NMOS it read 2.2002 pF,
-  which is why the pair stays at 8 um.
-- The cases where the first cut missed (decision time at ss_cold_mimlow,
-  noise at ss_hot_lv and ff_hot_mimhigh, offset shift at ss_cold_mimlow) and
-  the plate at ss_hot_lv and ff_hot_mimhigh are rows of
-  signoff/crossings.toml, which CI runs.
+- Range at the low MIM crossings (438.4 fF to 439.2 fF), as at ff_hot: the
+  range row, recorded out of reach (doc/failures/range-low-mim.rst).
+- Offset shift at ss_cold_mimlow (1.60 mV, a row of signoff/crossings.toml)
+  and at ff_hot_mimhigh (2.03 mV): signoff/pending. The offset sigma rows
+  are met at every crossing (worst 3.63 mV at 0.7 V at ff_hot_mimhigh, over
+  the plan's 3.5 mV target).
+- Decision time at ss_cold_mimlow, 4.06 ns (a row of
+  signoff/crossings.toml): signoff/pending, with three attempts in
+  doc/failures/fia-input-stage-reset-kick.rst. ss_hot_lv takes 3.98 ns.
+- Kick over the plan's 0.25 LSB at ff_hot_lv and ss_cold_mimlow (0.27 LSB
+  and 0.29 LSB): signoff/pending.
+- M7's gate-to-channel voltage over the supply at every crossing:
+  signoff/pending (fia-m7-gate).
+- Noise over the plan's 250 uV target nowhere (worst 245.5 uV); the top
+  plate at most 2.1891 pF, under the plan's 2.19 pF target.
 
 Earlier runs
 ------------
+
+The comparator of the sign-off run before the revised input stage, drawn
+and extracted, gave at these crossings noise of 133.7 uV to 210.0 uV,
+decision times of 2.00 ns to 3.72 ns, kicks of 1.00 LSB to 3.41 LSB on
+plates of ±500 fF, offset sigmas up to 3.61 mV and worst shifts of 1.13 mV
+to 4.53 mV, and top plates up to 2.1931 pF.
 
 The same benches on the schematic of the comparator before the low-threshold
 input NMOS and the layout (commit "Kick compensation dropped for the plate")

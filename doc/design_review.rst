@@ -110,7 +110,8 @@ ss_cold and ff_hot.
 
 The first cut was reviewed as built, with each comparator bench run at the
 crossings of the specification's ranges; a second reading of the revised
-plan added C10 to C14. The table gives each finding with its failing case,
+plan added C10 to C14, and the review of the drawn comparator added C15,
+C16 and C20 to C26. The table gives each finding with its failing case,
 the fix made here or the reason for none, and the run or test that covers
 it. "The sign-off run" is ``signoff run signoff/onager.toml`` of
 2026-12-25 at tt, ss_cold and ff_hot, on the drawn and extracted comparator,
@@ -258,6 +259,86 @@ extracted, are listed in doc/crossings.rst.
        extracted plate gives RB 14.8 fF to VSS and 7.4 fF to VDD, and no FIA
        signal runs under C_RES (bare substrate under its plate).
      - offset_cm on the extracted comparator at every corner.
+   * - C15
+     - Imbalances away from the convert bench's five coded 3 LSB to 4 LSB
+       off: the comparator's kick on plates of unequal capacitance is a gain
+       error of about 0.4 %, with a systematic offset of about -1 LSB.
+     - The input stage was redesigned so that the charge it draws from each
+       plate cancels where it arises: the integration nodes are kicked to
+       their integration level in reset, so they do not step when the pair
+       turns on, and the NMOS and PMOS channel charges, of opposite signs,
+       cancel (doc/failures/fia-input-stage-reset-kick.rst). The charge per
+       plate fell from 7 fC to 25 fC to within ±2.8 fC. A decision on the
+       grounded plates in cycle 15 sets that reset level before the plates
+       float, also in the first frame after reset.
+     - kickback row at every corner (0.18 LSB to 0.22 LSB extracted,
+       scaled to ±500 fF); transfer_error and the conversion rows at the
+       model's worst imbalances (sign-off run).
+   * - C16
+     - The isolated p-well on RB moved the offset with common mode (4.06 mV
+       worst, extracted).
+     - The input NMOS body is on VSS in the substrate, with no isolated
+       p-well or deep n-well, and the input PMOS is long (2.4 / 1.0 um).
+       Extracted, the worst shift of 30 samples is 0.94 mV at tt, 1.45 mV
+       at ff_hot and 1.76 mV at ss_cold (2 of 30 over 1.5 mV); the attempts
+       at ss_cold are in doc/failures/fia-cm-shift-ss-cold.rst, and the
+       row stands in signoff/pending with that figure.
+     - offset_cm and the offset sigma rows at every corner, extracted; the
+       crossings in doc/crossings.rst.
+   * - C20
+     - A kick fix that costs plate capacitance has no room (the cancelling
+       devices cost 14 fF).
+     - The cancellation uses the reset levels only; it adds no device on
+       the plates. The extracted plate is 2.184 pF at ss_cold.
+     - top_plate at every corner and crossing; kickback row.
+   * - C21
+     - Imbalances picked by an integer error sit at the range ends or on
+       code edges.
+     - The convert bench sweeps the model over every code and prints
+       transfer_error_lsb, the largest (T_model,k - T_ideal,k) / step as a
+       real number, and takes two of its five imbalances at mid-bin of the
+       codes with the largest e_k of each sign within 0.8 of the range.
+     - transfer_error row at every corner; tests of the sweep on
+       parameters with a set gain error and offset.
+   * - C22
+     - The study behind C16 lacked the reservoir's plate parasitic and the
+       drawn wiring.
+     - The study was rerun with stand-ins from the extraction (15 fF on RB,
+       8.5 fF on SN, 6 fF on SP, 18 fF on each integration node) at the
+       three corners and the crossings, with a kick column
+       (doc/failures/fia-input-stage-reset-kick.rst), before the stage was
+       drawn.
+     - offset, noise, decision and kickback benches, extracted, at every
+       corner and crossing.
+   * - C23
+     - The kick at ff_hot was measured on a clipped, unbalanced decision.
+     - The kickback bench runs at ±400 fF, inside the range at every corner
+       and crossing, and prints the kick scaled to ±500 fF; the model takes
+       its kick from it.
+     - kickback row at every corner.
+   * - C24
+     - Magic's MIM extraction may double-count metal 4 over metal 3.
+     - Not settled here; it bears on the drawn plate, which is not drawn
+       yet.
+     - signoff/pending (the plate).
+   * - C25
+     - RT floats above VDD while M7's gate sits at VSS: over 2 V across a
+       1.8 V oxide.
+     - The FIA now stops once the latch has decided, which ends the
+       excursion after the decision. The one at the start of integration
+       remains: the decision bench prints m7_gate_max_v, 2.16 V at tt
+       (extracted, 1.1 V of common mode) and up to 2.31 V at the crossings.
+       Three ways to drive M7's gate from a level that follows RT each cost
+       offset shift or the decision at ss_cold
+       (doc/failures/fia-input-stage-reset-kick.rst, section 3); the case
+       stands in signoff/pending.
+     - decision bench, switch_gate_max_v at every corner and crossing.
+   * - C26
+     - The FIA integrates on for 300 ns after each decision.
+     - A NOR of the latch's buffer nodes gives DONEB, which opens M7 and M8
+       once the latch has decided.
+     - supply bench (comparator share) and the decision, noise and offset
+       rows.
 
 3. Model runs
 -------------

@@ -119,3 +119,14 @@ tt and 0.96 LSB at ss_cold with W = 8 um, 1.96 LSB at tt with W = 10 um. The
 extracted comparator with W = 10 um gave 2.09 LSB at tt. The conversion rows
 (2 LSB) still hold, with the ends of the range coding up to 2 LSB towards
 mid-scale at tt; the figures of the built comparator are in the README.
+
+Input stage with the kick cancelled in reset
+--------------------------------------------
+
+The revised input stage (doc/failures/fia-input-stage-reset-kick.rst)
+removes the kick at its cause with no device on the plates: the
+integration nodes are kicked to their integration level while the
+comparator is in reset, so the pair's turn-on draws only the two channel
+charges, which cancel. The kickback bench, now at ±400 fF and scaled to
+±500 fF, gave 0.18 LSB at tt, 0.22 LSB at ss_cold and 0.20 LSB at ff_hot on
+the extracted comparator (run on 2026-12-26), and the row is met.

@@ -60,3 +60,15 @@ the NMOS row, where they are out of the input pair's way.
 
 The figures of the final comparator at every corner are in the README, and
 at the crossings in doc/crossings.rst.
+
+Revised input stage
+-------------------
+
+With the input stage of doc/failures/fia-input-stage-reset-kick.rst the
+integration nodes get their level from the kick in reset, and the FIA's
+gain fell from 8.7 to 6.9 at tt, so a latch node that one switching net
+couples into alone became an offset that the decision bench saw: the
+latch's tail beside the LN track and the done detector's BN route under
+the LP track. Both were moved, and the extracted decision time is 2.46 ns
+at tt, 3.61 ns at ss_cold and 2.08 ns at ff_hot, with 4.06 ns at the slow
+low-MIM crossing (limit 4 ns; signoff/pending).

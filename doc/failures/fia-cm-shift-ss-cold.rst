@@ -217,9 +217,45 @@ It is not built here: it drops the isolated p-well that the plan asks for
 input-pair layout, a new extraction, the top plate (the NMOS gate now loads
 VSS instead of the floating RB) and the crossings rerun.
 
+Attempt 7: the revised input stage, drawn
+-----------------------------------------
+
+The study of attempt 6 was rerun with stand-ins for the drawn wiring and
+the reservoir's plate, and the stage was revised for the kick as well
+(doc/failures/fia-input-stage-reset-kick.rst): input PMOS W = 2.4 um,
+L = 1.0 um, input NMOS W = 8 um, L = 0.5 um with its body on VSS, no
+isolated p-well or deep n-well, integration nodes kicked to their level in
+reset. On the schematic with the stand-ins the worst shift of 30 samples
+was 1.05 mV at tt, 1.13 mV at ss_cold and 1.25 mV at ff_hot. Drawn and
+extracted (``signoff sim signoff/onager.toml offset --corner X``, 30
+samples, run on 2026-12-26):
+
+=========  ==============  ==============  =================  ===============
+Corner     sigma 0.7 V     sigma 1.1 V     worst shift        samples over
+=========  ==============  ==============  =================  ===============
+tt         3.45 mV         3.37 mV         0.94 mV            0 of 30
+ss_cold    3.72 mV         3.56 mV         1.76 mV            2 of 30
+ff_hot     3.40 mV         3.24 mV         1.45 mV            0 of 30
+=========  ==============  ==============  =================  ===============
+
+The worst sample at ss_cold moves its offset monotonically from -4.00 mV at
+0.7 V to -2.25 mV at 1.1 V, the pattern of a PMOS share that falls with
+common mode. Two further changes were tried for ss_cold on the schematic
+with the stand-ins, each against the stage as built with the same draws
+(1.29 mV worst at ss_cold in that run):
+
+- Input NMOS W = 10 um: 4 of 30 samples failed at 1.1 V with offsets near
+  -10 mV, where the integration nodes sit lowest and the latch's input pair
+  is barely on, so the wider NMOS pulls them lower still.
+- Input PMOS L = 1.2 um: 2.27 mV worst.
+
+The row therefore stays in signoff/pending with 1.76 mV at ss_cold, which
+is 2.3 times lower than the 4.06 mV of the comparator before.
+
 Status
 ------
 
+The paragraph below describes the comparator before attempt 7.
 With the NMOS in the isolated p-well on RB, the offset over common mode and
 the extracted decision time pull the integration nodes' level in opposite
 directions, and the plate leaves no room for more input area. The row stays

@@ -37,10 +37,10 @@ the Makefile. The upper levels are SPICE in `netlist/`. The table lists them.
 | top_switch      | cells/top_switch.sch            | plate reset to VSS, bridge-node reset to BREF                    |
 | dac_array       | cells/dac_array.sch             | 31 MSB units, bridge unit, 31 LSB units of cap_mim_m3_1 (16.4 fF) |
 | dac_driver      | cells/dac_driver.sch            | inverter from VEXC for one bit's bottom plates                   |
-| fia             | cells/fia.sch                   | floating inverter amplifier with C_RES (kit MIM)                 |
-| latch           | cells/latch.sch                 | regenerative latch, replica-reservoir firing clock, NAND SR latch |
+| fia             | cells/fia.sch                   | floating inverter amplifier with C_RES (kit MIM), reset kick, stop on decision |
+| latch           | cells/latch.sch                 | regenerative latch, replica-reservoir firing clock, NAND SR latch, done detector |
 | comparator      | netlist/comparator.spice        | fia and latch; drawn by layout/comparator.tcl (Magic)            |
-| comparator_wells| netlist/comparator_wells.spice  | comparator with its well junctions as the kit's diode models     |
+| comparator_wells| netlist/comparator_wells.spice  | comparator with its n-well junction as the kit's diode model     |
 | onager_analog   | netlist/onager_analog.spice     | the whole analog core, wire loads outside the comparator estimated |
 | sar_logic       | rtl/sar_logic.sv                | 16-cycle frame, SAR register, output register                    |
 | onager_model    | model/*.sv                      | real-number model of sensor, DAC, plates and comparator around sar_logic |
@@ -56,15 +56,19 @@ by `onager/datasheet.py` (`make datasheet`).
 
 The comparator core is drawn by one Magic script, `layout/comparator.tcl`
 (`make layout`), from the kit's device generators. Its top cell holds fia
-and latch as subcells that abut at y = 0, where OUTP, OUTN, CLK, VDD and VSS
-cross as metal2 straps. Both are symmetric about x = 0. The FIA input pairs
-are common-centroid (dummy A B B A dummy, each device split into two
-fingers) in one row of PMOS on an n-well tied to RT and one row of
-low-threshold NMOS in a small isolated p-well on RB, inside a deep n-well
-tied to VDD. C_RES sits at the far end of the FIA over bare substrate, so no
-FIA signal runs under it. The latch is mirrored about the same axis, with
-its input pair next to the axis. Every net that a bench probes or holds is
-labelled in the top cell under its extracted name.
+and latch as subcells that abut at y = 0, where OUTP, OUTN, CLK, DONEB, VDD
+and VSS cross as metal2 straps. Both are symmetric about x = 0, apart from
+the FIA's clock logic, which sits to the right of its switches. The FIA
+input pairs are common-centroid (dummy A B B A dummy, each device split into
+two fingers): one row of low-threshold PMOS in a small n-well tied to RT,
+and one row of low-threshold NMOS on the substrate with VSS taps. C_RES sits
+at the far end of the FIA over bare substrate, so no FIA signal runs under
+it. The latch is mirrored about the same axis, with its input pair next to
+the axis. Its tail runs in metal2 under the latch-node tracks and the done
+detector's BN route crosses the axis high in the n-well tier, so that
+neither couples into one latch node only. Every net that a bench probes or
+holds is labelled in the top cell under its extracted name. The drawn core
+is 3232 um2, with 34.9 um2 of n-well on RT.
 
 ![comparator layout](doc/figures/comparator_layout.png)
 
@@ -138,7 +142,9 @@ The analog core `onager_analog` has the following ports.
 The SAR logic takes CLK (1.6 MHz), RST_N (asynchronous, low active) and CMP,
 drives the control inputs above, and gives DOUT[9:0] with a one-cycle DONE
 pulse in cycle 12 of each 16-cycle frame. The first frame after the release
-of RST_N is a valid conversion.
+of RST_N is a valid conversion. COMP_CLK is high in the low half of cycles 2 to 11, one
+decision a bit, and of cycle 15, a decision on the grounded plates whose
+reset sets the comparator's integration nodes before the plates float.
 
 ## 6. Results
 
