@@ -17,6 +17,8 @@
 .csparam supply = {vdd}
 
 vdd vdd 0 {vdd}
+* the comparator's own supply, for its energy per decision
+vddc vddc 0 {vdd}
 vss vss 0 0
 
 * each input moves in mid-reset, 200 ns before its decision
@@ -42,14 +44,14 @@ xck ck_m vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Comparator, loaded by the logic's input cells
 * ----------------------------------------------------------------------------
-xdut inp inn clk qp qn vdd vss comparator_wells
+xdut inp inn clk qp qn vddc vss comparator_wells
 xlp  qp vss vss vdd vdd qp_b sky130_fd_sc_hd__inv_1
 xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
 
 * tolerances for the idle phase: doc/failures/gear-idle-timestep.rst
 .options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12 gmin=1e-11
 * FIA and latch inner nets, for their extremes
-.save v(qp) v(qn) v(clk) v(xdut.rt) v(xdut.rb) v(xdut.xcore.outp) v(xdut.xcore.outn)
+.save i(vddc) v(qp) v(qn) v(clk) v(xdut.rt) v(xdut.rb) v(xdut.xcore.outp) v(xdut.xcore.outn)
 + v(xdut.xcore.xfia_sp) v(xdut.xcore.xfia_sn) v(xdut.xcore.xfia_clkb) v(xdut.xcore.xfia_clk2)
 + v(xdut.xcore.xlatch_clkd) v(xdut.xcore.xlatch_rtr) v(xdut.xcore.xlatch_sr) v(xdut.xcore.xlatch_d1)
 + v(xdut.xcore.xlatch_d2) v(xdut.xcore.xlatch_ln) v(xdut.xcore.xlatch_lp) v(xdut.xcore.xlatch_di1)
@@ -104,7 +106,21 @@ meas tran v_top_p_1p1 find v(xdut.rt) when v(xdut.xcore.xlatch_clkd)=$&half rise
 meas tran v_bottom_p_1p1 find v(xdut.rb) when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=3427.5n to=3750n
 meas tran m7_p_1p1 find sp_drop when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=3427.5n to=3750n
 meas tran m8_p_1p1 find sn_drop when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=3427.5n to=3750n
+* charge from the comparator's supply over one clock period with a
+* decision, at 0.7 V and at 1.1 V
+let q_0p7 = 1e99
+let q_1p1 = 1e99
+meas tran q_0p7 integ i(vddc) from=900n to=1525n
+meas tran q_1p1 integ i(vddc) from=2775n to=3400n
 let failed = 0
+if q_0p7 >= 1e99
+  echo "decision: measure q_0p7 failed"
+  let failed = failed + 1
+end
+if q_1p1 >= 1e99
+  echo "decision: measure q_1p1 failed"
+  let failed = failed + 1
+end
 foreach name $names
   if $name >= 1e99
     echo "decision: measure $name failed"
@@ -163,6 +179,14 @@ echo "tdec_ns = $&tdec_ns"
 echo "droop_mv = $&droop_mv"
 echo "m7_drop_mv = $&m7_drop_mv"
 echo "m8_drop_mv = $&m8_drop_mv"
+* energy of one decision with its reset; a frame has eleven (cycles 2 to 11
+* and 15), so the comparator's share of the supply at 100 kS/s follows
+let energy_0p7_pj = abs(q_0p7) * supply * 1e12
+let energy_1p1_pj = abs(q_1p1) * supply * 1e12
+let comparator_ua = max(abs(q_0p7), abs(q_1p1)) * 11 * 100e3 * 1e6
+echo "energy_0p7_pj = $&energy_0p7_pj"
+echo "energy_1p1_pj = $&energy_1p1_pj"
+echo "comparator_ua = $&comparator_ua"
 
 * extremes of the inner nets over the whole run, in volts; a node below VSS
 * or above VDD forward-biases a junction unless its well or body follows it
