@@ -68,6 +68,15 @@ of cycle 15, while RST_TOP holds the plates), so that fall comes before the
 release in the first frame after reset too. The logic testbench, the reset
 test and the logic tests check the new frame.
 
+The reset state of the input stage depends on the level its inputs had at
+the last decision, since SP and SN float to the devices' thresholds. The
+dac bench's floating pair, whose comparator had decided only on grounded
+plates, then read V_CM 7 mV above the plates of a conversion at ff_hot
+(1.0014 V against 0.9944 V in one trial), and the model, which takes V_CM
+from it, coded 3 LSB off the transistors at ±350 fF. The floating pair's
+comparator now decides once on the excited plates before V_CM is read, and
+the convert bench at ff_hot gave a model agreement of 0 LSB.
+
 =====================  ==========  ==========  ==========
 Row                    tt          ss_cold     ff_hot
 =====================  ==========  ==========  ==========

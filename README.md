@@ -98,15 +98,22 @@ on V(TOP_P) − V(TOP_N) plus the kick, against the offset at the plates'
 common mode (linear between 0.7 V and 1.1 V), with a seeded noise source
 that the bench sets (+noise_uv, 0 for every row). The kick's even part is a
 fixed error and its odd part grows with the imbalance, as measured at
-±500 fF.
+±400 fF by the kickback bench and scaled.
 
-No parameter is typed in. The model bench (`onager/model.py`) runs the dac,
-offset and kickback decks at the corner and seed through signoff's header
-and netlist, writes the parameters into its run folder, finds every
-transition level by bisection with the noise off and prints the endpoint INL
-and DNL (`onager/linearity.py`). The convert bench runs the same extraction
-and the model on its five imbalances, and prints the largest difference
-from the transistor codes.
+No parameter is typed in. The model bench (`onager/model.py`) runs the
+weights deck (`benches/weights.sp`, the dac bench's pair of plates without
+its integration phase) and the offset deck at the corner and seed through
+signoff's header and netlist, writes the parameters into its run folder,
+finds every transition level by bisection with the noise off and prints the
+endpoint INL and DNL (`onager/linearity.py`). It leaves the kick out, since
+a kick of 2.3 LSB moved that INL by 0.06 LSB and the comparator's is under
+0.3 LSB. The convert bench runs the dac, offset and kickback decks, sweeps
+the model over every code and prints transfer_error_lsb, the largest
+deviation (T_model,k − T_ideal,k) / step of the model's transition levels
+from those of an ideal comparator on the measured DAC weights, with the
+imbalance and code where it occurs. It then runs the transistor conversions
+and the model on its five imbalances, and prints the largest difference of
+their codes.
 
 The logic has a self-checking testbench around the model
 (`benches/logic_tb.sv`: 535 conversions on mismatched weights against the
@@ -242,8 +249,14 @@ five conversions at tt:
     make convert
 
 It ends with a table of the conversions (imbalance, code, the code expected
-from the DAC capacitance, error, V_CM and the model's code), which is also
-kept in `build/convert/spec/convert/tt/conversions.txt`. It fails only when
+from the DAC capacitance, error, V_CM, the model's code and how the
+imbalance was chosen), which is also kept in
+`build/convert/spec/convert/tt/conversions.txt`. The five imbalances are
++500 fF and -500 fF (the ends of the range), the mid-bin of code 600 (bits
+4 and 3 set, the bridge nodes' worst excursion) and the mid-bins of the
+codes where the model's transition error is largest of each sign within
+0.8 of the range, so that the transistors are tried where the converter is
+weakest. It fails only when
 a simulation or a conversion fails. Whether the rows are met is left to
 `signoff`.
 
