@@ -56,7 +56,7 @@ xck   s_ck   c_ck   vdd vss ctl_buf
 * The floating pair's comparator also decides once on the excited plates,
 * so that it sits in the reset state of a conversion, which depends on the
 * level that its inputs had at the last decision: without it V_CM read
-* 7 mV high at ff_hot.
+* 4 mV high at ff_hot.
 vckf  s_ckf  0 pwl(0 0 0.3u 0 0.302u {vdd} 0.5u {vdd} 0.502u 0 2.0u 0 2.002u {vdd} 2.2u {vdd} 2.202u 0)
 xckf  s_ckf  c_ckf  vdd vss ctl_buf
 

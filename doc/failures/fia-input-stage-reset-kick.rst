@@ -71,9 +71,10 @@ test and the logic tests check the new frame.
 The reset state of the input stage depends on the level its inputs had at
 the last decision, since SP and SN float to the devices' thresholds. The
 dac bench's floating pair, whose comparator had decided only on grounded
-plates, then read V_CM 7 mV above the plates of a conversion at ff_hot
-(1.0014 V against 0.9944 V in one trial), and the model, which takes V_CM
-from it, coded 3 LSB off the transistors at ±350 fF. The floating pair's
+plates, then read V_CM 4 mV above the plates of a conversion at ff_hot
+(0.9983 V against 0.9944 V), and the model, which takes V_CM from it, coded
+2 LSB off the transistors at +350 fF. Reading V_CM later in the frame, on
+the guess that the plates leak down, made it worse (1.0014 V, 3 LSB). The floating pair's
 comparator now decides once on the excited plates before V_CM is read, and
 the convert bench at ff_hot gave a model agreement of 0 LSB.
 
