@@ -131,7 +131,7 @@ vrb xa.xcmp.rb 0 0
 
 * tolerances for the extracted comparator: doc/failures/gear-idle-timestep.rst
 .options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17 gmin=1e-11
-.tran 1n 6.1u
+.tran 4n 6.1u
 
 .control
 run

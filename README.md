@@ -155,80 +155,79 @@ reset sets the comparator's integration nodes before the plates float.
 
 ## 6. Results
 
-The figures below come from `signoff run signoff/onager.toml` on the
-project's working tree of 25 December 2026 (the commit "Real-number model of
-the converter…"), at tt, ss_cold and ff_hot, and from `signoff run
-signoff/comparator.toml` on the commit "Comparator drawn and extracted" (the
-comparator is unchanged since). The comparator rows (noise, offset,
-decision, kickback) and the plate rows are from the drawn comparator,
-extracted, with the well junctions as the kit's diode models at the drawn
-areas; the rest of the analog core is schematic with estimated wire loads.
-The model rows come from the real-number model with its parameters measured
-in the same run, and the logic and flow rows from the RTL and the routed
-netlist. Mismatch rows use 30 fixed-seed samples (the model 10); the locked
-offset_sigma row is judged at tt, the project's own rows at 0.7 V and 1.1 V
-at every corner. The noise figure is an estimate from .noise over the
-decision window, because ngspice has no periodic noise analysis; the
-latch's part of it comes from the latch's schematic. `doc/datasheet.md`
-gives each row at each corner.
+The figures below come from `signoff run` on signoff/onager.toml,
+signoff/comparator.toml and signoff/crossings.toml in CI's run on a clean
+clone of the commit "Pending list for the revised input stage..." (26
+December 2026), at tt, ss_cold and ff_hot. The comparator rows (noise,
+offset, decision, kickback) and the plate rows are from the drawn
+comparator, extracted, with its n-well junction as the kit's diode model at
+the drawn area; the rest of the analog core is schematic with estimated
+wire loads. The model rows come from the real-number model with its
+parameters measured in the same run, and the logic and flow rows from the
+RTL and the routed netlist. Mismatch rows use 30 fixed-seed samples (the
+model 10); the locked offset_sigma row is judged at tt, the project's own
+rows at 0.7 V and 1.1 V at every corner. The noise figure is an estimate
+from .noise over the decision window, because ngspice has no periodic noise
+analysis; the latch's part of it comes from the latch's schematic.
+`doc/datasheet.md` gives each row at each corner.
 
 | Row                  | Limit       | Worst      | Where               | Range over the run | Status                 |
 |----------------------|-------------|------------|---------------------|--------------------|------------------------|
-| noise                | ≤ 300 µV    | 197.0 µV   | ff_hot              | 148.3 to 197.0     | met                    |
-| noise_stretch        | ≤ 200 µV    | 197.0 µV   | ff_hot              | 148.3 to 197.0     | met (stretch)          |
-| offset_sigma         | ≤ 4 mV      | 2.96 mV    | tt, 30 samples      |                    | met                    |
-| offset_sigma_stretch | ≤ 2 mV      | 2.96 mV    | tt, 30 samples      |                    | missed (stretch)       |
-| offset_sigma_0p7 (own) | ≤ 4 mV    | 3.43 mV    | ss_cold, 30 samples | 3.09 to 3.43       | met                    |
-| offset_sigma_1p1 (own) | ≤ 4 mV    | 3.09 mV    | ss_cold, 30 samples | 2.83 to 3.09       | met                    |
-| offset_cm            | ≤ 1.5 mV    | 4.06 mV    | ff_hot, sample 15   | 0.08 to 4.06       | missed, 11 of 90 over  |
-| decision_time        | ≤ 4 ns      | 3.28 ns    | ss_cold             | 2.00 to 3.28       | met                    |
-| decision_time (comparator.toml) | ≤ 4 ns | 3.30 ns | ss_cold        | 2.00 to 3.30       | met                    |
-| kickback (own)       | ≤ 0.25 LSB  | 3.90 LSB   | ff_hot              | 1.52 to 3.90       | missed                 |
-| top_plate            | ≤ 2.2 pF    | 2.185 pF   | ss_cold             | 2.006 to 2.185     | met                    |
-| step                 | ≤ 1 fF      | 0.985 fF   | tt                  |                    | met                    |
-| range                | ≥ 500 fF    | 435.7 fF   | ff_hot              | 435.7 to 575.5     | missed                 |
-| conversion_typical   | ≤ 2 LSB     | 2 LSB      | tt                  |                    | met                    |
-| conversion           | ≤ 2 LSB     | 2 LSB      | every corner        | 2 to 2             | met                    |
-| supply_current       | ≤ 15 µA     | 3.27 µA    | tt                  |                    | met                    |
-| model_inl            | ≤ 1.5 LSB   | 0.78 LSB   | ss_cold, sample 7   | 0.20 to 0.78       | met                    |
-| model_agreement      | ≤ 1 LSB     | 1 LSB      | ss_cold, ff_hot     | 0 to 1             | met                    |
+| noise                | ≤ 300 µV    | 228.1 µV   | ff_hot              | 195.5 to 228.1     | met                    |
+| noise_stretch        | ≤ 200 µV    | 228.1 µV   | ff_hot              | 195.5 to 228.1     | missed (stretch)       |
+| offset_sigma         | ≤ 4 mV      | 3.37 mV    | tt, 30 samples      |                    | met                    |
+| offset_sigma_stretch | ≤ 2 mV      | 3.37 mV    | tt, 30 samples      |                    | missed (stretch)       |
+| offset_sigma_0p7 (own) | ≤ 4 mV    | 3.72 mV    | ss_cold, 30 samples | 3.40 to 3.72       | met                    |
+| offset_sigma_1p1 (own) | ≤ 4 mV    | 3.56 mV    | ss_cold, 30 samples | 3.24 to 3.56       | met                    |
+| offset_cm            | ≤ 1.5 mV    | 1.76 mV    | ss_cold, sample 30  | 0.94 to 1.76       | missed, 2 of 90 over   |
+| decision_time        | ≤ 4 ns      | 3.61 ns    | ss_cold             | 2.08 to 3.61       | met                    |
+| kickback (own)       | ≤ 0.25 LSB  | 0.224 LSB  | ss_cold             | 0.182 to 0.224     | met                    |
+| top_plate            | ≤ 2.2 pF    | 2.184 pF   | ss_cold             | 2.002 to 2.184     | met                    |
+| step                 | ≤ 1 fF      | 0.987 fF   | tt                  |                    | met                    |
+| range                | ≥ 500 fF    | 436.6 fF   | ff_hot              | 436.6 to 576.7     | recorded out of reach  |
+| conversion_typical   | ≤ 2 LSB     | 0 LSB      | tt                  |                    | met                    |
+| conversion           | ≤ 2 LSB     | 1 LSB      | ss_cold             | 0 to 1             | met                    |
+| transfer_error (own) | ≤ 1 LSB     | 0.181 LSB  | ff_hot              | 0.099 to 0.181     | met                    |
+| supply_current       | ≤ 15 µA     | 2.40 µA    | tt                  |                    | met                    |
+| model_inl            | ≤ 1.5 LSB   | 0.74 LSB   | ff_hot, sample 10   | 0.20 to 0.74       | met                    |
+| model_agreement      | ≤ 1 LSB     | 1 LSB      | ss_cold             | 0 to 1             | met                    |
 | logic_bench          | 0           | 0          |                     |                    | met                    |
 | logic_reset          | 0           | 0          |                     |                    | met                    |
 | flow_routing         | 0           | 0          |                     |                    | met                    |
-| flow_setup           | ≥ 0 ns      | 8.89 ns    | slow                |                    | met                    |
-| flow_hold            | ≥ 0 ns      | 0.16 ns    | fast                |                    | met                    |
+| flow_setup           | ≥ 0 ns      | 8.91 ns    | slow                |                    | met                    |
+| flow_hold            | ≥ 0 ns      | 0.15 ns    | fast                |                    | met                    |
 
-The drawn comparator passes DRC (KLayout and Magic) and LVS, with an area
-of 2256 µm² and 286 fF of extracted wiring capacitance in all. The routed
-SAR logic has 237 cells on 3716 µm² of core. The four planted faults (C_RES
-a decade small, the comparator's outputs swapped at the abutment, bit 3 of
-the LSB bank doubled, the excitation hold one cycle late) are caught by the
-noise row, LVS, model_inl and logic_bench. The crossings of the
-specification's ranges, also extracted, give decision times of 2.00 ns to
-3.72 ns, noise of 134 µV to 210 µV, the top plate up to 2.193 pF and the
-offset sigma up to 3.61 mV; the offset shift reaches 4.53 mV and the range
-falls to 436 fF at the low-MIM crossings. All crossing runs are listed in
-`doc/crossings.rst`, and the cases that missed at a crossing are rows of
-`signoff/crossings.toml` or of `signoff/pending`.
+signoff/comparator.toml ends SIGNOFF PASS: the drawn comparator passes DRC
+(KLayout and Magic) and LVS, its area is 3232 µm², and its extracted
+decision time meets 4 ns at every corner. The conversions at tt were
+chosen as section 8 describes; every code lies on the code expected from
+the DAC capacitance of that corner, and the model gives the same codes.
 
-The range at ff_hot is short because the kit's low-MIM corner shrinks the
-unit by 17 %. Reaching ±500 fF there needs a unit of about 19.5 fF, which puts
-the plate of the high-MIM corner over 2.2 pF, so the range is held at ±436 fF
-over process and the gain is left to the system calibration
-(`doc/failures/range-low-mim.rst`). The offset shift over common mode and
-the extracted decision time pull the FIA's output level in opposite
-directions: a low-threshold input NMOS 10 um wide met the shift on the
-schematic, but the drawn wells, the 18 fF of wiring on each drawn
-integration node and the larger kick capacitor that restores the decision
-time took it back over, and the built pair is 8 um wide, which keeps the
-plate under 2.2 pF at the crossings
-(`doc/failures/fia-cm-shift-ss-cold.rst`,
-`doc/failures/decision-extracted.rst`). The kick of the comparator on the
-plates of a ±500 fF bridge is a gain error of one to two LSB at the ends of
-the range, within the conversion rows and reproduced by the model; a
-compensation that met the plan's 0.25 LSB put the plate over 2.2 pF and was
-removed (`doc/failures/comparator-kickback.rst`). These three stand in
-`signoff/pending` with their best figures.
+| dC (fF) | Chosen as           | Code | Expected | Model | V_CM (V) |
+|---------|---------------------|------|----------|-------|----------|
+| 500.00  | end of range        | 1018 | 1018     | 1018  | 0.8680   |
+| 87.36   | bits 4 and 3        | 600  | 600      | 600   | 0.8680   |
+| −500.00 | end of range        | 5    | 5        | 5     | 0.8681   |
+| 402.27  | largest e_k > 0     | 919  | 919      | 919   | 0.8681   |
+| −399.34 | largest e_k < 0     | 107  | 107      | 107   | 0.8681   |
+
+The comparator's input stage sets the reset levels of its integration
+nodes so that the charge it draws from the plates at each decision cancels
+(`doc/failures/fia-input-stage-reset-kick.rst`). Its kick on the plates of
+a ±500 fF bridge fell from 1.5 LSB to 3.9 LSB to at most 0.22 LSB, and the
+model's transfer stays within 0.18 LSB of the ideal transfer over the
+whole range at every corner. The comparator uses 1.8 pJ a decision at tt
+(decision bench), 1.12 µA of the converter's 2.40 µA, since the FIA stops
+once the latch has decided. The offset shift over common mode fell from
+4.06 mV to 1.76 mV but still misses at ss_cold; the attempts are in
+`doc/failures/fia-cm-shift-ss-cold.rst`. The range at ff_hot is short
+because the kit's low-MIM corner shrinks the unit by 17 %, and the
+analysis in `doc/failures/range-low-mim.rst` shows ±500 fF there out of
+reach within the 2.2 pF plate. The crossings of the specification's ranges,
+also extracted, are listed in `doc/crossings.rst`: the decision time at the
+slow low-MIM crossing (4.06 ns) and the offset shift at two crossings miss,
+and stand in `signoff/pending` with the kick at two crossings and the gate
+voltage of the reservoir switch M7.
 
 ## 7. Sign-off
 

@@ -101,10 +101,12 @@ of the cycle, so each decision sees a DAC that has settled for 312 ns.
 | 12     | bit 0 kept or cleared, DOUT updated, DONE high      |                               |
 | 13     | CODE = 512, the floating plates retrace             | EXC_HI low                    |
 | 14     | EXC_LO high, the plates return to VSS               |                               |
-| 15     | RST_TOP high                                        |                               |
+| 15     | RST_TOP high                                        | decision on the grounded plates |
 
 The timing diagram below shows one frame, two characters a cycle (the high
-and the low half of CLK). In the CODE line, R is the reset code 512, a digit
+and the low half of CLK). The decision of cycle 15 is on the grounded
+plates; its reset sets the comparator's integration nodes before the plates
+float. In the CODE line, R is the reset code 512, a digit
 is the bit on trial (set in that cycle, decided at its falling edge) and F is
 the final code.
 
@@ -114,7 +116,7 @@ CLK       -_ -_ -_ -_ -_ -_ -_ -_ -_ -_ -_ -_ -_ -_ -_ -_ -_ -_
 RST_TOP   -- -- __ __ __ __ __ __ __ __ __ __ __ __ __ __ -- --
 EXC_LO    -- -- -_ __ __ __ __ __ __ __ __ __ __ __ __ -- -- --
 EXC_HI    __ __ __ -- -- -- -- -- -- -- -- -- -- -- -_ __ __ __
-COMP_CLK  __ __ __ _- _- _- _- _- _- _- _- _- _- __ __ __ __ __
+COMP_CLK  _- __ __ _- _- _- _- _- _- _- _- _- _- __ __ __ _- __
 CODE       R  R  R  9  8  7  6  5  4  3  2  1  0  F  R  R  R  R
 DONE      __ __ __ __ __ __ __ __ __ __ __ __ __ -- __ __ __ __
 ```
@@ -123,60 +125,68 @@ DONE      __ __ __ __ __ __ __ __ __ __ __ __ __ -- __ __ __ __
 
 The table gives every row of the specification with its limit and its
 figure at each corner. Comparator rows come from the drawn comparator,
-extracted, with the well junctions as the kit's diode models at the drawn
-areas; the rest of the analog core is schematic with estimated wire loads;
+extracted, with its n-well junction as the kit's diode model at the drawn
+area; the rest of the analog core is schematic with estimated wire loads;
 the model rows come from the real-number model with parameters measured in
-the same run. All figures are from the sign-off run of 25 December 2026
-(`signoff run signoff/onager.toml` on the commit "Real-number model of the
-converter…"), except the decision time of signoff/comparator.toml, which is
-from the sign-off run of the commit "Comparator drawn and extracted" (the
-comparator has not changed since). Mismatch rows use fixed seeds: 30 for
-the comparator, 10 for the model.
+the same run. All figures are from CI's sign-off run of 26 December 2026
+(`signoff run` on signoff/onager.toml and signoff/comparator.toml in a
+clean clone of the commit "Pending list for the revised input stage...").
+Mismatch rows use fixed seeds: 30 for the comparator, 10 for the model.
 
 | Row                   | Limit      | tt     | ss_cold | ff_hot | Source              | Status  |
 |-----------------------|------------|--------|---------|--------|---------------------|---------|
-| noise                 | ≤ 300 µV   | 160.8  | 148.3   | 197.0  | extracted, .noise estimate | met |
-| offset_sigma          | ≤ 4 mV     | 2.96   |         |        | extracted, 30 seeds | met     |
-| offset_sigma at 0.7 V (own) | ≤ 4 mV | 3.09 | 3.43   | 3.31   | extracted, 30 seeds | met     |
-| offset_sigma at 1.1 V (own) | ≤ 4 mV | 2.94 | 3.09   | 2.83   | extracted, 30 seeds | met     |
-| offset_cm             | ≤ 1.5 mV   | 2.03   | 2.11    | 4.06   | extracted, 30 seeds | missed  |
-| decision_time         | ≤ 4 ns     | 2.31   | 3.28    | 2.00   | extracted           | met     |
-| decision_time, comparator.toml | ≤ 4 ns |      | 3.30    |        | extracted, worst corner only recorded | met |
-| kickback (own, plan's target) | ≤ 0.25 LSB | 2.30 | 1.52 | 3.90 | extracted     | missed  |
-| top_plate             | ≤ 2.2 pF   | 2.091  | 2.185   | 2.006  | extracted comparator, schematic DAC | met |
-| step                  | ≤ 1 fF     | 0.985  |         |        | schematic           | met     |
-| range                 | ≥ 500 fF   | 503.2  | 575.5   | 435.7  | schematic           | missed at ff_hot |
-| conversion_typical    | ≤ 2 LSB    | 2      |         |        | transistors         | met     |
-| conversion            | ≤ 2 LSB    | 2      | 2       | 2      | transistors         | met     |
-| supply_current        | ≤ 15 µA    | 3.27   |         |        | transistors         | met     |
-| model_inl             | ≤ 1.5 LSB  | 0.63   | 0.78    | 0.52   | model, 10 seeds     | met     |
-| model_agreement       | ≤ 1 LSB    | 0      | 1       | 1      | model and transistors | met   |
+| noise                 | ≤ 300 µV   | 199.2  | 195.5   | 228.1  | extracted, .noise estimate | met |
+| offset_sigma          | ≤ 4 mV     | 3.37   |         |        | extracted, 30 seeds | met     |
+| offset_sigma at 0.7 V (own) | ≤ 4 mV | 3.44 | 3.72   | 3.40   | extracted, 30 seeds | met     |
+| offset_sigma at 1.1 V (own) | ≤ 4 mV | 3.36 | 3.56   | 3.24   | extracted, 30 seeds | met     |
+| offset_cm             | ≤ 1.5 mV   | 0.94   | 1.76    | 1.45   | extracted, 30 seeds | missed at ss_cold |
+| decision_time         | ≤ 4 ns     | 2.46   | 3.61    | 2.08   | extracted           | met     |
+| kickback (own, plan's target) | ≤ 0.25 LSB | 0.182 | 0.224 | 0.202 | extracted, ±400 fF scaled to ±500 fF | met |
+| top_plate             | ≤ 2.2 pF   | 2.089  | 2.184   | 2.002  | extracted comparator, schematic DAC | met |
+| step                  | ≤ 1 fF     | 0.987  |         |        | schematic           | met     |
+| range                 | ≥ 500 fF   | 504.4  | 576.7   | 436.6  | schematic           | missed at ff_hot, recorded out of reach |
+| conversion_typical    | ≤ 2 LSB    | 0      |         |        | transistors         | met     |
+| conversion            | ≤ 2 LSB    | 0      | 1       | 0      | transistors         | met     |
+| transfer_error (own)  | ≤ 1 LSB    | 0.099  | 0.157   | 0.181  | model, whole range  | met     |
+| supply_current        | ≤ 15 µA    | 2.40   |         |        | transistors         | met     |
+| model_inl             | ≤ 1.5 LSB  | 0.45   | 0.52    | 0.74   | model, 10 seeds     | met     |
+| model_agreement       | ≤ 1 LSB    | 0      | 1       | 0      | model and transistors | met   |
 | logic_bench           | 0          | 0      |         |        | RTL in Icarus       | met     |
 | logic_reset           | 0          | 0      |         |        | RTL in Icarus       | met     |
 | flow_routing          | 0          | 0      |         |        | routed, sky130hd    | met     |
-| flow_setup            | ≥ 0 ns     | 8.89   |         |        | routed, slow and fast | met   |
-| flow_hold             | ≥ 0 ns     | 0.16   |         |        | routed, slow and fast | met   |
-| noise_stretch         | ≤ 200 µV   | 160.8  | 148.3   | 197.0  | extracted           | met (stretch) |
-| offset_sigma_stretch  | ≤ 2 mV     | 2.96   |         |        | extracted, 30 seeds | missed (stretch) |
+| flow_setup            | ≥ 0 ns     | 8.91   |         |        | routed, slow and fast | met   |
+| flow_hold             | ≥ 0 ns     | 0.15   |         |        | routed, slow and fast | met   |
+| noise_stretch         | ≤ 200 µV   | 199.2  | 195.5   | 228.1  | extracted           | missed at ff_hot (stretch) |
+| offset_sigma_stretch  | ≤ 2 mV     | 3.37   |         |        | extracted, 30 seeds | missed (stretch) |
 
-The noise row is taken at the bench's common mode of 0.48 · VDD. Over the
-common-mode window the noise reaches 265.7 µV at ff_hot and 0.7 V (section
-7), under the 300 µV limit. The flow's slack is from one parasitic
-extraction used at both corners. The conversion errors of 2 LSB are the
-comparator's kick on unequal plates at the ends of the range, which the
-model reproduces (model_agreement).
+The noise row is taken at the bench's common mode of 0.48 · VDD. The flow's
+slack is from one parasitic extraction used at both corners. The
+comparator uses 1.78 pJ a decision at 0.7 V and 1.83 pJ at 1.1 V at tt
+(decision bench, extracted, one clock period with its reset), which is
+1.12 µA at eleven decisions a frame and 100 kS/s.
 
 The conversions of the sign-off run, with the model's code beside each,
-are listed below (tt; code error against the ideal code of that corner's
-measured DAC).
+are listed below (code error against the ideal code of that corner's
+measured DAC). Two imbalances of each corner sit at mid-bin of the codes
+where the model's transition error is largest of each sign.
 
-| dC (fF) | code | expected | error (LSB) | V_CM (V) | model |
-|---------|------|----------|-------------|----------|-------|
-| 500.00  | 1017 | 1019     | −2          | 0.8656   | 1017  |
-| 87.14   | 599  | 600      | −1          | 0.8659   | 599   |
-| −500.00 | 5    | 4        | +1          | 0.8658   | 5     |
-| −126.55 | 383  | 383      | 0           | 0.8659   | 383   |
-| 251.58  | 765  | 767      | −2          | 0.8658   | 765   |
+| Corner  | dC (fF) | Chosen as       | Code | Expected | Error (LSB) | V_CM (V) | Model |
+|---------|---------|-----------------|------|----------|-------------|----------|-------|
+| tt      | 500.00  | end of range    | 1018 | 1018     | 0           | 0.8680   | 1018  |
+| tt      | 87.36   | bits 4 and 3    | 600  | 600      | 0           | 0.8680   | 600   |
+| tt      | −500.00 | end of range    | 5    | 5        | 0           | 0.8681   | 5     |
+| tt      | 402.27  | largest e_k > 0 | 919  | 919      | 0           | 0.8681   | 919   |
+| tt      | −399.34 | largest e_k < 0 | 107  | 107      | 0           | 0.8681   | 107   |
+| ss_cold | 500.00  | end of range    | 955  | 954      | +1          | 0.7467   | 955   |
+| ss_cold | 99.89   | bits 4 and 3    | 600  | 600      | 0           | 0.7467   | 600   |
+| ss_cold | −500.00 | end of range    | 68   | 69       | −1          | 0.7468   | 68    |
+| ss_cold | −459.95 | largest e_k > 0 | 103  | 104      | −1          | 0.7468   | 104   |
+| ss_cold | 458.80  | largest e_k < 0 | 918  | 918      | 0           | 0.7467   | 918   |
+| ff_hot  | 500.00  | end of range    | 1023 | 1023     | 0           | 0.9859   | 1023  |
+| ff_hot  | 75.59   | bits 4 and 3    | 600  | 600      | 0           | 0.9944   | 600   |
+| ff_hot  | −500.00 | end of range    | 0    | 0        | 0           | 0.9860   | 0     |
+| ff_hot  | −347.36 | largest e_k > 0 | 105  | 105      | 0           | 0.9945   | 105   |
+| ff_hot  | 347.33  | largest e_k < 0 | 918  | 918      | 0           | 0.9944   | 918   |
 
 ## 6. Crossings
 
@@ -186,13 +196,13 @@ lists every run). The table gives the worst figure over the six crossings.
 
 | Figure                    | Worst over the crossings        | Limit        |
 |---------------------------|---------------------------------|--------------|
-| noise                     | 210.0 µV (ff, 125 C, 1.62 V)    | 300 µV       |
-| decision time             | 3.72 ns (ss, 125 C, 1.62 V)     | 4 ns         |
-| offset sigma, 0.7 V       | 3.61 mV (ff, 125 C, 1.98 V, MIM high) | 4 mV   |
-| offset shift              | 4.53 mV (ff, 125 C, 1.98 V, MIM high) | 1.5 mV, missed |
-| kick                      | 3.41 LSB (ff, 125 C, 1.62 V)    | 0.25 LSB, plan's target, missed |
-| top plate                 | 2.1931 pF (ff, 125 C, 1.98 V, MIM high) | 2.2 pF |
-| range                     | 436.2 fF (ff, 125 C, 1.62 V)    | 500 fF, missed |
+| noise                     | 245.5 µV (ff, 125 C, 1.62 V)    | 300 µV       |
+| decision time             | 4.06 ns (ss, −40 C, 1.62 V, MIM low) | 4 ns, missed |
+| offset sigma, 0.7 V       | 3.63 mV (ff, 125 C, 1.98 V, MIM high) | 4 mV   |
+| offset shift              | 2.03 mV (ff, 125 C, 1.98 V, MIM high) | 1.5 mV, missed |
+| kick                      | 0.29 LSB (ss, −40 C, 1.62 V, MIM low) | 0.25 LSB, plan's target, missed |
+| top plate                 | 2.1891 pF (ff, 125 C, 1.98 V, MIM high) | 2.2 pF |
+| range                     | 438.4 fF (ff, 125 C, 1.62 V)    | 500 fF, missed |
 | plate dip after a mid-frame reset | −77.8 mV (ff, 125 C, 1.98 V, MIM high) | none |
 
 ## 7. Typical curves
@@ -291,14 +301,16 @@ figure and the notes that record its attempts.
 
 | Row              | Best figure                                  | Notes |
 |------------------|----------------------------------------------|-------|
-| range            | 435.7 fF at ff_hot (limit 500 fF); 436.2 fF to 437.2 fF at the low-MIM crossings | doc/failures/range-low-mim.rst |
-| offset_cm        | 4.06 mV at ff_hot, 11 of 90 samples over 1.5 mV; up to 4.53 mV at the crossings | doc/failures/fia-cm-shift-ss-cold.rst, doc/failures/decision-extracted.rst |
-| kickback (plan's target) | 1.52 LSB to 3.90 LSB (target 0.25 LSB); the conversion rows hold at 2 LSB | doc/failures/comparator-kickback.rst |
-| offset_sigma_stretch | 2.96 mV (stretch 2 mV, gates nothing) | |
+| range            | 436.6 fF at ff_hot (limit 500 fF); 438.4 fF to 439.2 fF at the low-MIM crossings; recorded out of reach | doc/failures/range-low-mim.rst and its three attempts |
+| offset_cm        | 1.76 mV at ss_cold, 2 of 90 samples over 1.5 mV; 1.60 mV and 2.03 mV at two crossings | doc/failures/fia-cm-shift-ss-cold.rst |
+| decision_time at ss, −40 C, 1.62 V, MIM low (own crossing row) | 4.06 ns (limit 4 ns) | doc/failures/fia-input-stage-reset-kick.rst |
+| kickback at two crossings (plan's target) | 0.27 LSB and 0.29 LSB (target 0.25 LSB) | doc/crossings.rst |
+| M7 gate to channel | 2.16 V at tt, up to 2.31 V at the crossings | doc/failures/fia-input-stage-reset-kick.rst |
+| noise_stretch, offset_sigma_stretch | 228.1 µV and 3.37 mV (stretch, gates nothing) | |
 
 The range at the low MIM corner is short because that corner shrinks the
 unit by 17 %, and the unit that would reach ±500 fF there puts the high-MIM
 plate over 2.2 pF. The usable range is therefore ±436 fF over process. The
 latch's part of the noise estimate comes from the latch's schematic, and
-the extraction carries the floating wells only as linear capacitance, so the
-kit's junction diodes are added at the drawn well areas.
+the extraction carries the n-well on RT only as linear capacitance, so the
+kit's junction diode is added at the drawn well area.
