@@ -52,13 +52,13 @@ let point = 0
 let failed = 0
 
 * Binary search of the differential input. The first point searches
-* +-20 mV in ten steps; each later point searches +-2.5 mV around the
-* offset of the point before in seven steps, the same 0.04 mV resolution,
+* +-20 mV in ten steps; each later point searches +-1.25 mV around the
+* offset of the point before in six steps, the same 0.04 mV resolution,
 * and falls back to the full search if it ends at an edge of its window.
 set center = 0
 foreach vcm 0.7 0.8 0.9 1.0 1.1
-  set width = 2.5
-  let steps = 7
+  set width = 1.25
+  let steps = 6
   if point = 0
     set width = $span
     let steps = 10

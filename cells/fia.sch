@@ -72,14 +72,14 @@ C {lab_pin.sym} 980 450 0 0 {name=l28 lab=G7}
 C {lab_pin.sym} 1020 480 0 0 {name=l29 lab=SP}
 C {lab_pin.sym} 1020 450 0 0 {name=l30 lab=RT}
 T {series switch on the shared source SP, gate G7: it carries both PMOS currents,} 1050 430 0 0 0.2 0.2 {}
-T {so its drop (about 60 mV at the firing at tt, decision bench m7_drop_mv) lowers only the headroom, not the differential gain} 1050 445 0 0 0.2 0.2 {}
+T {so its drop (about 40 mV at the firing at tt, decision bench m7_drop_mv) lowers only the headroom, not the differential gain} 1050 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l31 lab=SN}
 C {lab_pin.sym} 980 600 0 0 {name=l32 lab=CLK2}
 C {lab_pin.sym} 1020 630 0 0 {name=l33 lab=RB}
 C {lab_pin.sym} 1020 600 0 0 {name=l34 lab=VSS}
 T {series switch, gate CLK2, starts integration with M7;} 1050 580 0 0 0.2 0.2 {}
-T {on the shared source SN, drop about 40 mV at the firing at tt (m8_drop_mv)} 1050 595 0 0 0.2 0.2 {}
+T {on the shared source SN, drop about 25 mV at the firing at tt (m8_drop_mv)} 1050 595 0 0 0.2 0.2 {}
 T {Input inverters} 0 720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 850 0 0 {name=M9 L=1.0 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 820 0 0 {name=l39 lab=SP}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 180 2280 0 0 {name=lx34 lab=CLKB}
 C {lab_pin.sym} 220 2310 0 0 {name=lx35 lab=DB1}
 C {lab_pin.sym} 220 2280 0 0 {name=lx36 lab=VDD}
 T {slow inverters, L=1: XB follows CLKB} 250 2260 0 0 0.2 0.2 {}
-T {about 1 ns late at tt, which sets the width of R} 250 2275 0 0 0.2 0.2 {}
+T {about 1.5 ns late at tt, which sets the width of R} 250 2275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2430 0 0 {name=MD2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2400 0 0 {name=lx37 lab=DB1}
 C {lab_pin.sym} 180 2430 0 0 {name=lx38 lab=CLKB}

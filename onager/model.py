@@ -21,6 +21,13 @@ from onager.decks import (deck_parameter, environment, run_ngspice, signoff_deck
 # a kick of 2.3 LSB at +-500 fF moved that INL by 0.06 LSB, and the kick of
 # the comparator is under 0.3 LSB at every corner and crossing (kickback
 # bench), so its share is under 0.01 LSB. The convert bench measures it.
+# The model bench searches each offset to 0.31 mV instead of the offset
+# bench's 0.04 mV, in 20 transients instead of 35: 0.3 mV of offset moves
+# that INL by about 0.02 LSB.
+COARSE_OFFSET = {"\n  let steps = 6\n": "\n  let steps = 3\n",
+                 "\n    let steps = 10\n": "\n    let steps = 7\n",
+                 "\n        let steps = 10\n": "\n        let steps = 7\n"}
+
 WEIGHT_BENCH = "weights"
 COMPARATOR_BENCHES = ("offset", "kickback")
 MODEL = "build/model/model_tb.vvp"
@@ -73,13 +80,23 @@ def parameters(weight_values, offset_values, kick_values, weight_text, kick_text
     return values
 
 
+def coarse_offset(text):
+    """The offset deck with fewer search steps; a missing step line fails."""
+    for old, new in COARSE_OFFSET.items():
+        if text.count(old) != 1:
+            raise ValueError(f"the offset bench has no single line {old.strip()!r}")
+        text = text.replace(old, new)
+    return text
+
+
 def parameter_text(values):
     return "".join(f"{name} {value:.9e}\n" for name, value in values.items())
 
 
 def measure(header, netlist, root, folder, weight_bench=WEIGHT_BENCH, kick=True):
     """Runs a weight bench, the offset and, with kick, the kickback bench at
-    this corner and sample; without it the model's kick is zero."""
+    this corner and sample; without it the model's kick is zero and its
+    offset searched coarsely, as the INL needs."""
     with open(netlist) as cells:
         defined = subcircuits(cells.read())
     texts, figures = {}, {}
@@ -89,7 +106,10 @@ def measure(header, netlist, root, folder, weight_bench=WEIGHT_BENCH, kick=True)
         if bench == "kickback" and not kick:
             figures[bench] = {"kick_pos_mv": 0.0, "kick_neg_mv": 0.0}
             continue
-        deck = signoff_deck(texts[bench], header, netlist, root, defined)
+        text = texts[bench]
+        if bench == "offset" and not kick:
+            text = coarse_offset(text)
+        deck = signoff_deck(text, header, netlist, root, defined)
         figures[bench] = run_ngspice(os.path.join(folder, bench), bench, deck)
     values = parameters(figures[weight_bench], figures["offset"], figures["kickback"],
                         texts[weight_bench], texts["kickback"], weight_bench)

@@ -237,3 +237,13 @@ def test_transfer_with_a_missing_parameter_fails(tmp_path):
     with pytest.raises(RuntimeError, match="model run transitions failed"):
         model.transfer(str(ROOT), str(tmp_path), str(path), weights, weights,
                        V_CM, VEXC, 1e-12)
+
+
+def test_coarse_offset_deck():
+    text = (ROOT / "benches" / "offset.sp").read_text()
+    coarse = model.coarse_offset(text)
+    assert coarse.count("let steps = 3\n") == 1
+    assert coarse.count("let steps = 7\n") == 2
+    assert "let steps = 10\n" not in coarse and "let steps = 6\n" not in coarse
+    with pytest.raises(ValueError):
+        model.coarse_offset(text.replace("  let steps = 6\n", "  let steps = 5\n"))
