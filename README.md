@@ -157,7 +157,8 @@ reset sets the comparator's integration nodes before the plates float.
 
 The figures below come from `signoff run` on signoff/onager.toml,
 signoff/comparator.toml and signoff/crossings.toml in CI's run on a clean
-clone of the commit "Pending list for the revised input stage..." (26
+clone of the commit "Offset bench: later common-mode points searched in
++-1.25 mV..." (26
 December 2026), at tt, ss_cold and ff_hot. The comparator rows (noise,
 offset, decision, kickback) and the plate rows are from the drawn
 comparator, extracted, with its n-well junction as the kit's diode model at
@@ -189,7 +190,8 @@ analysis; the latch's part of it comes from the latch's schematic.
 | conversion           | ≤ 2 LSB     | 1 LSB      | ss_cold             | 0 to 1             | met                    |
 | transfer_error (own) | ≤ 1 LSB     | 0.181 LSB  | ff_hot              | 0.099 to 0.181     | met                    |
 | supply_current       | ≤ 15 µA     | 2.40 µA    | tt                  |                    | met                    |
-| model_inl            | ≤ 1.5 LSB   | 0.74 LSB   | ff_hot, sample 10   | 0.20 to 0.74       | met                    |
+| model_inl            | ≤ 1.5 LSB   | 0.74 LSB   | ff_hot, sample 10   | 0.19 to 0.74       | met                    |
+| model_inl_nominal (own) | ≤ 1.5 LSB | 0.48 LSB  | ff_hot              | 0.04 to 0.48       | met                    |
 | model_agreement      | ≤ 1 LSB     | 1 LSB      | ss_cold             | 0 to 1             | met                    |
 | logic_bench          | 0           | 0          |                     |                    | met                    |
 | logic_reset          | 0           | 0          |                     |                    | met                    |
@@ -199,7 +201,12 @@ analysis; the latch's part of it comes from the latch's schematic.
 
 signoff/comparator.toml ends SIGNOFF PASS: the drawn comparator passes DRC
 (KLayout and Magic) and LVS, its area is 3232 µm², and its extracted
-decision time meets 4 ns at every corner. The conversions at tt were
+decision time meets 4 ns at every corner. The four planted faults (C_RES a
+decade small, the comparator's outputs swapped at the abutment, bit 3 of
+the LSB bank doubled, the excitation hold one cycle late) are caught by the
+noise row, LVS, model_inl_nominal and logic_bench. The run took 1337 s of
+wall time and 6443 core-seconds of compute on 8 cores, of which the
+onager configuration took 5627. The conversions at tt were
 chosen as section 8 describes; every code lies on the code expected from
 the DAC capacitance of that corner, and the model gives the same codes.
 

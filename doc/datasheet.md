@@ -69,20 +69,21 @@ with k the code and C_U the DAC unit (cap_mim_m3_1, 2.71 um square, about
 imbalance per code. It moves with the MIM corner and with the sensor's
 parasitic to ground, and is independent of VEXC to first order. The table
 gives the model's transfer at each corner (nominal, no mismatch, noise off),
-from `make datasheet` on 25 December 2026. Offset is the imbalance at the
+from `make datasheet` on 26 December 2026. Offset is the imbalance at the
 centre of code 512; the last two columns are the worst reading error over
 ±400 fF before calibration (reading 1 fF a code from code 512) and after the
 two-point calibration of section 9.
 
 | Corner  | Step (fF) | First level (fF) | Last level (fF) | Offset (fF) | INL (LSB) | DNL (LSB) | Error before (fF) | After (fF) |
 |---------|-----------|------------------|-----------------|-------------|-----------|-----------|-------------------|------------|
-| tt      | 0.9887    | −504.5           | 505.9           | +1.21       | 0.081     | 0.024     | 5.7               | 0.34       |
-| ss_cold | 1.1295    | −576.5           | 577.8           | +1.22       | 0.082     | 0.026     | 46.9              | 0.21       |
-| ff_hot  | 0.8581    | −437.8           | 439.2           | +1.20       | 0.115     | 0.056     | 67.4              | 0.40       |
+| tt      | 0.9874    | −504.4           | 504.7           | +0.62       | 0.038     | 0.030     | 5.7               | 0.47       |
+| ss_cold | 1.1285    | −576.6           | 576.7           | +0.62       | 0.051     | 0.030     | 46.0              | 0.12       |
+| ff_hot  | 0.8582    | −438.2           | 438.8           | +0.48       | 0.484     | 0.361     | 66.5              | 0.51       |
 
-The transistor dac bench gives a step of 0.985 fF at tt in the sign-off run.
-The +1.2 fF offset comes from the two plates' slightly different balance
-levels (0.86555 V and 0.86590 V at tt) and the even part of the kick.
+The transistor dac bench gives a step of 0.987 fF at tt in the sign-off run.
+The offset of about +0.6 fF comes from the two plates' slightly different
+balance levels and the comparator's offset; the kick, which gave +1.2 fF
+with the comparator before its revised input stage, no longer adds to it.
 
 ![transfer at three corners](figures/transfer.png)
 
@@ -130,7 +131,8 @@ area; the rest of the analog core is schematic with estimated wire loads;
 the model rows come from the real-number model with parameters measured in
 the same run. All figures are from CI's sign-off run of 26 December 2026
 (`signoff run` on signoff/onager.toml and signoff/comparator.toml in a
-clean clone of the commit "Pending list for the revised input stage...").
+clean clone of the commit "Offset bench: later common-mode points searched
+in +-1.25 mV...").
 Mismatch rows use fixed seeds: 30 for the comparator, 10 for the model.
 
 | Row                   | Limit      | tt     | ss_cold | ff_hot | Source              | Status  |
@@ -149,7 +151,8 @@ Mismatch rows use fixed seeds: 30 for the comparator, 10 for the model.
 | conversion            | ≤ 2 LSB    | 0      | 1       | 0      | transistors         | met     |
 | transfer_error (own)  | ≤ 1 LSB    | 0.099  | 0.157   | 0.181  | model, whole range  | met     |
 | supply_current        | ≤ 15 µA    | 2.40   |         |        | transistors         | met     |
-| model_inl             | ≤ 1.5 LSB  | 0.45   | 0.52    | 0.74   | model, 10 seeds     | met     |
+| model_inl             | ≤ 1.5 LSB  | 0.45   | 0.53    | 0.74   | model, 10 seeds     | met     |
+| model_inl_nominal (own) | ≤ 1.5 LSB | 0.04 | 0.05    | 0.48   | model, nominal draw | met     |
 | model_agreement       | ≤ 1 LSB    | 0      | 1       | 0      | model and transistors | met   |
 | logic_bench           | 0          | 0      |         |        | RTL in Icarus       | met     |
 | logic_reset           | 0          | 0      |         |        | RTL in Icarus       | met     |
@@ -208,7 +211,7 @@ lists every run). The table gives the worst figure over the six crossings.
 ## 7. Typical curves
 
 The curves below are drawn by `onager/datasheet.py` from the outputs of
-`make datasheet` (25 December 2026): the model at each corner without
+`make datasheet` (26 December 2026): the model at each corner without
 mismatch and at the 10 locked seeds of each corner, the noise bench at five
 common-mode points, the decision bench, the supply bench and the dac bench at
 three supplies.
@@ -224,23 +227,25 @@ Comparator noise and decision time against the input common mode, extracted:
 
 | Corner  | 0.7 V | 0.8 V | 0.9 V | 1.0 V | 1.1 V |
 |---------|-------|-------|-------|-------|-------|
-| tt      | 187.9 | 166.8 | 159.8 | 158.2 | 158.4 |
-| ss_cold | 155.9 | 147.8 | 146.8 | 146.5 | 147.0 |
-| ff_hot  | 265.7 | 224.6 | 203.5 | 192.7 | 188.5 |
+| tt      | 204.5 | 199.6 | 199.3 | 200.3 | 201.8 |
+| ss_cold | 195.5 | 195.8 | 197.9 | 201.2 | 205.2 |
+| ff_hot  | 245.3 | 235.1 | 229.4 | 227.6 | 227.6 |
 
 The table above gives the noise in µV. The converter's plates sit at
 0.866 V (tt), 0.745 V (ss_cold) and 0.98 V to 0.99 V (ff_hot).
 
-Supply current at tt by block, from the supply bench (two conversions with
-the synthesised logic as the kit's cell transistors, mean over the second):
+Supply current at tt by block, from the supply bench (one conversion with
+the synthesised logic as the kit's cell transistors, mean over the frame):
 VEXC feeds the sensor's excitation and the DAC drivers, and VDD the SAR
 logic (measured on its own supply branch) and the analog core (the
 comparator and the switches' gate drive, which the bench does not split
-further). The three add up to the 3.27 µA of the supply row.
+further; the decision bench puts the comparator at 1.12 µA). The three add
+up to the 2.40 µA of the supply row: VDD 2.03 µA, of it the SAR logic
+0.98 µA, and VEXC 0.37 µA.
 
 ![supply current](figures/supply.png)
 
-The comparator's layout (2256 µm², DRC and LVS clean):
+The comparator's layout (3232 µm², DRC and LVS clean):
 
 ![comparator layout](figures/comparator_layout.png)
 
@@ -251,21 +256,23 @@ divided by the root of its area (sw_mm_cmim of the installed models), about
 0.16 % for the unit. The model bench takes each seed's weights from the dac
 bench's circuit with that mismatch. The table gives the endpoint INL and
 DNL (largest magnitude, with its sign, in LSB) of each locked seed, from
-`make datasheet`; the sign-off run gave the same figures. No seed has a
-missing code at any corner.
+`make datasheet` of 26 December 2026 on the revised comparator; CI's
+sign-off run gave 0.19 LSB to 0.74 LSB. No seed has a missing code at any
+corner. The INL at ff_hot is larger because the comparator's offset moves
+with common mode there, and the model's plates move with the imbalance.
 
 | seed | INL tt | DNL tt | missing tt | INL ss_cold | DNL ss_cold | missing ss_cold | INL ff_hot | DNL ff_hot | missing ff_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | -0.55 | -0.41 | none | -0.64 | -0.42 | none | -0.51 | -0.39 | none |
-| 2 | -0.33 | +0.26 | none | -0.41 | +0.23 | none | -0.30 | +0.27 | none |
-| 3 | +0.23 | -0.13 | none | +0.24 | -0.14 | none | +0.23 | -0.11 | none |
-| 4 | +0.21 | +0.10 | none | +0.20 | -0.12 | none | +0.23 | +0.12 | none |
-| 5 | +0.25 | -0.27 | none | +0.38 | -0.28 | none | +0.22 | -0.26 | none |
-| 6 | +0.29 | +0.18 | none | +0.31 | +0.16 | none | +0.31 | +0.22 | none |
-| 7 | +0.63 | -0.15 | none | +0.78 | -0.17 | none | +0.52 | +0.18 | none |
-| 8 | -0.28 | -0.23 | none | -0.26 | -0.25 | none | -0.29 | +0.24 | none |
-| 9 | +0.26 | -0.16 | none | +0.27 | -0.17 | none | +0.24 | +0.19 | none |
-| 10 | -0.37 | -0.29 | none | -0.35 | -0.28 | none | -0.35 | -0.28 | none |
+| 1 | -0.37 | -0.32 | none | -0.42 | -0.31 | none | -0.64 | +0.52 | none |
+| 2 | +0.19 | +0.16 | none | +0.34 | -0.17 | none | -0.54 | +0.45 | none |
+| 3 | +0.30 | -0.50 | none | -0.29 | -0.50 | none | -0.62 | +0.52 | none |
+| 4 | +0.32 | +0.22 | none | +0.41 | +0.20 | none | -0.52 | +0.53 | none |
+| 5 | +0.35 | -0.14 | none | +0.43 | -0.12 | none | -0.38 | -0.34 | none |
+| 6 | +0.45 | -0.24 | none | +0.45 | -0.24 | none | -0.44 | -0.45 | none |
+| 7 | +0.39 | -0.21 | none | +0.53 | -0.21 | none | -0.47 | +0.45 | none |
+| 8 | -0.31 | +0.22 | none | -0.29 | -0.20 | none | -0.60 | +0.51 | none |
+| 9 | -0.22 | +0.21 | none | -0.24 | +0.18 | none | -0.56 | +0.55 | none |
+| 10 | -0.40 | -0.40 | none | -0.49 | -0.41 | none | -0.74 | -0.41 | none |
 
 ## 9. Sensitivities and calibration
 
@@ -275,23 +282,23 @@ other parameter as measured, gives the following (`make datasheet`).
 
 | Sensor                         | Step (fF) | Step change | Offset shift (fF) |
 |--------------------------------|-----------|-------------|-------------------|
-| both parasitics 0.4 pF         | 1.0372    | +4.91 %     | +0.10             |
-| both parasitics 0.5 pF (bench) | 0.9887    |             |                   |
-| both parasitics 0.6 pF         | 0.9484    | −4.07 %     | −0.09             |
-| C_PAR,P − C_PAR,N = +10 fF     | 0.9887    | 0.00 %      | +4.70             |
-| C_PAR,P − C_PAR,N = −10 fF     | 0.9887    | 0.00 %      | −4.70             |
+| both parasitics 0.4 pF         | 1.0363    | +4.96 %     | +0.10             |
+| both parasitics 0.5 pF (bench) | 0.9874    |             |                   |
+| both parasitics 0.6 pF         | 0.9468    | −4.11 %     | −0.12             |
+| C_PAR,P − C_PAR,N = +10 fF     | 0.9874    | 0.00 %      | +4.60             |
+| C_PAR,P − C_PAR,N = −10 fF     | 0.9874    | 0.00 %      | −4.60             |
 
 A mismatch of the two parasitics moves the balance levels of the plates
-apart and reads as an offset of 0.47 fF of imbalance per fF of mismatch.
+apart and reads as an offset of 0.46 fF of imbalance per fF of mismatch.
 The gain is ratiometric to VEXC: the transistor dac bench at tt gives a step
-of 0.98530 fF, 0.98469 fF and 0.98418 fF at VEXC = VDD = 1.62 V, 1.8 V and
-1.98 V, 0.11 % over the supply range.
+of 0.98770 fF, 0.98717 fF and 0.98675 fF at VEXC = VDD = 1.62 V, 1.8 V and
+1.98 V, 0.10 % over the supply range.
 
 Gain and offset are removed by a two-point calibration: the system applies
 two known imbalances (here −400 fF and +400 fF), reads their codes k1 and
 k2, and reads an imbalance as dC = dC1 + (k − k1) (dC2 − dC1) / (k2 − k1).
 Before calibration a reading of 1 fF a code from code 512 is off by up to
-67 fF at ff_hot; after it the worst error over ±400 fF is 0.21 fF to 0.40 fF
+67 fF at ff_hot; after it the worst error over ±400 fF is 0.12 fF to 0.51 fF
 at the three corners (section 3, model without mismatch).
 
 ## 10. Not met
