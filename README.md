@@ -205,8 +205,10 @@ decision time meets 4 ns at every corner. The four planted faults (C_RES a
 decade small, the comparator's outputs swapped at the abutment, bit 3 of
 the LSB bank doubled, the excitation hold one cycle late) are caught by the
 noise row, LVS, model_inl_nominal and logic_bench. The run took 1337 s of
-wall time and 6443 core-seconds of compute on 8 cores, of which the
-onager configuration took 5627. The conversions at tt were
+wall time and 6443 core-seconds of compute on 8 cores (the onager
+configuration 5627), with `make datasheet` running beside it on the same
+machine; the run of the commit before, alone, took 1020 s and 6383
+core-seconds. The conversions at tt were
 chosen as section 8 describes; every code lies on the code expected from
 the DAC capacitance of that corner, and the model gives the same codes.
 
