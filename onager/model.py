@@ -93,21 +93,21 @@ def parameter_text(values):
     return "".join(f"{name} {value:.9e}\n" for name, value in values.items())
 
 
-def measure(header, netlist, root, folder, weight_bench=WEIGHT_BENCH, kick=True):
-    """Runs a weight bench, the offset and, with kick, the kickback bench at
-    this corner and sample; without it the model's kick is zero and its
-    offset searched coarsely, as the INL needs."""
+def measure(header, netlist, root, folder, weight_bench=WEIGHT_BENCH, inl_only=False):
+    """Runs a weight bench, the offset and the kickback bench at this corner
+    and sample. For the INL alone the kick is left at zero and the offset
+    searched coarsely."""
     with open(netlist) as cells:
         defined = subcircuits(cells.read())
     texts, figures = {}, {}
     for bench in (weight_bench, *COMPARATOR_BENCHES):
         with open(os.path.join(root, f"benches/{bench}.sp")) as handle:
             texts[bench] = handle.read()
-        if bench == "kickback" and not kick:
+        if bench == "kickback" and inl_only:
             figures[bench] = {"kick_pos_mv": 0.0, "kick_neg_mv": 0.0}
             continue
         text = texts[bench]
-        if bench == "offset" and not kick:
+        if bench == "offset" and inl_only:
             text = coarse_offset(text)
         deck = signoff_deck(text, header, netlist, root, defined)
         figures[bench] = run_ngspice(os.path.join(folder, bench), bench, deck)
@@ -182,7 +182,7 @@ def main():
         netlist = environment("SIGNOFF_NETLIST")
         folder = environment("SIGNOFF_DIR")
         root = os.getcwd()
-        values, parameter_path, _ = measure(header, netlist, root, folder, kick=False)
+        values, parameter_path, _ = measure(header, netlist, root, folder, inl_only=True)
         levels = transition_levels(root, folder, parameter_path)
         step, inl, dnl = linearity.endpoint(levels)
         missing = linearity.missing_codes(dnl)
