@@ -204,11 +204,12 @@ signoff/comparator.toml ends SIGNOFF PASS: the drawn comparator passes DRC
 decision time meets 4 ns at every corner. The four planted faults (C_RES a
 decade small, the comparator's outputs swapped at the abutment, bit 3 of
 the LSB bank doubled, the excitation hold one cycle late) are caught by the
-noise row, LVS, model_inl_nominal and logic_bench. The run took 1337 s of
-wall time and 6443 core-seconds of compute on 8 cores (the onager
-configuration 5627), with `make datasheet` running beside it on the same
-machine; the run of the commit before, alone, took 1020 s and 6383
-core-seconds. The conversions at tt were
+noise row, LVS, model_inl_nominal and logic_bench. That run took 1337 s
+of wall time and 6443 core-seconds of compute on 8 cores, with `make
+datasheet` running beside it on the same machine. CI's last run, alone, on
+the commit "Model bench: the flag that drops the kick...", gave the same
+verdicts in 994 s and 6135 core-seconds (the onager configuration 5354),
+over the 6,000 core-seconds that CI aims at. The conversions at tt were
 chosen as section 8 describes; every code lies on the code expected from
 the DAC capacitance of that corner, and the model gives the same codes.
 
