@@ -48,10 +48,10 @@ xrst  s_rst  c_rst  vdd vss ctl_buf
 xelo  s_elo  c_elo  vdd vss ctl_buf
 xehi  s_ehi  c_ehi  vdd vss ctl_buf
 
-* held pair's comparator integrates from 6.6 us, after the weights
+* held pair's comparator integrates from 4.6 us, after the weights
 * a decision on the grounded plates at 0.3 us sets the comparator's reset
 * state, as cycle 15 of the frame does
-vck   s_ck   0 pwl(0 0 0.3u 0 0.302u {vdd} 0.5u {vdd} 0.502u 0 6.6u 0 6.602u {vdd})
+vck   s_ck   0 pwl(0 0 0.3u 0 0.302u {vdd} 0.5u {vdd} 0.502u 0 4.6u 0 4.602u {vdd})
 xck   s_ck   c_ck   vdd vss ctl_buf
 * The floating pair's comparator also decides once on the excited plates,
 * so that it sits in the reset state of a conversion, which depends on the
@@ -60,45 +60,48 @@ xck   s_ck   c_ck   vdd vss ctl_buf
 vckf  s_ckf  0 pwl(0 0 0.3u 0 0.302u {vdd} 0.5u {vdd} 0.502u 0 2.0u 0 2.002u {vdd} 2.2u {vdd} 2.202u 0)
 xckf  s_ckf  c_ckf  vdd vss ctl_buf
 
-* held pair toggles each bit away from CODE = 512 for 200 ns, MSB first
-vc9  s_c9  0 pwl(0 {vdd} 2.6u {vdd} 2.602u 0 2.8u 0 2.802u {vdd})
-vcn9  s_cn9  0 pwl(0 0 2.6u 0 2.602u {vdd} 2.8u {vdd} 2.802u 0)
+* held pair steps one bit every 200 ns, MSB first: bit 9 falls from
+* CODE = 512, then each lower bit rises and stays, so that every edge is a
+* bit's step and none is spent returning to 512 (a third of the deck's
+* time points went to those returns)
+vc9  s_c9  0 pwl(0 {vdd} 2.6u {vdd} 2.602u 0)
+vcn9  s_cn9  0 pwl(0 0 2.6u 0 2.602u {vdd})
 xc9  s_c9  c9  vdd vss ctl_buf
 xcn9  s_cn9  cn9  vdd vss ctl_buf
-vc8  s_c8  0 pwl(0 0 3.0u 0 3.002u {vdd} 3.2u {vdd} 3.202u 0)
-vcn8  s_cn8  0 pwl(0 {vdd} 3.0u {vdd} 3.002u 0 3.2u 0 3.202u {vdd})
+vc8  s_c8  0 pwl(0 0 2.8u 0 2.802u {vdd})
+vcn8  s_cn8  0 pwl(0 {vdd} 2.8u {vdd} 2.802u 0)
 xc8  s_c8  c8  vdd vss ctl_buf
 xcn8  s_cn8  cn8  vdd vss ctl_buf
-vc7  s_c7  0 pwl(0 0 3.4u 0 3.402u {vdd} 3.6u {vdd} 3.602u 0)
-vcn7  s_cn7  0 pwl(0 {vdd} 3.4u {vdd} 3.402u 0 3.6u 0 3.602u {vdd})
+vc7  s_c7  0 pwl(0 0 3u 0 3.002u {vdd})
+vcn7  s_cn7  0 pwl(0 {vdd} 3u {vdd} 3.002u 0)
 xc7  s_c7  c7  vdd vss ctl_buf
 xcn7  s_cn7  cn7  vdd vss ctl_buf
-vc6  s_c6  0 pwl(0 0 3.8u 0 3.802u {vdd} 4.0u {vdd} 4.002u 0)
-vcn6  s_cn6  0 pwl(0 {vdd} 3.8u {vdd} 3.802u 0 4.0u 0 4.002u {vdd})
+vc6  s_c6  0 pwl(0 0 3.2u 0 3.202u {vdd})
+vcn6  s_cn6  0 pwl(0 {vdd} 3.2u {vdd} 3.202u 0)
 xc6  s_c6  c6  vdd vss ctl_buf
 xcn6  s_cn6  cn6  vdd vss ctl_buf
-vc5  s_c5  0 pwl(0 0 4.2u 0 4.202u {vdd} 4.4u {vdd} 4.402u 0)
-vcn5  s_cn5  0 pwl(0 {vdd} 4.2u {vdd} 4.202u 0 4.4u 0 4.402u {vdd})
+vc5  s_c5  0 pwl(0 0 3.4u 0 3.402u {vdd})
+vcn5  s_cn5  0 pwl(0 {vdd} 3.4u {vdd} 3.402u 0)
 xc5  s_c5  c5  vdd vss ctl_buf
 xcn5  s_cn5  cn5  vdd vss ctl_buf
-vc4  s_c4  0 pwl(0 0 4.6u 0 4.602u {vdd} 4.8u {vdd} 4.802u 0)
-vcn4  s_cn4  0 pwl(0 {vdd} 4.6u {vdd} 4.602u 0 4.8u 0 4.802u {vdd})
+vc4  s_c4  0 pwl(0 0 3.6u 0 3.602u {vdd})
+vcn4  s_cn4  0 pwl(0 {vdd} 3.6u {vdd} 3.602u 0)
 xc4  s_c4  c4  vdd vss ctl_buf
 xcn4  s_cn4  cn4  vdd vss ctl_buf
-vc3  s_c3  0 pwl(0 0 5.0u 0 5.002u {vdd} 5.2u {vdd} 5.202u 0)
-vcn3  s_cn3  0 pwl(0 {vdd} 5.0u {vdd} 5.002u 0 5.2u 0 5.202u {vdd})
+vc3  s_c3  0 pwl(0 0 3.8u 0 3.802u {vdd})
+vcn3  s_cn3  0 pwl(0 {vdd} 3.8u {vdd} 3.802u 0)
 xc3  s_c3  c3  vdd vss ctl_buf
 xcn3  s_cn3  cn3  vdd vss ctl_buf
-vc2  s_c2  0 pwl(0 0 5.4u 0 5.402u {vdd} 5.6u {vdd} 5.602u 0)
-vcn2  s_cn2  0 pwl(0 {vdd} 5.4u {vdd} 5.402u 0 5.6u 0 5.602u {vdd})
+vc2  s_c2  0 pwl(0 0 4u 0 4.002u {vdd})
+vcn2  s_cn2  0 pwl(0 {vdd} 4u {vdd} 4.002u 0)
 xc2  s_c2  c2  vdd vss ctl_buf
 xcn2  s_cn2  cn2  vdd vss ctl_buf
-vc1  s_c1  0 pwl(0 0 5.8u 0 5.802u {vdd} 6.0u {vdd} 6.002u 0)
-vcn1  s_cn1  0 pwl(0 {vdd} 5.8u {vdd} 5.802u 0 6.0u 0 6.002u {vdd})
+vc1  s_c1  0 pwl(0 0 4.2u 0 4.202u {vdd})
+vcn1  s_cn1  0 pwl(0 {vdd} 4.2u {vdd} 4.202u 0)
 xc1  s_c1  c1  vdd vss ctl_buf
 xcn1  s_cn1  cn1  vdd vss ctl_buf
-vc0  s_c0  0 pwl(0 0 6.2u 0 6.202u {vdd} 6.4u {vdd} 6.402u 0)
-vcn0  s_cn0  0 pwl(0 {vdd} 6.2u {vdd} 6.202u 0 6.4u 0 6.402u {vdd})
+vc0  s_c0  0 pwl(0 0 4.4u 0 4.402u {vdd})
+vcn0  s_cn0  0 pwl(0 {vdd} 4.4u {vdd} 4.402u 0)
 xc0  s_c0  c0  vdd vss ctl_buf
 xcn0  s_cn0  cn0  vdd vss ctl_buf
 
@@ -128,12 +131,12 @@ carm_nh exc_h top_nh {c_arm}
 cpar_ph top_ph 0 {c_par}
 cpar_nh top_nh 0 {c_par}
 * plates follow the reset switch to VSS, then ramp to vhold and step by dvstep
-* at 2 us in reset and back at 6.8 us during integration; 100 Ohm in series
+* at 2 us in reset and back at 4.8 us during integration; 100 Ohm in series
 * keeps the step solvable at ff_hot and settles in 1 ns
 rmp meter_p top_ph 100
 rmn meter_n top_nh 100
-vmp meter_p 0 pwl(0 0 1.1u 0 1.4u {vhold} 2u {vhold} 2.01u {vhold+dvstep} 6.8u {vhold+dvstep} 6.81u {vhold})
-vmn meter_n 0 pwl(0 0 1.1u 0 1.4u {vhold} 2u {vhold} 2.01u {vhold+dvstep} 6.8u {vhold+dvstep} 6.81u {vhold})
+vmp meter_p 0 pwl(0 0 1.1u 0 1.4u {vhold} 2u {vhold} 2.01u {vhold+dvstep} 4.8u {vhold+dvstep} 4.81u {vhold})
+vmn meter_n 0 pwl(0 0 1.1u 0 1.4u {vhold} 2u {vhold} 2.01u {vhold+dvstep} 4.8u {vhold+dvstep} 4.81u {vhold})
 
 * reservoir plates held at the rails, as at the start of a decision, where the
 * input pair's gates load the plates most; in reset the FIA's own switches
@@ -146,7 +149,7 @@ vrb xh.xcmp.rb 0 0
 
 * tolerances for the extracted comparator: doc/failures/gear-idle-timestep.rst
 .options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17 gmin=1e-11
-.tran 1n 7.3u
+.tran 1n 5.3u
 
 .control
 run
@@ -169,68 +172,68 @@ meas tran v_cm_p find v(top_pf) at=2.5u
 meas tran v_cm_n find v(top_nf) at=2.5u
 meas tran q_cp integ i(vmp) from=1.95u to=2.5u
 meas tran q_cn integ i(vmn) from=1.95u to=2.5u
-meas tran q_ip integ i(vmp) from=6.75u to=7.3u
-meas tran q_in integ i(vmn) from=6.75u to=7.3u
+meas tran q_ip integ i(vmp) from=4.75u to=5.3u
+meas tran q_in integ i(vmn) from=4.75u to=5.3u
 meas tran q_p9 integ i(vmp) from=2.58u to=2.78u
 meas tran va_p9 find v(xh.bp9) at=2.58u
 meas tran vb_p9 find v(xh.bp9) at=2.78u
 meas tran q_n9 integ i(vmn) from=2.58u to=2.78u
 meas tran va_n9 find v(xh.bn9) at=2.58u
 meas tran vb_n9 find v(xh.bn9) at=2.78u
-meas tran q_p8 integ i(vmp) from=2.98u to=3.18u
-meas tran va_p8 find v(xh.bp8) at=2.98u
-meas tran vb_p8 find v(xh.bp8) at=3.18u
-meas tran q_n8 integ i(vmn) from=2.98u to=3.18u
-meas tran va_n8 find v(xh.bn8) at=2.98u
-meas tran vb_n8 find v(xh.bn8) at=3.18u
-meas tran q_p7 integ i(vmp) from=3.38u to=3.58u
-meas tran va_p7 find v(xh.bp7) at=3.38u
-meas tran vb_p7 find v(xh.bp7) at=3.58u
-meas tran q_n7 integ i(vmn) from=3.38u to=3.58u
-meas tran va_n7 find v(xh.bn7) at=3.38u
-meas tran vb_n7 find v(xh.bn7) at=3.58u
-meas tran q_p6 integ i(vmp) from=3.78u to=3.98u
-meas tran va_p6 find v(xh.bp6) at=3.78u
-meas tran vb_p6 find v(xh.bp6) at=3.98u
-meas tran q_n6 integ i(vmn) from=3.78u to=3.98u
-meas tran va_n6 find v(xh.bn6) at=3.78u
-meas tran vb_n6 find v(xh.bn6) at=3.98u
-meas tran q_p5 integ i(vmp) from=4.18u to=4.38u
-meas tran va_p5 find v(xh.bp5) at=4.18u
-meas tran vb_p5 find v(xh.bp5) at=4.38u
-meas tran q_n5 integ i(vmn) from=4.18u to=4.38u
-meas tran va_n5 find v(xh.bn5) at=4.18u
-meas tran vb_n5 find v(xh.bn5) at=4.38u
-meas tran q_p4 integ i(vmp) from=4.58u to=4.78u
-meas tran va_p4 find v(xh.bp4) at=4.58u
-meas tran vb_p4 find v(xh.bp4) at=4.78u
-meas tran q_n4 integ i(vmn) from=4.58u to=4.78u
-meas tran va_n4 find v(xh.bn4) at=4.58u
-meas tran vb_n4 find v(xh.bn4) at=4.78u
-meas tran q_p3 integ i(vmp) from=4.98u to=5.18u
-meas tran va_p3 find v(xh.bp3) at=4.98u
-meas tran vb_p3 find v(xh.bp3) at=5.18u
-meas tran q_n3 integ i(vmn) from=4.98u to=5.18u
-meas tran va_n3 find v(xh.bn3) at=4.98u
-meas tran vb_n3 find v(xh.bn3) at=5.18u
-meas tran q_p2 integ i(vmp) from=5.38u to=5.58u
-meas tran va_p2 find v(xh.bp2) at=5.38u
-meas tran vb_p2 find v(xh.bp2) at=5.58u
-meas tran q_n2 integ i(vmn) from=5.38u to=5.58u
-meas tran va_n2 find v(xh.bn2) at=5.38u
-meas tran vb_n2 find v(xh.bn2) at=5.58u
-meas tran q_p1 integ i(vmp) from=5.78u to=5.98u
-meas tran va_p1 find v(xh.bp1) at=5.78u
-meas tran vb_p1 find v(xh.bp1) at=5.98u
-meas tran q_n1 integ i(vmn) from=5.78u to=5.98u
-meas tran va_n1 find v(xh.bn1) at=5.78u
-meas tran vb_n1 find v(xh.bn1) at=5.98u
-meas tran q_p0 integ i(vmp) from=6.18u to=6.38u
-meas tran va_p0 find v(xh.bp0) at=6.18u
-meas tran vb_p0 find v(xh.bp0) at=6.38u
-meas tran q_n0 integ i(vmn) from=6.18u to=6.38u
-meas tran va_n0 find v(xh.bn0) at=6.18u
-meas tran vb_n0 find v(xh.bn0) at=6.38u
+meas tran q_p8 integ i(vmp) from=2.78u to=2.98u
+meas tran va_p8 find v(xh.bp8) at=2.78u
+meas tran vb_p8 find v(xh.bp8) at=2.98u
+meas tran q_n8 integ i(vmn) from=2.78u to=2.98u
+meas tran va_n8 find v(xh.bn8) at=2.78u
+meas tran vb_n8 find v(xh.bn8) at=2.98u
+meas tran q_p7 integ i(vmp) from=2.98u to=3.18u
+meas tran va_p7 find v(xh.bp7) at=2.98u
+meas tran vb_p7 find v(xh.bp7) at=3.18u
+meas tran q_n7 integ i(vmn) from=2.98u to=3.18u
+meas tran va_n7 find v(xh.bn7) at=2.98u
+meas tran vb_n7 find v(xh.bn7) at=3.18u
+meas tran q_p6 integ i(vmp) from=3.18u to=3.38u
+meas tran va_p6 find v(xh.bp6) at=3.18u
+meas tran vb_p6 find v(xh.bp6) at=3.38u
+meas tran q_n6 integ i(vmn) from=3.18u to=3.38u
+meas tran va_n6 find v(xh.bn6) at=3.18u
+meas tran vb_n6 find v(xh.bn6) at=3.38u
+meas tran q_p5 integ i(vmp) from=3.38u to=3.58u
+meas tran va_p5 find v(xh.bp5) at=3.38u
+meas tran vb_p5 find v(xh.bp5) at=3.58u
+meas tran q_n5 integ i(vmn) from=3.38u to=3.58u
+meas tran va_n5 find v(xh.bn5) at=3.38u
+meas tran vb_n5 find v(xh.bn5) at=3.58u
+meas tran q_p4 integ i(vmp) from=3.58u to=3.78u
+meas tran va_p4 find v(xh.bp4) at=3.58u
+meas tran vb_p4 find v(xh.bp4) at=3.78u
+meas tran q_n4 integ i(vmn) from=3.58u to=3.78u
+meas tran va_n4 find v(xh.bn4) at=3.58u
+meas tran vb_n4 find v(xh.bn4) at=3.78u
+meas tran q_p3 integ i(vmp) from=3.78u to=3.98u
+meas tran va_p3 find v(xh.bp3) at=3.78u
+meas tran vb_p3 find v(xh.bp3) at=3.98u
+meas tran q_n3 integ i(vmn) from=3.78u to=3.98u
+meas tran va_n3 find v(xh.bn3) at=3.78u
+meas tran vb_n3 find v(xh.bn3) at=3.98u
+meas tran q_p2 integ i(vmp) from=3.98u to=4.18u
+meas tran va_p2 find v(xh.bp2) at=3.98u
+meas tran vb_p2 find v(xh.bp2) at=4.18u
+meas tran q_n2 integ i(vmn) from=3.98u to=4.18u
+meas tran va_n2 find v(xh.bn2) at=3.98u
+meas tran vb_n2 find v(xh.bn2) at=4.18u
+meas tran q_p1 integ i(vmp) from=4.18u to=4.38u
+meas tran va_p1 find v(xh.bp1) at=4.18u
+meas tran vb_p1 find v(xh.bp1) at=4.38u
+meas tran q_n1 integ i(vmn) from=4.18u to=4.38u
+meas tran va_n1 find v(xh.bn1) at=4.18u
+meas tran vb_n1 find v(xh.bn1) at=4.38u
+meas tran q_p0 integ i(vmp) from=4.38u to=4.58u
+meas tran va_p0 find v(xh.bp0) at=4.38u
+meas tran vb_p0 find v(xh.bp0) at=4.58u
+meas tran q_n0 integ i(vmn) from=4.38u to=4.58u
+meas tran va_n0 find v(xh.bn0) at=4.38u
+meas tran vb_n0 find v(xh.bn0) at=4.58u
 let failed = 0
 foreach name $measures
   if $name >= 1e99

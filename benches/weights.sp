@@ -39,8 +39,9 @@ vlo  s_lo 0 0
 xlo  s_lo c_lo vdd vss ctl_buf
 
 * a decision on the grounded plates at 100 ns sets the comparator's reset
-* state, as cycle 15 of the frame does
-vck   s_ck   0 pwl(0 0 100n 0 102n {vdd} 200n {vdd} 202n 0)
+* state, as cycle 15 of the frame does; 30 ns of clock is ten times the
+* decision time, and V_CM moved 15 uV from a 100 ns clock at tt
+vck   s_ck   0 pwl(0 0 100n 0 102n {vdd} 130n {vdd} 132n 0)
 xck   s_ck   c_ck   vdd vss ctl_buf
 
 * reset released at 500 ns and the electrode excited at 800 ns, as in a
@@ -52,47 +53,49 @@ xrst  s_rst  c_rst  vdd vss ctl_buf
 xelo  s_elo  c_elo  vdd vss ctl_buf
 xehi  s_ehi  c_ehi  vdd vss ctl_buf
 
-* Each bit toggles away from CODE = 512 for 200 ns, MSB first, on the dac
-* bench's timing. After an LSB edge the floating bridge node leaks about 10 pA
-* onto the plate, so a shorter window would read other LSB weights.
-vc9  s_c9  0 pwl(0 {vdd} 2300n {vdd} 2302n 0 2500n 0 2502n {vdd})
-vcn9 s_cn9 0 pwl(0 0 2300n 0 2302n {vdd} 2500n {vdd} 2502n 0)
+* One bit steps every 200 ns, MSB first, on the dac bench's timing: bit 9
+* falls from CODE = 512, then each lower bit rises and stays, so that every
+* edge is a bit's step and none is spent returning to 512. After an LSB edge
+* the floating bridge node leaks about 10 pA onto the plate, so a shorter
+* window would read other LSB weights.
+vc9  s_c9  0 pwl(0 {vdd} 2300n {vdd} 2302n 0)
+vcn9 s_cn9 0 pwl(0 0 2300n 0 2302n {vdd})
 xc9  s_c9  c9  vdd vss ctl_buf
 xcn9 s_cn9 cn9 vdd vss ctl_buf
-vc8  s_c8  0 pwl(0 0 2700n 0 2702n {vdd} 2900n {vdd} 2902n 0)
-vcn8 s_cn8 0 pwl(0 {vdd} 2700n {vdd} 2702n 0 2900n 0 2902n {vdd})
+vc8  s_c8  0 pwl(0 0 2500n 0 2502n {vdd})
+vcn8 s_cn8 0 pwl(0 {vdd} 2500n {vdd} 2502n 0)
 xc8  s_c8  c8  vdd vss ctl_buf
 xcn8 s_cn8 cn8 vdd vss ctl_buf
-vc7  s_c7  0 pwl(0 0 3100n 0 3102n {vdd} 3300n {vdd} 3302n 0)
-vcn7 s_cn7 0 pwl(0 {vdd} 3100n {vdd} 3102n 0 3300n 0 3302n {vdd})
+vc7  s_c7  0 pwl(0 0 2700n 0 2702n {vdd})
+vcn7 s_cn7 0 pwl(0 {vdd} 2700n {vdd} 2702n 0)
 xc7  s_c7  c7  vdd vss ctl_buf
 xcn7 s_cn7 cn7 vdd vss ctl_buf
-vc6  s_c6  0 pwl(0 0 3500n 0 3502n {vdd} 3700n {vdd} 3702n 0)
-vcn6 s_cn6 0 pwl(0 {vdd} 3500n {vdd} 3502n 0 3700n 0 3702n {vdd})
+vc6  s_c6  0 pwl(0 0 2900n 0 2902n {vdd})
+vcn6 s_cn6 0 pwl(0 {vdd} 2900n {vdd} 2902n 0)
 xc6  s_c6  c6  vdd vss ctl_buf
 xcn6 s_cn6 cn6 vdd vss ctl_buf
-vc5  s_c5  0 pwl(0 0 3900n 0 3902n {vdd} 4100n {vdd} 4102n 0)
-vcn5 s_cn5 0 pwl(0 {vdd} 3900n {vdd} 3902n 0 4100n 0 4102n {vdd})
+vc5  s_c5  0 pwl(0 0 3100n 0 3102n {vdd})
+vcn5 s_cn5 0 pwl(0 {vdd} 3100n {vdd} 3102n 0)
 xc5  s_c5  c5  vdd vss ctl_buf
 xcn5 s_cn5 cn5 vdd vss ctl_buf
-vc4  s_c4  0 pwl(0 0 4300n 0 4302n {vdd} 4500n {vdd} 4502n 0)
-vcn4 s_cn4 0 pwl(0 {vdd} 4300n {vdd} 4302n 0 4500n 0 4502n {vdd})
+vc4  s_c4  0 pwl(0 0 3300n 0 3302n {vdd})
+vcn4 s_cn4 0 pwl(0 {vdd} 3300n {vdd} 3302n 0)
 xc4  s_c4  c4  vdd vss ctl_buf
 xcn4 s_cn4 cn4 vdd vss ctl_buf
-vc3  s_c3  0 pwl(0 0 4700n 0 4702n {vdd} 4900n {vdd} 4902n 0)
-vcn3 s_cn3 0 pwl(0 {vdd} 4700n {vdd} 4702n 0 4900n 0 4902n {vdd})
+vc3  s_c3  0 pwl(0 0 3500n 0 3502n {vdd})
+vcn3 s_cn3 0 pwl(0 {vdd} 3500n {vdd} 3502n 0)
 xc3  s_c3  c3  vdd vss ctl_buf
 xcn3 s_cn3 cn3 vdd vss ctl_buf
-vc2  s_c2  0 pwl(0 0 5100n 0 5102n {vdd} 5300n {vdd} 5302n 0)
-vcn2 s_cn2 0 pwl(0 {vdd} 5100n {vdd} 5102n 0 5300n 0 5302n {vdd})
+vc2  s_c2  0 pwl(0 0 3700n 0 3702n {vdd})
+vcn2 s_cn2 0 pwl(0 {vdd} 3700n {vdd} 3702n 0)
 xc2  s_c2  c2  vdd vss ctl_buf
 xcn2 s_cn2 cn2 vdd vss ctl_buf
-vc1  s_c1  0 pwl(0 0 5500n 0 5502n {vdd} 5700n {vdd} 5702n 0)
-vcn1 s_cn1 0 pwl(0 {vdd} 5500n {vdd} 5502n 0 5700n 0 5702n {vdd})
+vc1  s_c1  0 pwl(0 0 3900n 0 3902n {vdd})
+vcn1 s_cn1 0 pwl(0 {vdd} 3900n {vdd} 3902n 0)
 xc1  s_c1  c1  vdd vss ctl_buf
 xcn1 s_cn1 cn1 vdd vss ctl_buf
-vc0  s_c0  0 pwl(0 0 5900n 0 5902n {vdd} 6100n {vdd} 6102n 0)
-vcn0 s_cn0 0 pwl(0 {vdd} 5900n {vdd} 5902n 0 6100n 0 6102n {vdd})
+vc0  s_c0  0 pwl(0 0 4100n 0 4102n {vdd})
+vcn0 s_cn0 0 pwl(0 {vdd} 4100n {vdd} 4102n 0)
 xc0  s_c0  c0  vdd vss ctl_buf
 xcn0 s_cn0 cn0 vdd vss ctl_buf
 
@@ -131,7 +134,7 @@ vrb xa.xcmp.rb 0 0
 
 * tolerances for the extracted comparator: doc/failures/gear-idle-timestep.rst
 .options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17 gmin=1e-11
-.tran 4n 6.1u
+.tran 4n 4.3u
 
 .control
 run
@@ -161,60 +164,60 @@ meas tran vb_p9 find v(xa.bp9) at=2480n
 meas tran q_n9 integ i(vmn) from=2280n to=2480n
 meas tran va_n9 find v(xa.bn9) at=2280n
 meas tran vb_n9 find v(xa.bn9) at=2480n
-meas tran q_p8 integ i(vmp) from=2680n to=2880n
-meas tran va_p8 find v(xa.bp8) at=2680n
-meas tran vb_p8 find v(xa.bp8) at=2880n
-meas tran q_n8 integ i(vmn) from=2680n to=2880n
-meas tran va_n8 find v(xa.bn8) at=2680n
-meas tran vb_n8 find v(xa.bn8) at=2880n
-meas tran q_p7 integ i(vmp) from=3080n to=3280n
-meas tran va_p7 find v(xa.bp7) at=3080n
-meas tran vb_p7 find v(xa.bp7) at=3280n
-meas tran q_n7 integ i(vmn) from=3080n to=3280n
-meas tran va_n7 find v(xa.bn7) at=3080n
-meas tran vb_n7 find v(xa.bn7) at=3280n
-meas tran q_p6 integ i(vmp) from=3480n to=3680n
-meas tran va_p6 find v(xa.bp6) at=3480n
-meas tran vb_p6 find v(xa.bp6) at=3680n
-meas tran q_n6 integ i(vmn) from=3480n to=3680n
-meas tran va_n6 find v(xa.bn6) at=3480n
-meas tran vb_n6 find v(xa.bn6) at=3680n
-meas tran q_p5 integ i(vmp) from=3880n to=4080n
-meas tran va_p5 find v(xa.bp5) at=3880n
-meas tran vb_p5 find v(xa.bp5) at=4080n
-meas tran q_n5 integ i(vmn) from=3880n to=4080n
-meas tran va_n5 find v(xa.bn5) at=3880n
-meas tran vb_n5 find v(xa.bn5) at=4080n
-meas tran q_p4 integ i(vmp) from=4280n to=4480n
-meas tran va_p4 find v(xa.bp4) at=4280n
-meas tran vb_p4 find v(xa.bp4) at=4480n
-meas tran q_n4 integ i(vmn) from=4280n to=4480n
-meas tran va_n4 find v(xa.bn4) at=4280n
-meas tran vb_n4 find v(xa.bn4) at=4480n
-meas tran q_p3 integ i(vmp) from=4680n to=4880n
-meas tran va_p3 find v(xa.bp3) at=4680n
-meas tran vb_p3 find v(xa.bp3) at=4880n
-meas tran q_n3 integ i(vmn) from=4680n to=4880n
-meas tran va_n3 find v(xa.bn3) at=4680n
-meas tran vb_n3 find v(xa.bn3) at=4880n
-meas tran q_p2 integ i(vmp) from=5080n to=5280n
-meas tran va_p2 find v(xa.bp2) at=5080n
-meas tran vb_p2 find v(xa.bp2) at=5280n
-meas tran q_n2 integ i(vmn) from=5080n to=5280n
-meas tran va_n2 find v(xa.bn2) at=5080n
-meas tran vb_n2 find v(xa.bn2) at=5280n
-meas tran q_p1 integ i(vmp) from=5480n to=5680n
-meas tran va_p1 find v(xa.bp1) at=5480n
-meas tran vb_p1 find v(xa.bp1) at=5680n
-meas tran q_n1 integ i(vmn) from=5480n to=5680n
-meas tran va_n1 find v(xa.bn1) at=5480n
-meas tran vb_n1 find v(xa.bn1) at=5680n
-meas tran q_p0 integ i(vmp) from=5880n to=6080n
-meas tran va_p0 find v(xa.bp0) at=5880n
-meas tran vb_p0 find v(xa.bp0) at=6080n
-meas tran q_n0 integ i(vmn) from=5880n to=6080n
-meas tran va_n0 find v(xa.bn0) at=5880n
-meas tran vb_n0 find v(xa.bn0) at=6080n
+meas tran q_p8 integ i(vmp) from=2480n to=2680n
+meas tran va_p8 find v(xa.bp8) at=2480n
+meas tran vb_p8 find v(xa.bp8) at=2680n
+meas tran q_n8 integ i(vmn) from=2480n to=2680n
+meas tran va_n8 find v(xa.bn8) at=2480n
+meas tran vb_n8 find v(xa.bn8) at=2680n
+meas tran q_p7 integ i(vmp) from=2680n to=2880n
+meas tran va_p7 find v(xa.bp7) at=2680n
+meas tran vb_p7 find v(xa.bp7) at=2880n
+meas tran q_n7 integ i(vmn) from=2680n to=2880n
+meas tran va_n7 find v(xa.bn7) at=2680n
+meas tran vb_n7 find v(xa.bn7) at=2880n
+meas tran q_p6 integ i(vmp) from=2880n to=3080n
+meas tran va_p6 find v(xa.bp6) at=2880n
+meas tran vb_p6 find v(xa.bp6) at=3080n
+meas tran q_n6 integ i(vmn) from=2880n to=3080n
+meas tran va_n6 find v(xa.bn6) at=2880n
+meas tran vb_n6 find v(xa.bn6) at=3080n
+meas tran q_p5 integ i(vmp) from=3080n to=3280n
+meas tran va_p5 find v(xa.bp5) at=3080n
+meas tran vb_p5 find v(xa.bp5) at=3280n
+meas tran q_n5 integ i(vmn) from=3080n to=3280n
+meas tran va_n5 find v(xa.bn5) at=3080n
+meas tran vb_n5 find v(xa.bn5) at=3280n
+meas tran q_p4 integ i(vmp) from=3280n to=3480n
+meas tran va_p4 find v(xa.bp4) at=3280n
+meas tran vb_p4 find v(xa.bp4) at=3480n
+meas tran q_n4 integ i(vmn) from=3280n to=3480n
+meas tran va_n4 find v(xa.bn4) at=3280n
+meas tran vb_n4 find v(xa.bn4) at=3480n
+meas tran q_p3 integ i(vmp) from=3480n to=3680n
+meas tran va_p3 find v(xa.bp3) at=3480n
+meas tran vb_p3 find v(xa.bp3) at=3680n
+meas tran q_n3 integ i(vmn) from=3480n to=3680n
+meas tran va_n3 find v(xa.bn3) at=3480n
+meas tran vb_n3 find v(xa.bn3) at=3680n
+meas tran q_p2 integ i(vmp) from=3680n to=3880n
+meas tran va_p2 find v(xa.bp2) at=3680n
+meas tran vb_p2 find v(xa.bp2) at=3880n
+meas tran q_n2 integ i(vmn) from=3680n to=3880n
+meas tran va_n2 find v(xa.bn2) at=3680n
+meas tran vb_n2 find v(xa.bn2) at=3880n
+meas tran q_p1 integ i(vmp) from=3880n to=4080n
+meas tran va_p1 find v(xa.bp1) at=3880n
+meas tran vb_p1 find v(xa.bp1) at=4080n
+meas tran q_n1 integ i(vmn) from=3880n to=4080n
+meas tran va_n1 find v(xa.bn1) at=3880n
+meas tran vb_n1 find v(xa.bn1) at=4080n
+meas tran q_p0 integ i(vmp) from=4080n to=4280n
+meas tran va_p0 find v(xa.bp0) at=4080n
+meas tran vb_p0 find v(xa.bp0) at=4280n
+meas tran q_n0 integ i(vmn) from=4080n to=4280n
+meas tran va_n0 find v(xa.bn0) at=4080n
+meas tran vb_n0 find v(xa.bn0) at=4280n
 let failed = 0
 foreach name $measures
   if $name >= 1e99
