@@ -252,6 +252,74 @@ with the stand-ins, each against the stage as built with the same draws
 The row therefore stays in signoff/pending with 1.76 mV at ss_cold, which
 is 2.3 times lower than the 4.06 mV of the comparator before.
 
+Attempt 8: where the extraction's shift comes from
+--------------------------------------------------
+
+The extracted shift at ss_cold is larger than the schematic study with the
+stand-ins led to expect. Thirty samples of each, offset bench at ss_cold,
+run on 2026-12-26: the extracted comparator gave a shift with a standard
+deviation of 0.75 mV over the samples (mean +0.20 mV, worst 1.76 mV) and
+the schematic with the stand-ins 0.55 mV (mean +0.09 mV, worst 1.25 mV),
+with offset sigmas at 0.7 V of 3.72 mV and 3.10 mV. The two draw different
+mismatch values, so the shift's sources were measured without mismatch:
+a source of 5 mV or 15 mV in series with the gates of one device group
+moves the offset by that voltage times the group's weight, and a group's
+share of the shift is the change of its weight from 0.7 V to 1.1 V times
+its pair's threshold sigma (architecture section 5: 9.9 mV for the input
+PMOS pair, 3.9 mV for the input NMOS pair, 7.1 mV for the latch's input
+pair and its cross-coupled NMOS). Offset bench with ``--samples 0`` at
+ss_cold, in scratch copies of the project; the extracted comparator ran as
+a netlist cell (the extraction of ``signoff extract`` named as the cell's
+schematic, with no layout key), with its devices and capacitors edited
+there:
+
+=========================================  ==============  ==============  ==============  ===========
+Netlist (5 mV on the gates)                input PMOS      input NMOS      latch input     predicted
+                                           0.7 V / 1.1 V   0.7 V / 1.1 V   0.7 V / 1.1 V   shift sigma
+=========================================  ==============  ==============  ==============  ===========
+schematic with the stand-ins               0.176 / 0.145   0.824 / 0.855   0.207 / 0.176   0.41 mV
+and the input PMOS in two halves, as       0.172 / 0.133   .               .               .
+drawn
+and 9 fF from RT to VSS                    0.172 / 0.141   .               .               .
+extracted                                  0.187 / 0.117   0.820 / 0.875   0.219 / 0.188   0.79 mV
+extracted, no parasitic capacitors         0.188 / 0.203   .               .               .
+=========================================  ==============  ==============  ==============  ===========
+
+The latch's cross-coupled NMOS weighs 0.027 / 0.012 on the schematic and
+0.055 / 0.023 extracted. The prediction from the extracted weights
+(0.79 mV) matches the 0.75 mV of the thirty samples, so the shift is the
+change of the input PMOS's share with common mode, which the drawn wiring
+doubles: with no parasitic capacitors the PMOS share barely moves and
+slightly rises. Removing one group of the extracted capacitors at a time
+left a PMOS weight change of 0.055 without those on RT and RB, 0.047
+without those from OUTP and OUTN to other nets than the inputs and the
+reservoir, 0.063 without those on SP and SN, and 0.070 without those from
+the inputs to OUTP and OUTN (0.070 with all). It is the sum: every
+capacitance from a node that must move with the common mode to a fixed
+potential takes charge at the start of integration, so the FIA's NMOS and
+PMOS currents differ by an amount that follows the common mode (design
+review C16), and the stand-ins of the study carried only part of it.
+
+Four sizings were then tried on the extracted netlist, each with 15 mV on
+the gates (a resolution of about 0.003 in a weight); predicted shift sigma
+against 0.75 mV for the extraction as built:
+
+=====================================================  ===================
+Change on the extracted netlist                        predicted sigma
+=====================================================  ===================
+C4 and C5 at 1 x 1 um instead of 2 x 2 um              0.74 mV
+C_RES 30 um square instead of 24 um                    0.72 mV
+input PMOS L = 0.7 um instead of 1.0 um                0.68 mV
+input NMOS L = 0.35 um instead of 0.5 um (5 mV)        0.73 mV (0.79 ref.)
+=====================================================  ===================
+
+None moves it by more than about 10 %, within the resolution of the
+method, and the row needs about 25 % (a worst of 30 samples near 2.4 sigma
+under 1.5 mV). The remedy lies in the wiring's fixed capacitance on the
+output nodes, the reservoir plates and the common sources, or in reset
+levels of those nodes that follow the input common mode; neither is built.
+The row stays in signoff/pending with 1.76 mV at ss_cold.
+
 Status
 ------
 
