@@ -318,9 +318,14 @@ extracted, are listed in doc/crossings.rst.
      - kickback row at every corner.
    * - C24
      - Magic's MIM extraction may double-count metal 4 over metal 3.
-     - Not settled here; it bears on the drawn plate, which is not drawn
-       yet.
-     - signoff/pending (the plate).
+     - Settled on one drawn unit of 2.71 um: Magic adds 0.869 fF (5.28 %)
+       between the plates over the kit's 16.459 fF as the generator draws
+       it, and 0.344 fF (2.09 %) with metal 4 on the via-3 strip only. Its
+       technology file keeps capm out of the metal stack, so the capm plate
+       screens nothing there, while the kit's model already holds the
+       plate-to-plate capacitance. The DAC stays sized to the kit's model.
+     - tests/test_mim_extraction.py (layout/mim_unit.tcl, tt); the 'tool:'
+       row of signoff/pending.
    * - C25
      - RT floats above VDD while M7's gate sits at VSS: over 2 V across a
        1.8 V oxide.
