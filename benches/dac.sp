@@ -154,84 +154,111 @@ vrb xh.xcmp.rb 0 0
 .control
 run
 * a failed measure keeps the preset value, which the checks below catch
-set measures = ( v_cm_p v_cm_n q_cp q_cn q_ip q_in )
-set measures = ( $measures q_p9 va_p9 vb_p9 q_n9 va_n9 vb_n9 )
-set measures = ( $measures q_p8 va_p8 vb_p8 q_n8 va_n8 vb_n8 )
-set measures = ( $measures q_p7 va_p7 vb_p7 q_n7 va_n7 vb_n7 )
-set measures = ( $measures q_p6 va_p6 vb_p6 q_n6 va_n6 vb_n6 )
-set measures = ( $measures q_p5 va_p5 vb_p5 q_n5 va_n5 vb_n5 )
-set measures = ( $measures q_p4 va_p4 vb_p4 q_n4 va_n4 vb_n4 )
-set measures = ( $measures q_p3 va_p3 vb_p3 q_n3 va_n3 vb_n3 )
-set measures = ( $measures q_p2 va_p2 vb_p2 q_n2 va_n2 vb_n2 )
-set measures = ( $measures q_p1 va_p1 vb_p1 q_n1 va_n1 vb_n1 )
-set measures = ( $measures q_p0 va_p0 vb_p0 q_n0 va_n0 vb_n0 )
+set measures = ( v_cm_p v_cm_n q_cp q_cn q_ip q_in l_cp l_cn l_ip l_in )
+set measures = ( $measures q_p9 va_p9 vb_p9 q_n9 va_n9 vb_n9 r_p9 r_n9 )
+set measures = ( $measures q_p8 va_p8 vb_p8 q_n8 va_n8 vb_n8 r_p8 r_n8 )
+set measures = ( $measures q_p7 va_p7 vb_p7 q_n7 va_n7 vb_n7 r_p7 r_n7 )
+set measures = ( $measures q_p6 va_p6 vb_p6 q_n6 va_n6 vb_n6 r_p6 r_n6 )
+set measures = ( $measures q_p5 va_p5 vb_p5 q_n5 va_n5 vb_n5 r_p5 r_n5 )
+set measures = ( $measures q_p4 va_p4 vb_p4 q_n4 va_n4 vb_n4 r_p4 r_n4 )
+set measures = ( $measures q_p3 va_p3 vb_p3 q_n3 va_n3 vb_n3 r_p3 r_n3 )
+set measures = ( $measures q_p2 va_p2 vb_p2 q_n2 va_n2 vb_n2 r_p2 r_n2 )
+set measures = ( $measures q_p1 va_p1 vb_p1 q_n1 va_n1 vb_n1 r_p1 r_n1 )
+set measures = ( $measures q_p0 va_p0 vb_p0 q_n0 va_n0 vb_n0 r_p0 r_n0 )
 foreach name $measures
   let $name = 1e99
 end
 meas tran v_cm_p find v(top_pf) at=2.5u
 meas tran v_cm_n find v(top_nf) at=2.5u
+* The held plates leak a few nA at ff_hot, mostly through the reset
+* switches and the drifting bridge node, so each window's charge loses the
+* leakage measured over its own settled tail (l_ and r_ measures).
 meas tran q_cp integ i(vmp) from=1.95u to=2.5u
 meas tran q_cn integ i(vmn) from=1.95u to=2.5u
+meas tran l_cp integ i(vmp) from=2.3u to=2.5u
+meas tran l_cn integ i(vmn) from=2.3u to=2.5u
 meas tran q_ip integ i(vmp) from=4.75u to=5.3u
 meas tran q_in integ i(vmn) from=4.75u to=5.3u
+meas tran l_ip integ i(vmp) from=5.1u to=5.3u
+meas tran l_in integ i(vmn) from=5.1u to=5.3u
 meas tran q_p9 integ i(vmp) from=2.58u to=2.78u
+meas tran r_p9 integ i(vmp) from=2.7u to=2.78u
 meas tran va_p9 find v(xh.bp9) at=2.58u
 meas tran vb_p9 find v(xh.bp9) at=2.78u
 meas tran q_n9 integ i(vmn) from=2.58u to=2.78u
+meas tran r_n9 integ i(vmn) from=2.7u to=2.78u
 meas tran va_n9 find v(xh.bn9) at=2.58u
 meas tran vb_n9 find v(xh.bn9) at=2.78u
 meas tran q_p8 integ i(vmp) from=2.78u to=2.98u
+meas tran r_p8 integ i(vmp) from=2.9u to=2.98u
 meas tran va_p8 find v(xh.bp8) at=2.78u
 meas tran vb_p8 find v(xh.bp8) at=2.98u
 meas tran q_n8 integ i(vmn) from=2.78u to=2.98u
+meas tran r_n8 integ i(vmn) from=2.9u to=2.98u
 meas tran va_n8 find v(xh.bn8) at=2.78u
 meas tran vb_n8 find v(xh.bn8) at=2.98u
 meas tran q_p7 integ i(vmp) from=2.98u to=3.18u
+meas tran r_p7 integ i(vmp) from=3.1u to=3.18u
 meas tran va_p7 find v(xh.bp7) at=2.98u
 meas tran vb_p7 find v(xh.bp7) at=3.18u
 meas tran q_n7 integ i(vmn) from=2.98u to=3.18u
+meas tran r_n7 integ i(vmn) from=3.1u to=3.18u
 meas tran va_n7 find v(xh.bn7) at=2.98u
 meas tran vb_n7 find v(xh.bn7) at=3.18u
 meas tran q_p6 integ i(vmp) from=3.18u to=3.38u
+meas tran r_p6 integ i(vmp) from=3.3u to=3.38u
 meas tran va_p6 find v(xh.bp6) at=3.18u
 meas tran vb_p6 find v(xh.bp6) at=3.38u
 meas tran q_n6 integ i(vmn) from=3.18u to=3.38u
+meas tran r_n6 integ i(vmn) from=3.3u to=3.38u
 meas tran va_n6 find v(xh.bn6) at=3.18u
 meas tran vb_n6 find v(xh.bn6) at=3.38u
 meas tran q_p5 integ i(vmp) from=3.38u to=3.58u
+meas tran r_p5 integ i(vmp) from=3.5u to=3.58u
 meas tran va_p5 find v(xh.bp5) at=3.38u
 meas tran vb_p5 find v(xh.bp5) at=3.58u
 meas tran q_n5 integ i(vmn) from=3.38u to=3.58u
+meas tran r_n5 integ i(vmn) from=3.5u to=3.58u
 meas tran va_n5 find v(xh.bn5) at=3.38u
 meas tran vb_n5 find v(xh.bn5) at=3.58u
 meas tran q_p4 integ i(vmp) from=3.58u to=3.78u
+meas tran r_p4 integ i(vmp) from=3.7u to=3.78u
 meas tran va_p4 find v(xh.bp4) at=3.58u
 meas tran vb_p4 find v(xh.bp4) at=3.78u
 meas tran q_n4 integ i(vmn) from=3.58u to=3.78u
+meas tran r_n4 integ i(vmn) from=3.7u to=3.78u
 meas tran va_n4 find v(xh.bn4) at=3.58u
 meas tran vb_n4 find v(xh.bn4) at=3.78u
 meas tran q_p3 integ i(vmp) from=3.78u to=3.98u
+meas tran r_p3 integ i(vmp) from=3.9u to=3.98u
 meas tran va_p3 find v(xh.bp3) at=3.78u
 meas tran vb_p3 find v(xh.bp3) at=3.98u
 meas tran q_n3 integ i(vmn) from=3.78u to=3.98u
+meas tran r_n3 integ i(vmn) from=3.9u to=3.98u
 meas tran va_n3 find v(xh.bn3) at=3.78u
 meas tran vb_n3 find v(xh.bn3) at=3.98u
 meas tran q_p2 integ i(vmp) from=3.98u to=4.18u
+meas tran r_p2 integ i(vmp) from=4.1u to=4.18u
 meas tran va_p2 find v(xh.bp2) at=3.98u
 meas tran vb_p2 find v(xh.bp2) at=4.18u
 meas tran q_n2 integ i(vmn) from=3.98u to=4.18u
+meas tran r_n2 integ i(vmn) from=4.1u to=4.18u
 meas tran va_n2 find v(xh.bn2) at=3.98u
 meas tran vb_n2 find v(xh.bn2) at=4.18u
 meas tran q_p1 integ i(vmp) from=4.18u to=4.38u
+meas tran r_p1 integ i(vmp) from=4.3u to=4.38u
 meas tran va_p1 find v(xh.bp1) at=4.18u
 meas tran vb_p1 find v(xh.bp1) at=4.38u
 meas tran q_n1 integ i(vmn) from=4.18u to=4.38u
+meas tran r_n1 integ i(vmn) from=4.3u to=4.38u
 meas tran va_n1 find v(xh.bn1) at=4.18u
 meas tran vb_n1 find v(xh.bn1) at=4.38u
 meas tran q_p0 integ i(vmp) from=4.38u to=4.58u
+meas tran r_p0 integ i(vmp) from=4.5u to=4.58u
 meas tran va_p0 find v(xh.bp0) at=4.38u
 meas tran vb_p0 find v(xh.bp0) at=4.58u
 meas tran q_n0 integ i(vmn) from=4.38u to=4.58u
+meas tran r_n0 integ i(vmn) from=4.5u to=4.58u
 meas tran va_n0 find v(xh.bn0) at=4.38u
 meas tran vb_n0 find v(xh.bn0) at=4.58u
 let failed = 0
@@ -246,10 +273,10 @@ if failed > 0
   quit 1
 end
 let v_cm = (v_cm_p + v_cm_n) / 2
-let ctop_reset_p_pf = abs(q_cp) / dvstep * 1e12
-let ctop_reset_n_pf = abs(q_cn) / dvstep * 1e12
-let ctop_int_p_pf = abs(q_ip) / dvstep * 1e12
-let ctop_int_n_pf = abs(q_in) / dvstep * 1e12
+let ctop_reset_p_pf = abs(q_cp - l_cp * 550 / 200) / dvstep * 1e12
+let ctop_reset_n_pf = abs(q_cn - l_cn * 550 / 200) / dvstep * 1e12
+let ctop_int_p_pf = abs(q_ip - l_ip * 550 / 200) / dvstep * 1e12
+let ctop_int_n_pf = abs(q_in - l_in * 550 / 200) / dvstep * 1e12
 let ctop_p_pf = max(ctop_reset_p_pf, ctop_int_p_pf)
 let ctop_n_pf = max(ctop_reset_n_pf, ctop_int_n_pf)
 let ctop_reset_pf = max(ctop_reset_p_pf, ctop_reset_n_pf)
@@ -266,45 +293,45 @@ echo "ctop_n_pf = $&ctop_n_pf"
 echo "ctop_reset_pf = $&ctop_reset_pf"
 echo "ctop_int_pf = $&ctop_int_pf"
 echo "ctop_pf = $&ctop_pf"
-let w_p9_ff = abs(q_p9 / (vb_p9 - va_p9)) * 1e15
+let w_p9_ff = abs((q_p9 - r_p9 * 200 / 80) / (vb_p9 - va_p9)) * 1e15
 echo "w_p9_ff = $&w_p9_ff"
-let w_n9_ff = abs(q_n9 / (vb_n9 - va_n9)) * 1e15
+let w_n9_ff = abs((q_n9 - r_n9 * 200 / 80) / (vb_n9 - va_n9)) * 1e15
 echo "w_n9_ff = $&w_n9_ff"
-let w_p8_ff = abs(q_p8 / (vb_p8 - va_p8)) * 1e15
+let w_p8_ff = abs((q_p8 - r_p8 * 200 / 80) / (vb_p8 - va_p8)) * 1e15
 echo "w_p8_ff = $&w_p8_ff"
-let w_n8_ff = abs(q_n8 / (vb_n8 - va_n8)) * 1e15
+let w_n8_ff = abs((q_n8 - r_n8 * 200 / 80) / (vb_n8 - va_n8)) * 1e15
 echo "w_n8_ff = $&w_n8_ff"
-let w_p7_ff = abs(q_p7 / (vb_p7 - va_p7)) * 1e15
+let w_p7_ff = abs((q_p7 - r_p7 * 200 / 80) / (vb_p7 - va_p7)) * 1e15
 echo "w_p7_ff = $&w_p7_ff"
-let w_n7_ff = abs(q_n7 / (vb_n7 - va_n7)) * 1e15
+let w_n7_ff = abs((q_n7 - r_n7 * 200 / 80) / (vb_n7 - va_n7)) * 1e15
 echo "w_n7_ff = $&w_n7_ff"
-let w_p6_ff = abs(q_p6 / (vb_p6 - va_p6)) * 1e15
+let w_p6_ff = abs((q_p6 - r_p6 * 200 / 80) / (vb_p6 - va_p6)) * 1e15
 echo "w_p6_ff = $&w_p6_ff"
-let w_n6_ff = abs(q_n6 / (vb_n6 - va_n6)) * 1e15
+let w_n6_ff = abs((q_n6 - r_n6 * 200 / 80) / (vb_n6 - va_n6)) * 1e15
 echo "w_n6_ff = $&w_n6_ff"
-let w_p5_ff = abs(q_p5 / (vb_p5 - va_p5)) * 1e15
+let w_p5_ff = abs((q_p5 - r_p5 * 200 / 80) / (vb_p5 - va_p5)) * 1e15
 echo "w_p5_ff = $&w_p5_ff"
-let w_n5_ff = abs(q_n5 / (vb_n5 - va_n5)) * 1e15
+let w_n5_ff = abs((q_n5 - r_n5 * 200 / 80) / (vb_n5 - va_n5)) * 1e15
 echo "w_n5_ff = $&w_n5_ff"
-let w_p4_ff = abs(q_p4 / (vb_p4 - va_p4)) * 1e15
+let w_p4_ff = abs((q_p4 - r_p4 * 200 / 80) / (vb_p4 - va_p4)) * 1e15
 echo "w_p4_ff = $&w_p4_ff"
-let w_n4_ff = abs(q_n4 / (vb_n4 - va_n4)) * 1e15
+let w_n4_ff = abs((q_n4 - r_n4 * 200 / 80) / (vb_n4 - va_n4)) * 1e15
 echo "w_n4_ff = $&w_n4_ff"
-let w_p3_ff = abs(q_p3 / (vb_p3 - va_p3)) * 1e15
+let w_p3_ff = abs((q_p3 - r_p3 * 200 / 80) / (vb_p3 - va_p3)) * 1e15
 echo "w_p3_ff = $&w_p3_ff"
-let w_n3_ff = abs(q_n3 / (vb_n3 - va_n3)) * 1e15
+let w_n3_ff = abs((q_n3 - r_n3 * 200 / 80) / (vb_n3 - va_n3)) * 1e15
 echo "w_n3_ff = $&w_n3_ff"
-let w_p2_ff = abs(q_p2 / (vb_p2 - va_p2)) * 1e15
+let w_p2_ff = abs((q_p2 - r_p2 * 200 / 80) / (vb_p2 - va_p2)) * 1e15
 echo "w_p2_ff = $&w_p2_ff"
-let w_n2_ff = abs(q_n2 / (vb_n2 - va_n2)) * 1e15
+let w_n2_ff = abs((q_n2 - r_n2 * 200 / 80) / (vb_n2 - va_n2)) * 1e15
 echo "w_n2_ff = $&w_n2_ff"
-let w_p1_ff = abs(q_p1 / (vb_p1 - va_p1)) * 1e15
+let w_p1_ff = abs((q_p1 - r_p1 * 200 / 80) / (vb_p1 - va_p1)) * 1e15
 echo "w_p1_ff = $&w_p1_ff"
-let w_n1_ff = abs(q_n1 / (vb_n1 - va_n1)) * 1e15
+let w_n1_ff = abs((q_n1 - r_n1 * 200 / 80) / (vb_n1 - va_n1)) * 1e15
 echo "w_n1_ff = $&w_n1_ff"
-let w_p0_ff = abs(q_p0 / (vb_p0 - va_p0)) * 1e15
+let w_p0_ff = abs((q_p0 - r_p0 * 200 / 80) / (vb_p0 - va_p0)) * 1e15
 echo "w_p0_ff = $&w_p0_ff"
-let w_n0_ff = abs(q_n0 / (vb_n0 - va_n0)) * 1e15
+let w_n0_ff = abs((q_n0 - r_n0 * 200 / 80) / (vb_n0 - va_n0)) * 1e15
 echo "w_n0_ff = $&w_n0_ff"
 .endc
 .end

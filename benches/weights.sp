@@ -55,9 +55,7 @@ xehi  s_ehi  c_ehi  vdd vss ctl_buf
 
 * One bit steps every 200 ns, MSB first, on the dac bench's timing: bit 9
 * falls from CODE = 512, then each lower bit rises and stays, so that every
-* edge is a bit's step and none is spent returning to 512. After an LSB edge
-* the floating bridge node leaks about 10 pA onto the plate, so a shorter
-* window would read other LSB weights.
+* edge is a bit's step and none is spent returning to 512.
 vc9  s_c9  0 pwl(0 {vdd} 2300n {vdd} 2302n 0)
 vcn9 s_cn9 0 pwl(0 0 2300n 0 2302n {vdd})
 xc9  s_c9  c9  vdd vss ctl_buf
@@ -139,83 +137,108 @@ vrb xa.xcmp.rb 0 0
 .control
 run
 * a failed measure keeps the preset value, which the checks below catch
-set measures = ( v_cm_p v_cm_n q_cp q_cn )
-set measures = ( $measures q_p9 va_p9 vb_p9 q_n9 va_n9 vb_n9 )
-set measures = ( $measures q_p8 va_p8 vb_p8 q_n8 va_n8 vb_n8 )
-set measures = ( $measures q_p7 va_p7 vb_p7 q_n7 va_n7 vb_n7 )
-set measures = ( $measures q_p6 va_p6 vb_p6 q_n6 va_n6 vb_n6 )
-set measures = ( $measures q_p5 va_p5 vb_p5 q_n5 va_n5 vb_n5 )
-set measures = ( $measures q_p4 va_p4 vb_p4 q_n4 va_n4 vb_n4 )
-set measures = ( $measures q_p3 va_p3 vb_p3 q_n3 va_n3 vb_n3 )
-set measures = ( $measures q_p2 va_p2 vb_p2 q_n2 va_n2 vb_n2 )
-set measures = ( $measures q_p1 va_p1 vb_p1 q_n1 va_n1 vb_n1 )
-set measures = ( $measures q_p0 va_p0 vb_p0 q_n0 va_n0 vb_n0 )
+set measures = ( v_cm_p v_cm_n q_cp q_cn l_cp l_cn )
+set measures = ( $measures q_p9 va_p9 vb_p9 q_n9 va_n9 vb_n9 r_p9 r_n9 )
+set measures = ( $measures q_p8 va_p8 vb_p8 q_n8 va_n8 vb_n8 r_p8 r_n8 )
+set measures = ( $measures q_p7 va_p7 vb_p7 q_n7 va_n7 vb_n7 r_p7 r_n7 )
+set measures = ( $measures q_p6 va_p6 vb_p6 q_n6 va_n6 vb_n6 r_p6 r_n6 )
+set measures = ( $measures q_p5 va_p5 vb_p5 q_n5 va_n5 vb_n5 r_p5 r_n5 )
+set measures = ( $measures q_p4 va_p4 vb_p4 q_n4 va_n4 vb_n4 r_p4 r_n4 )
+set measures = ( $measures q_p3 va_p3 vb_p3 q_n3 va_n3 vb_n3 r_p3 r_n3 )
+set measures = ( $measures q_p2 va_p2 vb_p2 q_n2 va_n2 vb_n2 r_p2 r_n2 )
+set measures = ( $measures q_p1 va_p1 vb_p1 q_n1 va_n1 vb_n1 r_p1 r_n1 )
+set measures = ( $measures q_p0 va_p0 vb_p0 q_n0 va_n0 vb_n0 r_p0 r_n0 )
 foreach name $measures
   let $name = 1e99
 end
 * V_CM 900 ns after the excitation, as in the dac bench
 meas tran v_cm_p find v(top_p) at=1700n
 meas tran v_cm_n find v(top_n) at=1700n
+* The held plates leak a few nA at ff_hot, mostly through the reset
+* switches and the drifting bridge node, so each window's charge loses the
+* leakage measured over its own settled tail (l_ and r_ measures).
 meas tran q_cp integ i(vmp) from=1850n to=2100n
 meas tran q_cn integ i(vmn) from=1850n to=2100n
+meas tran l_cp integ i(vmp) from=2000n to=2100n
+meas tran l_cn integ i(vmn) from=2000n to=2100n
 meas tran q_p9 integ i(vmp) from=2280n to=2480n
+meas tran r_p9 integ i(vmp) from=2400n to=2480n
 meas tran va_p9 find v(xa.bp9) at=2280n
 meas tran vb_p9 find v(xa.bp9) at=2480n
 meas tran q_n9 integ i(vmn) from=2280n to=2480n
+meas tran r_n9 integ i(vmn) from=2400n to=2480n
 meas tran va_n9 find v(xa.bn9) at=2280n
 meas tran vb_n9 find v(xa.bn9) at=2480n
 meas tran q_p8 integ i(vmp) from=2480n to=2680n
+meas tran r_p8 integ i(vmp) from=2600n to=2680n
 meas tran va_p8 find v(xa.bp8) at=2480n
 meas tran vb_p8 find v(xa.bp8) at=2680n
 meas tran q_n8 integ i(vmn) from=2480n to=2680n
+meas tran r_n8 integ i(vmn) from=2600n to=2680n
 meas tran va_n8 find v(xa.bn8) at=2480n
 meas tran vb_n8 find v(xa.bn8) at=2680n
 meas tran q_p7 integ i(vmp) from=2680n to=2880n
+meas tran r_p7 integ i(vmp) from=2800n to=2880n
 meas tran va_p7 find v(xa.bp7) at=2680n
 meas tran vb_p7 find v(xa.bp7) at=2880n
 meas tran q_n7 integ i(vmn) from=2680n to=2880n
+meas tran r_n7 integ i(vmn) from=2800n to=2880n
 meas tran va_n7 find v(xa.bn7) at=2680n
 meas tran vb_n7 find v(xa.bn7) at=2880n
 meas tran q_p6 integ i(vmp) from=2880n to=3080n
+meas tran r_p6 integ i(vmp) from=3000n to=3080n
 meas tran va_p6 find v(xa.bp6) at=2880n
 meas tran vb_p6 find v(xa.bp6) at=3080n
 meas tran q_n6 integ i(vmn) from=2880n to=3080n
+meas tran r_n6 integ i(vmn) from=3000n to=3080n
 meas tran va_n6 find v(xa.bn6) at=2880n
 meas tran vb_n6 find v(xa.bn6) at=3080n
 meas tran q_p5 integ i(vmp) from=3080n to=3280n
+meas tran r_p5 integ i(vmp) from=3200n to=3280n
 meas tran va_p5 find v(xa.bp5) at=3080n
 meas tran vb_p5 find v(xa.bp5) at=3280n
 meas tran q_n5 integ i(vmn) from=3080n to=3280n
+meas tran r_n5 integ i(vmn) from=3200n to=3280n
 meas tran va_n5 find v(xa.bn5) at=3080n
 meas tran vb_n5 find v(xa.bn5) at=3280n
 meas tran q_p4 integ i(vmp) from=3280n to=3480n
+meas tran r_p4 integ i(vmp) from=3400n to=3480n
 meas tran va_p4 find v(xa.bp4) at=3280n
 meas tran vb_p4 find v(xa.bp4) at=3480n
 meas tran q_n4 integ i(vmn) from=3280n to=3480n
+meas tran r_n4 integ i(vmn) from=3400n to=3480n
 meas tran va_n4 find v(xa.bn4) at=3280n
 meas tran vb_n4 find v(xa.bn4) at=3480n
 meas tran q_p3 integ i(vmp) from=3480n to=3680n
+meas tran r_p3 integ i(vmp) from=3600n to=3680n
 meas tran va_p3 find v(xa.bp3) at=3480n
 meas tran vb_p3 find v(xa.bp3) at=3680n
 meas tran q_n3 integ i(vmn) from=3480n to=3680n
+meas tran r_n3 integ i(vmn) from=3600n to=3680n
 meas tran va_n3 find v(xa.bn3) at=3480n
 meas tran vb_n3 find v(xa.bn3) at=3680n
 meas tran q_p2 integ i(vmp) from=3680n to=3880n
+meas tran r_p2 integ i(vmp) from=3800n to=3880n
 meas tran va_p2 find v(xa.bp2) at=3680n
 meas tran vb_p2 find v(xa.bp2) at=3880n
 meas tran q_n2 integ i(vmn) from=3680n to=3880n
+meas tran r_n2 integ i(vmn) from=3800n to=3880n
 meas tran va_n2 find v(xa.bn2) at=3680n
 meas tran vb_n2 find v(xa.bn2) at=3880n
 meas tran q_p1 integ i(vmp) from=3880n to=4080n
+meas tran r_p1 integ i(vmp) from=4000n to=4080n
 meas tran va_p1 find v(xa.bp1) at=3880n
 meas tran vb_p1 find v(xa.bp1) at=4080n
 meas tran q_n1 integ i(vmn) from=3880n to=4080n
+meas tran r_n1 integ i(vmn) from=4000n to=4080n
 meas tran va_n1 find v(xa.bn1) at=3880n
 meas tran vb_n1 find v(xa.bn1) at=4080n
 meas tran q_p0 integ i(vmp) from=4080n to=4280n
+meas tran r_p0 integ i(vmp) from=4200n to=4280n
 meas tran va_p0 find v(xa.bp0) at=4080n
 meas tran vb_p0 find v(xa.bp0) at=4280n
 meas tran q_n0 integ i(vmn) from=4080n to=4280n
+meas tran r_n0 integ i(vmn) from=4200n to=4280n
 meas tran va_n0 find v(xa.bn0) at=4080n
 meas tran vb_n0 find v(xa.bn0) at=4280n
 let failed = 0
@@ -230,51 +253,51 @@ if failed > 0
   quit 1
 end
 let v_cm = (v_cm_p + v_cm_n) / 2
-let ctop_p_pf = abs(q_cp) / dvstep * 1e12
-let ctop_n_pf = abs(q_cn) / dvstep * 1e12
+let ctop_p_pf = abs(q_cp - l_cp * 250 / 100) / dvstep * 1e12
+let ctop_n_pf = abs(q_cn - l_cn * 250 / 100) / dvstep * 1e12
 echo "v_cm = $&v_cm"
 echo "vexc = $&vexc_v"
 echo "ctop_p_pf = $&ctop_p_pf"
 echo "ctop_n_pf = $&ctop_n_pf"
-let w_p9_ff = abs(q_p9 / (vb_p9 - va_p9)) * 1e15
+let w_p9_ff = abs((q_p9 - r_p9 * 200 / 80) / (vb_p9 - va_p9)) * 1e15
 echo "w_p9_ff = $&w_p9_ff"
-let w_n9_ff = abs(q_n9 / (vb_n9 - va_n9)) * 1e15
+let w_n9_ff = abs((q_n9 - r_n9 * 200 / 80) / (vb_n9 - va_n9)) * 1e15
 echo "w_n9_ff = $&w_n9_ff"
-let w_p8_ff = abs(q_p8 / (vb_p8 - va_p8)) * 1e15
+let w_p8_ff = abs((q_p8 - r_p8 * 200 / 80) / (vb_p8 - va_p8)) * 1e15
 echo "w_p8_ff = $&w_p8_ff"
-let w_n8_ff = abs(q_n8 / (vb_n8 - va_n8)) * 1e15
+let w_n8_ff = abs((q_n8 - r_n8 * 200 / 80) / (vb_n8 - va_n8)) * 1e15
 echo "w_n8_ff = $&w_n8_ff"
-let w_p7_ff = abs(q_p7 / (vb_p7 - va_p7)) * 1e15
+let w_p7_ff = abs((q_p7 - r_p7 * 200 / 80) / (vb_p7 - va_p7)) * 1e15
 echo "w_p7_ff = $&w_p7_ff"
-let w_n7_ff = abs(q_n7 / (vb_n7 - va_n7)) * 1e15
+let w_n7_ff = abs((q_n7 - r_n7 * 200 / 80) / (vb_n7 - va_n7)) * 1e15
 echo "w_n7_ff = $&w_n7_ff"
-let w_p6_ff = abs(q_p6 / (vb_p6 - va_p6)) * 1e15
+let w_p6_ff = abs((q_p6 - r_p6 * 200 / 80) / (vb_p6 - va_p6)) * 1e15
 echo "w_p6_ff = $&w_p6_ff"
-let w_n6_ff = abs(q_n6 / (vb_n6 - va_n6)) * 1e15
+let w_n6_ff = abs((q_n6 - r_n6 * 200 / 80) / (vb_n6 - va_n6)) * 1e15
 echo "w_n6_ff = $&w_n6_ff"
-let w_p5_ff = abs(q_p5 / (vb_p5 - va_p5)) * 1e15
+let w_p5_ff = abs((q_p5 - r_p5 * 200 / 80) / (vb_p5 - va_p5)) * 1e15
 echo "w_p5_ff = $&w_p5_ff"
-let w_n5_ff = abs(q_n5 / (vb_n5 - va_n5)) * 1e15
+let w_n5_ff = abs((q_n5 - r_n5 * 200 / 80) / (vb_n5 - va_n5)) * 1e15
 echo "w_n5_ff = $&w_n5_ff"
-let w_p4_ff = abs(q_p4 / (vb_p4 - va_p4)) * 1e15
+let w_p4_ff = abs((q_p4 - r_p4 * 200 / 80) / (vb_p4 - va_p4)) * 1e15
 echo "w_p4_ff = $&w_p4_ff"
-let w_n4_ff = abs(q_n4 / (vb_n4 - va_n4)) * 1e15
+let w_n4_ff = abs((q_n4 - r_n4 * 200 / 80) / (vb_n4 - va_n4)) * 1e15
 echo "w_n4_ff = $&w_n4_ff"
-let w_p3_ff = abs(q_p3 / (vb_p3 - va_p3)) * 1e15
+let w_p3_ff = abs((q_p3 - r_p3 * 200 / 80) / (vb_p3 - va_p3)) * 1e15
 echo "w_p3_ff = $&w_p3_ff"
-let w_n3_ff = abs(q_n3 / (vb_n3 - va_n3)) * 1e15
+let w_n3_ff = abs((q_n3 - r_n3 * 200 / 80) / (vb_n3 - va_n3)) * 1e15
 echo "w_n3_ff = $&w_n3_ff"
-let w_p2_ff = abs(q_p2 / (vb_p2 - va_p2)) * 1e15
+let w_p2_ff = abs((q_p2 - r_p2 * 200 / 80) / (vb_p2 - va_p2)) * 1e15
 echo "w_p2_ff = $&w_p2_ff"
-let w_n2_ff = abs(q_n2 / (vb_n2 - va_n2)) * 1e15
+let w_n2_ff = abs((q_n2 - r_n2 * 200 / 80) / (vb_n2 - va_n2)) * 1e15
 echo "w_n2_ff = $&w_n2_ff"
-let w_p1_ff = abs(q_p1 / (vb_p1 - va_p1)) * 1e15
+let w_p1_ff = abs((q_p1 - r_p1 * 200 / 80) / (vb_p1 - va_p1)) * 1e15
 echo "w_p1_ff = $&w_p1_ff"
-let w_n1_ff = abs(q_n1 / (vb_n1 - va_n1)) * 1e15
+let w_n1_ff = abs((q_n1 - r_n1 * 200 / 80) / (vb_n1 - va_n1)) * 1e15
 echo "w_n1_ff = $&w_n1_ff"
-let w_p0_ff = abs(q_p0 / (vb_p0 - va_p0)) * 1e15
+let w_p0_ff = abs((q_p0 - r_p0 * 200 / 80) / (vb_p0 - va_p0)) * 1e15
 echo "w_p0_ff = $&w_p0_ff"
-let w_n0_ff = abs(q_n0 / (vb_n0 - va_n0)) * 1e15
+let w_n0_ff = abs((q_n0 - r_n0 * 200 / 80) / (vb_n0 - va_n0)) * 1e15
 echo "w_n0_ff = $&w_n0_ff"
 .endc
 .end
