@@ -52,13 +52,13 @@ let point = 0
 let failed = 0
 
 * Binary search of the differential input. The first point searches
-* +-20 mV in ten steps; each later point searches +-1.25 mV around the
-* offset of the point before in six steps, the same 0.04 mV resolution,
+* +-20 mV in ten steps; each later point searches +-0.625 mV around the
+* offset of the point before in five steps, the same 0.04 mV resolution,
 * and falls back to the full search if it ends at an edge of its window.
 set center = 0
 foreach vcm 0.7 0.8 0.9 1.0 1.1
-  set width = 1.25
-  let steps = 6
+  set width = 0.625
+  let steps = 5
   if point = 0
     set width = $span
     let steps = 10

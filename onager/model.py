@@ -22,9 +22,9 @@ from onager.decks import (deck_parameter, environment, run_ngspice, signoff_deck
 # the comparator is under 0.3 LSB at every corner and crossing (kickback
 # bench), so its share is under 0.01 LSB. The convert bench measures it.
 # The model bench searches each offset to 0.31 mV instead of the offset
-# bench's 0.04 mV, in 20 transients instead of 35: 0.3 mV of offset moves
+# bench's 0.04 mV, in 16 transients instead of 31: 0.3 mV of offset moves
 # that INL by about 0.02 LSB.
-COARSE_OFFSET = {"\n  let steps = 6\n": "\n  let steps = 3\n",
+COARSE_OFFSET = {"\n  let steps = 5\n": "\n  let steps = 2\n",
                  "\n    let steps = 10\n": "\n    let steps = 7\n",
                  "\n        let steps = 10\n": "\n        let steps = 7\n"}
 

@@ -242,8 +242,8 @@ def test_transfer_with_a_missing_parameter_fails(tmp_path):
 def test_coarse_offset_deck():
     text = (ROOT / "benches" / "offset.sp").read_text()
     coarse = model.coarse_offset(text)
-    assert coarse.count("let steps = 3\n") == 1
+    assert coarse.count("let steps = 2\n") == 1
     assert coarse.count("let steps = 7\n") == 2
-    assert "let steps = 10\n" not in coarse and "let steps = 6\n" not in coarse
+    assert "let steps = 10\n" not in coarse and "let steps = 5\n" not in coarse
     with pytest.raises(ValueError):
-        model.coarse_offset(text.replace("  let steps = 6\n", "  let steps = 5\n"))
+        model.coarse_offset(text.replace("  let steps = 5\n", "  let steps = 4\n"))
