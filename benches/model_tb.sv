@@ -8,6 +8,8 @@ module model_tb;
     localparam real PERIOD     = 625.0;
     localparam real SEARCH_FF  = 700.0;
     localparam int  BISECTIONS = 20;
+    localparam real WINDOW_FF  = 16.0;
+    localparam int  WINDOW_BISECTIONS = 14;
     localparam int  CODES      = 1024;
 
     logic       clk = 1'b0;
@@ -40,10 +42,32 @@ module model_tb;
     // ------------------------------------------------------------------------
     // Level k is the least imbalance that codes to k or more, found by
     // bisection; a missing code gets the level of the next one.
+    task automatic bisect(input int level, input real start_low, input real start_high,
+                          input int count, output real found_low, output real found_high);
+        int  result;
+        real low, high, middle;
+
+        low  = start_low;
+        high = start_high;
+        repeat (count) begin
+            middle = (low + high) / 2.0;
+            convert(middle, result);
+            if (result >= level)
+                high = middle;
+            else
+                low = middle;
+        end
+        found_low  = low;
+        found_high = high;
+    endtask
+
+    // Each level is first sought in a 16 fF window from 2 fF below the one
+    // before, at the full search's resolution; a level that ends at an edge
+    // of its window is sought again over the whole range.
     task automatic transitions(input string path);
         integer handle;
         int     result;
-        real    low, high, middle;
+        real    low, high, start, last;
 
         convert(-SEARCH_FF, result);
         if (result != 0)
@@ -55,18 +79,18 @@ module model_tb;
         handle = $fopen(path, "w");
         if (handle == 0)
             $fatal(1, "model_tb: cannot write %s", path);
+        last = -SEARCH_FF;
         for (int level = 1; level < CODES; level++) begin
-            low  = -SEARCH_FF;
-            high = SEARCH_FF;
-            repeat (BISECTIONS) begin
-                middle = (low + high) / 2.0;
-                convert(middle, result);
-                if (result >= level)
-                    high = middle;
-                else
-                    low = middle;
+            if (level == 1) begin
+                bisect(level, -SEARCH_FF, SEARCH_FF, BISECTIONS, low, high);
+            end else begin
+                start = last - 2.0;
+                bisect(level, start, start + WINDOW_FF, WINDOW_BISECTIONS, low, high);
+                if (low <= start || high >= start + WINDOW_FF)
+                    bisect(level, -SEARCH_FF, SEARCH_FF, BISECTIONS, low, high);
             end
-            $fwrite(handle, "%0d %.6f\n", level, (low + high) / 2.0);
+            last = (low + high) / 2.0;
+            $fwrite(handle, "%0d %.6f\n", level, last);
         end
         $fclose(handle);
     endtask
