@@ -27,11 +27,11 @@ cells/dac_array.sch: cells/gen_dac_array.py
 	$(PYTHON) $< > $@
 
 # ----------------------------------------------------------------------------
-# Comparator layout
+# Comparator and DAC plate layouts
 # ----------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/comparator.mag
+layout: build/layout/comparator.mag build/plate/plate.mag
 
 # Magic exits 0 after a script error, so the log is checked too
 build/layout/comparator.mag: layout/comparator.tcl
@@ -42,10 +42,21 @@ build/layout/comparator.mag: layout/comparator.tcl
 	@! grep -qi 'error' build/layout/comparator.log || { cat build/layout/comparator.log; rm -f $@; exit 1; }
 	@test -f $@ || { cat build/layout/comparator.log; echo "magic wrote no $@"; exit 1; }
 
-# picture of the drawn core for the docs, from the GDS that signoff writes
+# The plate has a folder of its own, since the rule above empties build/layout
+build/plate/plate.mag: layout/plate.tcl build/dac_array.spice
+	rm -rf build/plate
+	mkdir -p build/plate
+	cd build/plate && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/plate.tcl \
+	  > plate.log 2>&1 || { cat plate.log; exit 1; }
+	@! grep -qi 'error' build/plate/plate.log || { cat build/plate/plate.log; rm -f $@; exit 1; }
+	@test -f $@ || { cat build/plate/plate.log; echo "magic wrote no $@"; exit 1; }
+
+# pictures of the drawn cells for the docs, from the GDS that signoff writes
 layout-plot: layout
 	signoff extract signoff/comparator.toml comparator
 	$(PYTHON_EXE) layout/plot_layout.py build/extracted/comparator.gds doc/figures/comparator_layout.png
+	signoff extract signoff/dac.toml plate
+	$(PYTHON_EXE) layout/plot_layout.py build/extracted/plate.gds doc/figures/plate_layout.png
 
 # ----------------------------------------------------------------------------
 # SAR logic

@@ -10,6 +10,7 @@
 .include build/latch.spice
 .include netlist/comparator.spice
 .include netlist/comparator_wells.spice
+.include netlist/plate.spice
 .include netlist/onager_analog.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -183,84 +184,84 @@ meas tran l_ip integ i(vmp) from=5.1u to=5.3u
 meas tran l_in integ i(vmn) from=5.1u to=5.3u
 meas tran q_p9 integ i(vmp) from=2.58u to=2.78u
 meas tran r_p9 integ i(vmp) from=2.7u to=2.78u
-meas tran va_p9 find v(xh.bp9) at=2.58u
-meas tran vb_p9 find v(xh.bp9) at=2.78u
+meas tran va_p9 find v(xh.xplate_p.b9) at=2.58u
+meas tran vb_p9 find v(xh.xplate_p.b9) at=2.78u
 meas tran q_n9 integ i(vmn) from=2.58u to=2.78u
 meas tran r_n9 integ i(vmn) from=2.7u to=2.78u
-meas tran va_n9 find v(xh.bn9) at=2.58u
-meas tran vb_n9 find v(xh.bn9) at=2.78u
+meas tran va_n9 find v(xh.xplate_n.b9) at=2.58u
+meas tran vb_n9 find v(xh.xplate_n.b9) at=2.78u
 meas tran q_p8 integ i(vmp) from=2.78u to=2.98u
 meas tran r_p8 integ i(vmp) from=2.9u to=2.98u
-meas tran va_p8 find v(xh.bp8) at=2.78u
-meas tran vb_p8 find v(xh.bp8) at=2.98u
+meas tran va_p8 find v(xh.xplate_p.b8) at=2.78u
+meas tran vb_p8 find v(xh.xplate_p.b8) at=2.98u
 meas tran q_n8 integ i(vmn) from=2.78u to=2.98u
 meas tran r_n8 integ i(vmn) from=2.9u to=2.98u
-meas tran va_n8 find v(xh.bn8) at=2.78u
-meas tran vb_n8 find v(xh.bn8) at=2.98u
+meas tran va_n8 find v(xh.xplate_n.b8) at=2.78u
+meas tran vb_n8 find v(xh.xplate_n.b8) at=2.98u
 meas tran q_p7 integ i(vmp) from=2.98u to=3.18u
 meas tran r_p7 integ i(vmp) from=3.1u to=3.18u
-meas tran va_p7 find v(xh.bp7) at=2.98u
-meas tran vb_p7 find v(xh.bp7) at=3.18u
+meas tran va_p7 find v(xh.xplate_p.b7) at=2.98u
+meas tran vb_p7 find v(xh.xplate_p.b7) at=3.18u
 meas tran q_n7 integ i(vmn) from=2.98u to=3.18u
 meas tran r_n7 integ i(vmn) from=3.1u to=3.18u
-meas tran va_n7 find v(xh.bn7) at=2.98u
-meas tran vb_n7 find v(xh.bn7) at=3.18u
+meas tran va_n7 find v(xh.xplate_n.b7) at=2.98u
+meas tran vb_n7 find v(xh.xplate_n.b7) at=3.18u
 meas tran q_p6 integ i(vmp) from=3.18u to=3.38u
 meas tran r_p6 integ i(vmp) from=3.3u to=3.38u
-meas tran va_p6 find v(xh.bp6) at=3.18u
-meas tran vb_p6 find v(xh.bp6) at=3.38u
+meas tran va_p6 find v(xh.xplate_p.b6) at=3.18u
+meas tran vb_p6 find v(xh.xplate_p.b6) at=3.38u
 meas tran q_n6 integ i(vmn) from=3.18u to=3.38u
 meas tran r_n6 integ i(vmn) from=3.3u to=3.38u
-meas tran va_n6 find v(xh.bn6) at=3.18u
-meas tran vb_n6 find v(xh.bn6) at=3.38u
+meas tran va_n6 find v(xh.xplate_n.b6) at=3.18u
+meas tran vb_n6 find v(xh.xplate_n.b6) at=3.38u
 meas tran q_p5 integ i(vmp) from=3.38u to=3.58u
 meas tran r_p5 integ i(vmp) from=3.5u to=3.58u
-meas tran va_p5 find v(xh.bp5) at=3.38u
-meas tran vb_p5 find v(xh.bp5) at=3.58u
+meas tran va_p5 find v(xh.xplate_p.b5) at=3.38u
+meas tran vb_p5 find v(xh.xplate_p.b5) at=3.58u
 meas tran q_n5 integ i(vmn) from=3.38u to=3.58u
 meas tran r_n5 integ i(vmn) from=3.5u to=3.58u
-meas tran va_n5 find v(xh.bn5) at=3.38u
-meas tran vb_n5 find v(xh.bn5) at=3.58u
+meas tran va_n5 find v(xh.xplate_n.b5) at=3.38u
+meas tran vb_n5 find v(xh.xplate_n.b5) at=3.58u
 meas tran q_p4 integ i(vmp) from=3.58u to=3.78u
 meas tran r_p4 integ i(vmp) from=3.7u to=3.78u
-meas tran va_p4 find v(xh.bp4) at=3.58u
-meas tran vb_p4 find v(xh.bp4) at=3.78u
+meas tran va_p4 find v(xh.xplate_p.b4) at=3.58u
+meas tran vb_p4 find v(xh.xplate_p.b4) at=3.78u
 meas tran q_n4 integ i(vmn) from=3.58u to=3.78u
 meas tran r_n4 integ i(vmn) from=3.7u to=3.78u
-meas tran va_n4 find v(xh.bn4) at=3.58u
-meas tran vb_n4 find v(xh.bn4) at=3.78u
+meas tran va_n4 find v(xh.xplate_n.b4) at=3.58u
+meas tran vb_n4 find v(xh.xplate_n.b4) at=3.78u
 meas tran q_p3 integ i(vmp) from=3.78u to=3.98u
 meas tran r_p3 integ i(vmp) from=3.9u to=3.98u
-meas tran va_p3 find v(xh.bp3) at=3.78u
-meas tran vb_p3 find v(xh.bp3) at=3.98u
+meas tran va_p3 find v(xh.xplate_p.b3) at=3.78u
+meas tran vb_p3 find v(xh.xplate_p.b3) at=3.98u
 meas tran q_n3 integ i(vmn) from=3.78u to=3.98u
 meas tran r_n3 integ i(vmn) from=3.9u to=3.98u
-meas tran va_n3 find v(xh.bn3) at=3.78u
-meas tran vb_n3 find v(xh.bn3) at=3.98u
+meas tran va_n3 find v(xh.xplate_n.b3) at=3.78u
+meas tran vb_n3 find v(xh.xplate_n.b3) at=3.98u
 meas tran q_p2 integ i(vmp) from=3.98u to=4.18u
 meas tran r_p2 integ i(vmp) from=4.1u to=4.18u
-meas tran va_p2 find v(xh.bp2) at=3.98u
-meas tran vb_p2 find v(xh.bp2) at=4.18u
+meas tran va_p2 find v(xh.xplate_p.b2) at=3.98u
+meas tran vb_p2 find v(xh.xplate_p.b2) at=4.18u
 meas tran q_n2 integ i(vmn) from=3.98u to=4.18u
 meas tran r_n2 integ i(vmn) from=4.1u to=4.18u
-meas tran va_n2 find v(xh.bn2) at=3.98u
-meas tran vb_n2 find v(xh.bn2) at=4.18u
+meas tran va_n2 find v(xh.xplate_n.b2) at=3.98u
+meas tran vb_n2 find v(xh.xplate_n.b2) at=4.18u
 meas tran q_p1 integ i(vmp) from=4.18u to=4.38u
 meas tran r_p1 integ i(vmp) from=4.3u to=4.38u
-meas tran va_p1 find v(xh.bp1) at=4.18u
-meas tran vb_p1 find v(xh.bp1) at=4.38u
+meas tran va_p1 find v(xh.xplate_p.b1) at=4.18u
+meas tran vb_p1 find v(xh.xplate_p.b1) at=4.38u
 meas tran q_n1 integ i(vmn) from=4.18u to=4.38u
 meas tran r_n1 integ i(vmn) from=4.3u to=4.38u
-meas tran va_n1 find v(xh.bn1) at=4.18u
-meas tran vb_n1 find v(xh.bn1) at=4.38u
+meas tran va_n1 find v(xh.xplate_n.b1) at=4.18u
+meas tran vb_n1 find v(xh.xplate_n.b1) at=4.38u
 meas tran q_p0 integ i(vmp) from=4.38u to=4.58u
 meas tran r_p0 integ i(vmp) from=4.5u to=4.58u
-meas tran va_p0 find v(xh.bp0) at=4.38u
-meas tran vb_p0 find v(xh.bp0) at=4.58u
+meas tran va_p0 find v(xh.xplate_p.b0) at=4.38u
+meas tran vb_p0 find v(xh.xplate_p.b0) at=4.58u
 meas tran q_n0 integ i(vmn) from=4.38u to=4.58u
 meas tran r_n0 integ i(vmn) from=4.5u to=4.58u
-meas tran va_n0 find v(xh.bn0) at=4.38u
-meas tran vb_n0 find v(xh.bn0) at=4.58u
+meas tran va_n0 find v(xh.xplate_n.b0) at=4.38u
+meas tran vb_n0 find v(xh.xplate_n.b0) at=4.58u
 let failed = 0
 foreach name $measures
   if $name >= 1e99

@@ -10,6 +10,7 @@
 .include build/latch.spice
 .include netlist/comparator.spice
 .include netlist/comparator_wells.spice
+.include netlist/plate.spice
 .include netlist/onager_analog.spice
 .include netlist/sar_logic_hd.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -10,6 +10,7 @@
 .include build/latch.spice
 .include netlist/comparator.spice
 .include netlist/comparator_wells.spice
+.include netlist/plate.spice
 .include netlist/onager_analog.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -130,8 +131,10 @@ vrb xa.xcmp.rb 0 0
 .csparam dvstep = {dvstep}
 .csparam vexc_v = {vexc_v}
 
-* tolerances for the extracted comparator: doc/failures/gear-idle-timestep.rst
-.options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17 gmin=1e-11
+* tolerances for the extracted comparator: doc/failures/gear-idle-timestep.rst;
+* reltol 1e-4 instead of the dac bench's 1e-5 halves the run and moved the
+* weights by under 0.15 % and the model's INL by under 0.03 LSB
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 gmin=1e-11
 .tran 4n 4.3u
 
 .control
@@ -163,84 +166,84 @@ meas tran l_cp integ i(vmp) from=2000n to=2100n
 meas tran l_cn integ i(vmn) from=2000n to=2100n
 meas tran q_p9 integ i(vmp) from=2280n to=2480n
 meas tran r_p9 integ i(vmp) from=2400n to=2480n
-meas tran va_p9 find v(xa.bp9) at=2280n
-meas tran vb_p9 find v(xa.bp9) at=2480n
+meas tran va_p9 find v(xa.xplate_p.b9) at=2280n
+meas tran vb_p9 find v(xa.xplate_p.b9) at=2480n
 meas tran q_n9 integ i(vmn) from=2280n to=2480n
 meas tran r_n9 integ i(vmn) from=2400n to=2480n
-meas tran va_n9 find v(xa.bn9) at=2280n
-meas tran vb_n9 find v(xa.bn9) at=2480n
+meas tran va_n9 find v(xa.xplate_n.b9) at=2280n
+meas tran vb_n9 find v(xa.xplate_n.b9) at=2480n
 meas tran q_p8 integ i(vmp) from=2480n to=2680n
 meas tran r_p8 integ i(vmp) from=2600n to=2680n
-meas tran va_p8 find v(xa.bp8) at=2480n
-meas tran vb_p8 find v(xa.bp8) at=2680n
+meas tran va_p8 find v(xa.xplate_p.b8) at=2480n
+meas tran vb_p8 find v(xa.xplate_p.b8) at=2680n
 meas tran q_n8 integ i(vmn) from=2480n to=2680n
 meas tran r_n8 integ i(vmn) from=2600n to=2680n
-meas tran va_n8 find v(xa.bn8) at=2480n
-meas tran vb_n8 find v(xa.bn8) at=2680n
+meas tran va_n8 find v(xa.xplate_n.b8) at=2480n
+meas tran vb_n8 find v(xa.xplate_n.b8) at=2680n
 meas tran q_p7 integ i(vmp) from=2680n to=2880n
 meas tran r_p7 integ i(vmp) from=2800n to=2880n
-meas tran va_p7 find v(xa.bp7) at=2680n
-meas tran vb_p7 find v(xa.bp7) at=2880n
+meas tran va_p7 find v(xa.xplate_p.b7) at=2680n
+meas tran vb_p7 find v(xa.xplate_p.b7) at=2880n
 meas tran q_n7 integ i(vmn) from=2680n to=2880n
 meas tran r_n7 integ i(vmn) from=2800n to=2880n
-meas tran va_n7 find v(xa.bn7) at=2680n
-meas tran vb_n7 find v(xa.bn7) at=2880n
+meas tran va_n7 find v(xa.xplate_n.b7) at=2680n
+meas tran vb_n7 find v(xa.xplate_n.b7) at=2880n
 meas tran q_p6 integ i(vmp) from=2880n to=3080n
 meas tran r_p6 integ i(vmp) from=3000n to=3080n
-meas tran va_p6 find v(xa.bp6) at=2880n
-meas tran vb_p6 find v(xa.bp6) at=3080n
+meas tran va_p6 find v(xa.xplate_p.b6) at=2880n
+meas tran vb_p6 find v(xa.xplate_p.b6) at=3080n
 meas tran q_n6 integ i(vmn) from=2880n to=3080n
 meas tran r_n6 integ i(vmn) from=3000n to=3080n
-meas tran va_n6 find v(xa.bn6) at=2880n
-meas tran vb_n6 find v(xa.bn6) at=3080n
+meas tran va_n6 find v(xa.xplate_n.b6) at=2880n
+meas tran vb_n6 find v(xa.xplate_n.b6) at=3080n
 meas tran q_p5 integ i(vmp) from=3080n to=3280n
 meas tran r_p5 integ i(vmp) from=3200n to=3280n
-meas tran va_p5 find v(xa.bp5) at=3080n
-meas tran vb_p5 find v(xa.bp5) at=3280n
+meas tran va_p5 find v(xa.xplate_p.b5) at=3080n
+meas tran vb_p5 find v(xa.xplate_p.b5) at=3280n
 meas tran q_n5 integ i(vmn) from=3080n to=3280n
 meas tran r_n5 integ i(vmn) from=3200n to=3280n
-meas tran va_n5 find v(xa.bn5) at=3080n
-meas tran vb_n5 find v(xa.bn5) at=3280n
+meas tran va_n5 find v(xa.xplate_n.b5) at=3080n
+meas tran vb_n5 find v(xa.xplate_n.b5) at=3280n
 meas tran q_p4 integ i(vmp) from=3280n to=3480n
 meas tran r_p4 integ i(vmp) from=3400n to=3480n
-meas tran va_p4 find v(xa.bp4) at=3280n
-meas tran vb_p4 find v(xa.bp4) at=3480n
+meas tran va_p4 find v(xa.xplate_p.b4) at=3280n
+meas tran vb_p4 find v(xa.xplate_p.b4) at=3480n
 meas tran q_n4 integ i(vmn) from=3280n to=3480n
 meas tran r_n4 integ i(vmn) from=3400n to=3480n
-meas tran va_n4 find v(xa.bn4) at=3280n
-meas tran vb_n4 find v(xa.bn4) at=3480n
+meas tran va_n4 find v(xa.xplate_n.b4) at=3280n
+meas tran vb_n4 find v(xa.xplate_n.b4) at=3480n
 meas tran q_p3 integ i(vmp) from=3480n to=3680n
 meas tran r_p3 integ i(vmp) from=3600n to=3680n
-meas tran va_p3 find v(xa.bp3) at=3480n
-meas tran vb_p3 find v(xa.bp3) at=3680n
+meas tran va_p3 find v(xa.xplate_p.b3) at=3480n
+meas tran vb_p3 find v(xa.xplate_p.b3) at=3680n
 meas tran q_n3 integ i(vmn) from=3480n to=3680n
 meas tran r_n3 integ i(vmn) from=3600n to=3680n
-meas tran va_n3 find v(xa.bn3) at=3480n
-meas tran vb_n3 find v(xa.bn3) at=3680n
+meas tran va_n3 find v(xa.xplate_n.b3) at=3480n
+meas tran vb_n3 find v(xa.xplate_n.b3) at=3680n
 meas tran q_p2 integ i(vmp) from=3680n to=3880n
 meas tran r_p2 integ i(vmp) from=3800n to=3880n
-meas tran va_p2 find v(xa.bp2) at=3680n
-meas tran vb_p2 find v(xa.bp2) at=3880n
+meas tran va_p2 find v(xa.xplate_p.b2) at=3680n
+meas tran vb_p2 find v(xa.xplate_p.b2) at=3880n
 meas tran q_n2 integ i(vmn) from=3680n to=3880n
 meas tran r_n2 integ i(vmn) from=3800n to=3880n
-meas tran va_n2 find v(xa.bn2) at=3680n
-meas tran vb_n2 find v(xa.bn2) at=3880n
+meas tran va_n2 find v(xa.xplate_n.b2) at=3680n
+meas tran vb_n2 find v(xa.xplate_n.b2) at=3880n
 meas tran q_p1 integ i(vmp) from=3880n to=4080n
 meas tran r_p1 integ i(vmp) from=4000n to=4080n
-meas tran va_p1 find v(xa.bp1) at=3880n
-meas tran vb_p1 find v(xa.bp1) at=4080n
+meas tran va_p1 find v(xa.xplate_p.b1) at=3880n
+meas tran vb_p1 find v(xa.xplate_p.b1) at=4080n
 meas tran q_n1 integ i(vmn) from=3880n to=4080n
 meas tran r_n1 integ i(vmn) from=4000n to=4080n
-meas tran va_n1 find v(xa.bn1) at=3880n
-meas tran vb_n1 find v(xa.bn1) at=4080n
+meas tran va_n1 find v(xa.xplate_n.b1) at=3880n
+meas tran vb_n1 find v(xa.xplate_n.b1) at=4080n
 meas tran q_p0 integ i(vmp) from=4080n to=4280n
 meas tran r_p0 integ i(vmp) from=4200n to=4280n
-meas tran va_p0 find v(xa.bp0) at=4080n
-meas tran vb_p0 find v(xa.bp0) at=4280n
+meas tran va_p0 find v(xa.xplate_p.b0) at=4080n
+meas tran vb_p0 find v(xa.xplate_p.b0) at=4280n
 meas tran q_n0 integ i(vmn) from=4080n to=4280n
 meas tran r_n0 integ i(vmn) from=4200n to=4280n
-meas tran va_n0 find v(xa.bn0) at=4080n
-meas tran vb_n0 find v(xa.bn0) at=4280n
+meas tran va_n0 find v(xa.xplate_n.b0) at=4080n
+meas tran vb_n0 find v(xa.xplate_n.b0) at=4280n
 let failed = 0
 foreach name $measures
   if $name >= 1e99

@@ -13,11 +13,14 @@
 UNIT_W = 2.71
 UNIT_L = 2.71
 
-# The bridge unit is grown by 0.52 % over the unit for the 2.5 fF or so of
-# switch junction and wiring on BRIDGE at tt: with C_B = C_U + C_BRIDGE / 31
-# the LSB array weighs exactly 1/32 of the MSB unit again (w5 / w4 was 2.010).
-BRIDGE_W = 2.715
-BRIDGE_L = 2.72
+# The bridge unit is grown by 1.4 % over the unit for the parasitic of
+# BRIDGE in the drawn plate (7.7 fF of wiring and the switch junctions at
+# tt). On the plate's extraction with the kit's MIM model the LSB array and
+# one LSB then weigh 0.9978 of bit 5 (0.9911 with a 2.715 x 2.72 um bridge),
+# 0.07 LSB of DNL. The array's pitch follows the bridge unit, so a larger
+# one moves every unit's wiring as well.
+BRIDGE_W = 2.73
+BRIDGE_L = 2.73
 
 CA_NOMINAL = 2e-15
 DW_NOMINAL = 0.15

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plot_layout.py           PNG of the drawn comparator
+# plot_layout.py           PNG of a drawn cell
 # ============================================================================
 """Write a PNG of a GDS's top cell: python3 plot_layout.py IN.gds OUT.png."""
 
@@ -50,7 +50,12 @@ def main(argv):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(argv[2], 600, 900)
+
+    # 900 pixels along the cell's longer side
+    box = layout.top_cell().dbbox()
+    scale = 900 / max(box.width(), box.height())
+    view.save_image(argv[2], max(200, round(box.width() * scale)),
+                    max(200, round(box.height() * scale)))
     return 0
 
 

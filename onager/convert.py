@@ -33,7 +33,7 @@ END_FF = 500.0
 TABLE_FILE = "conversions.txt"
 
 PLATE_NODES = {"top_p": "v(top_p)", "top_n": "v(top_n)",
-               "bridge_p": "v(xa.bridge_p)", "bridge_n": "v(xa.bridge_n)"}
+               "bridge_p": "v(xa.xplate_p.bridge)", "bridge_n": "v(xa.xplate_n.bridge)"}
 
 
 def rising_edge(index):
@@ -120,7 +120,8 @@ def conversion_deck(header, netlist, root, cosim_path, imbalances, defined=froze
     bits_n = " ".join(f"code_n{bit}" for bit in reversed(range(dac.BITS)))
     douts = " ".join(f"dout{bit}" for bit in reversed(range(dac.BITS)))
     stop = frames_end(len(imbalances))
-    upper = [path for path in ["netlist/comparator.spice", "netlist/comparator_wells.spice"]
+    upper = [path for path in ["netlist/comparator.spice", "netlist/comparator_wells.spice",
+                               "netlist/plate.spice"]
              if not replaced_by_netlist(path, root, defined)]
     lines = [
         "* onager-bridge convert bench: five conversions with the SAR in d_cosim",
@@ -156,7 +157,7 @@ def conversion_deck(header, netlist, root, cosim_path, imbalances, defined=froze
         "* CMP_N sees the same kit input as CMP_P",
         "xload_n cmp_n vss vss vdd vdd cmp_n_load sky130_fd_sc_hd__buf_1",
         "",
-        ".save v(top_p) v(top_n) v(xa.bridge_p) v(xa.bridge_n) v(exc) v(rst_top) v(done)",
+        ".save v(top_p) v(top_n) v(xa.xplate_p.bridge) v(xa.xplate_n.bridge) v(exc) v(rst_top) v(done)",
         ".save " + " ".join(f"v(dout{bit})" for bit in range(dac.BITS)),
         f".tran 1n {stop:.6e} 0 2n",
         "",

@@ -103,6 +103,9 @@ def test_conversion_deck_keeps_the_schematic_parent_until_drawn(project_root):
     assert f".include {root}/netlist/comparator.spice" in schematic.splitlines()
     assert "netlist/comparator.spice" not in drawn
     assert f".include {root}/netlist/comparator_wells.spice" in drawn.splitlines()
+    assert f".include {root}/netlist/plate.spice" in drawn.splitlines()
+    plate_drawn = convert.conversion_deck("/h", "/c", root, "/s", [0.0], {"comparator", "plate"})
+    assert "netlist/plate.spice" not in plate_drawn
 
 
 def test_conversion_deck_names_the_kit_through_pdk_root(project_root):
