@@ -211,9 +211,11 @@ extracted, are listed in doc/crossings.rst.
        convert bench are unchanged from the first cut.
    * - C9
      - The bridge-node parasitic bends the LSB weights (w5/w4 = 2.010 at tt).
-     - The bridge unit is 2.715 x 2.72 um against the 2.71 um unit
-       (cells/gen_dac_array.py), 0.52 % larger for about 2.5 fF on BRIDGE.
-       The dac bench at tt then gives w5/w4 = 1.9999 (P) and 1.9990 (N).
+     - The bridge unit is 2.73 um square against the 2.71 um unit
+       (cells/gen_dac_array.py), 1.4 % larger for the drawn BRIDGE (7.7 fF
+       of wiring and the switch junctions). On the drawn plate with the
+       kit's MIM model (step_kit bench at tt) the LSB bank and one LSB weigh
+       0.9978 of bit 5 and w5/w4 = 2.0044; section 4 gives the choice.
      - model_inl at every corner, and the planted fault
        tests/faults/lsb_bit3_double.patch, which model_inl catches
        (5.0 LSB at tt).
@@ -453,3 +455,55 @@ specification's limit. Each line is one run of ``vvp -n
 build/model/model_tb.vvp +parameters=build/datasheet/model/spec/model/ff_hot/model_parameters.txt
 +noise_uv=N +seed=1 +transitions=FILE`` after ``make datasheet``, read with
 ``onager.linearity``.
+
+4. Layout of the plate
+----------------------
+
+The plate (layout/plate.tcl) was drawn after the comparator, and each
+choice of its layout has a run that checks it. Figures are from the
+sign-off run of ``signoff/onager.toml`` on the commit "DAC plate drawn..."
+(26 December 2026), with the plate and the comparator extracted, unless a
+line names another run; "kit model" figures come from the plate_kit and
+step_kit benches, which drop Magic's plate-to-plate term of every MIM
+(tool-mim-overlap in signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Choice
+     - Reason
+     - Run and figure
+   * - Common-centroid blocks: each bit point-symmetric about its block's
+       centre, the script checking every bit's count against the schematic
+       and its centroid
+     - A linear gradient across the array cancels in every bit's weight.
+     - model_inl per seed (10 seeds a corner): 0.22 to 0.64 LSB at tt,
+       0.26 to 0.67 at ss_cold, 0.19 to 0.56 at ff_hot; nominal draw 0.19,
+       0.20 and 0.19 LSB.
+   * - Ring of 62 dummy units on VSS, the bridge unit with dummies on
+       every side
+     - Every unit sees the same neighbours; the bridge unit's metal-3 plate
+       is TOP, which beside an LSB unit would couple into that bit 32 times
+       over.
+     - Coupling from each bit's top plate to its own bottom-plate route per
+       unit, from ``signoff extract signoff/dac.toml plate``: 613.7 aF to
+       616.0 aF in each bank, a 0.37 % spread.
+   * - Bridge unit 2.73 um square
+     - The drawn BRIDGE carries 7.7 fF of wiring besides the switch
+       junctions.
+     - Kit model at tt: the LSB bank and one LSB weigh 0.9978 of bit 5
+       (0.9911 with the 2.715 x 2.72 um bridge unit), w5/w4 = 2.0044. On
+       the extraction with Magic's term 1.0068.
+   * - TOP in metal 4 over its own units only, joined in the row gap under
+       the bridge row, crossing the ring once
+     - The first drawing ran the MSB lines over the ring and carried
+       25.5 fF from TOP to fixed nodes (doc/failures/plate-first-drawing.rst).
+     - TOP carries 8.7 fF to fixed nodes; top_plate at ss_cold 2.205 pF
+       on the extraction, 2.1827 pF with the kit model (top_plate_kit).
+   * - Each top plate contacted by one via-3 strip, the generator's via-3
+       column on the bottom-plate tab erased
+     - Magic counts metal 4 over the capm as plate-to-plate capacitance,
+       and the tab's metal 4 coupled 0.16 fF a unit to TOP.
+     - tests/test_mim_extraction.py (5.28 % for a unit as generated, 2.09 %
+       with the strip); 0.615 fF a unit on the drawn array.
+

@@ -61,3 +61,17 @@ Even a plate with no comparator, switch or wire falls 9 fF short. Reaching
 500 fF at ff_hot needs C_DAC = 511 fF there, which puts the ss_cold plate at
 about 2.26 pF in reset and 2.29 pF during integration. The row stays open in
 the pending list, and the system calibration removes the gain.
+
+On the drawn plate
+------------------
+
+The drawn plate (layout/plate.tcl) replaced the estimated wire loads with
+its extraction. In the sign-off run on the commit "DAC plate drawn..."
+(26 December 2026) the range came to 451.9 fF at ff_hot and 590.5 fF at
+ss_cold, with the top plate at 2.205 pF at ss_cold. Those figures carry
+Magic's term between each MIM's two plates, 0.615 fF a unit, which the kit's
+model already holds (tool-mim-overlap in signoff/pending). Without it, the
+step_kit bench gave 436.4 fF at ff_hot and 576.6 fF at ss_cold, and the
+top_plate_kit bench 2.1827 pF at ss_cold, so the drawn plate leaves the
+analysis above as it was: the range at ff_hot is about 437 fF, and the
+plate at ss_cold has 17 fF left.

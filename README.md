@@ -190,21 +190,23 @@ reset sets the comparator's integration nodes before the plates float.
 ## 6. Results
 
 The figures below come from `signoff run` on signoff/onager.toml,
-signoff/comparator.toml and signoff/crossings.toml in CI's run on a clean
-clone of the commit "Offset bench: later common-mode points searched in
-+-1.25 mV..." (26
-December 2026), at tt, ss_cold and ff_hot. The comparator rows (noise,
-offset, decision, kickback) and the plate rows are from the drawn
-comparator, extracted, with its n-well junction as the kit's diode model at
-the drawn area; the rest of the analog core is schematic with estimated
-wire loads. The model rows come from the real-number model with its
-parameters measured in the same run, and the logic and flow rows from the
-RTL and the routed netlist. Mismatch rows use 30 fixed-seed samples (the
-model 10); the locked offset_sigma row is judged at tt, the project's own
-rows at 0.7 V and 1.1 V at every corner. The noise figure is an estimate
-from .noise over the decision window, because ngspice has no periodic noise
-analysis; the latch's part of it comes from the latch's schematic.
-`doc/datasheet.md` gives each row at each corner.
+signoff/comparator.toml, signoff/dac.toml and signoff/crossings.toml in
+CI's run on a clean clone of the commit "DAC plate drawn..." (26 December
+2026), at tt, ss_cold and ff_hot. The comparator and the two plates are
+drawn and simulated extracted, the comparator with its n-well junction as
+the kit's diode model at the drawn area; the excitation switch and the
+wiring between the drawn cells are schematic with estimated loads. Magic's
+extraction adds a plate-to-plate term to every MIM that the kit's model
+already holds (section 3.2), so the plate rows are given twice: as the
+extraction gives them, and with that term removed (top_plate_kit and
+step_kit, the project's own rows). The model rows come from the real-number
+model with its parameters measured in the same run, and the logic and flow
+rows from the RTL and the routed netlist. Mismatch rows use 30 fixed-seed
+samples (the model 10); the locked offset_sigma row is judged at tt, the
+project's own rows at 0.7 V and 1.1 V at every corner. The noise figure is
+an estimate from .noise over the decision window, because ngspice has no
+periodic noise analysis; the latch's part of it comes from the latch's
+schematic. `doc/datasheet.md` gives each row at each corner.
 
 | Row                  | Limit       | Worst      | Where               | Range over the run | Status                 |
 |----------------------|-------------|------------|---------------------|--------------------|------------------------|
@@ -214,19 +216,21 @@ analysis; the latch's part of it comes from the latch's schematic.
 | offset_sigma_stretch | ≤ 2 mV      | 3.37 mV    | tt, 30 samples      |                    | missed (stretch)       |
 | offset_sigma_0p7 (own) | ≤ 4 mV    | 3.72 mV    | ss_cold, 30 samples | 3.40 to 3.72       | met                    |
 | offset_sigma_1p1 (own) | ≤ 4 mV    | 3.56 mV    | ss_cold, 30 samples | 3.24 to 3.56       | met                    |
-| offset_cm            | ≤ 1.5 mV    | 1.76 mV    | ss_cold, sample 30  | 0.94 to 1.76       | missed, 2 of 90 over   |
+| offset_cm            | ≤ 1.5 mV    | 1.78 mV    | ss_cold, sample 30  | 0.94 to 1.78       | missed, 2 of 90 over   |
 | decision_time        | ≤ 4 ns      | 3.61 ns    | ss_cold             | 2.08 to 3.61       | met                    |
-| kickback (own)       | ≤ 0.25 LSB  | 0.224 LSB  | ss_cold             | 0.182 to 0.224     | met                    |
-| top_plate            | ≤ 2.2 pF    | 2.184 pF   | ss_cold             | 2.002 to 2.184     | met                    |
-| step                 | ≤ 1 fF      | 0.987 fF   | tt                  |                    | met                    |
-| range                | ≥ 500 fF    | 436.6 fF   | ff_hot              | 436.6 to 576.7     | recorded out of reach  |
+| kickback (own)       | ≤ 0.25 LSB  | 0.220 LSB  | ss_cold             | 0.174 to 0.220     | met                    |
+| top_plate            | ≤ 2.2 pF    | 2.205 pF   | ss_cold             | 2.023 to 2.205     | missed, Magic's MIM term ('tool:' row) |
+| top_plate_kit (own)  | ≤ 2.2 pF    | 2.183 pF   | ss_cold             | 2.001 to 2.183     | met                    |
+| step                 | ≤ 1 fF      | 1.015 fF   | tt                  |                    | missed, Magic's MIM term ('tool:' row) |
+| step_kit (own)       | ≤ 1 fF      | 0.987 fF   | tt                  |                    | met                    |
+| range                | ≥ 500 fF    | 451.9 fF   | ff_hot              | 451.9 to 590.5     | recorded out of reach (436.4 fF on the kit's model) |
 | conversion_typical   | ≤ 2 LSB     | 0 LSB      | tt                  |                    | met                    |
 | conversion           | ≤ 2 LSB     | 1 LSB      | ss_cold             | 0 to 1             | met                    |
-| transfer_error (own) | ≤ 1 LSB     | 0.181 LSB  | ff_hot              | 0.099 to 0.181     | met                    |
-| supply_current       | ≤ 15 µA     | 2.40 µA    | tt                  |                    | met                    |
-| model_inl            | ≤ 1.5 LSB   | 0.74 LSB   | ff_hot, sample 10   | 0.19 to 0.74       | met                    |
-| model_inl_nominal (own) | ≤ 1.5 LSB | 0.48 LSB  | ff_hot              | 0.04 to 0.48       | met                    |
-| model_agreement      | ≤ 1 LSB     | 1 LSB      | ss_cold             | 0 to 1             | met                    |
+| transfer_error (own) | ≤ 1 LSB     | 0.166 LSB  | ff_hot              | 0.083 to 0.166     | met                    |
+| supply_current       | ≤ 15 µA     | 2.50 µA    | tt                  |                    | met                    |
+| model_inl            | ≤ 1.5 LSB   | 0.67 LSB   | ss_cold, sample 4   | 0.19 to 0.67       | met                    |
+| model_inl_nominal (own) | ≤ 1.5 LSB | 0.20 LSB  | ss_cold             | 0.19 to 0.20       | met                    |
+| model_agreement      | ≤ 1 LSB     | 0 LSB      | tt                  | 0 to 0             | met                    |
 | logic_bench          | 0           | 0          |                     |                    | met                    |
 | logic_reset          | 0           | 0          |                     |                    | met                    |
 | flow_routing         | 0           | 0          |                     |                    | met                    |
@@ -235,36 +239,43 @@ analysis; the latch's part of it comes from the latch's schematic.
 
 signoff/comparator.toml ends SIGNOFF PASS: the drawn comparator passes DRC
 (KLayout and Magic) and LVS, its area is 3232 µm², and its extracted
-decision time meets 4 ns at every corner. The four planted faults (C_RES a
-decade small, the comparator's outputs swapped at the abutment, bit 3 of
-the LSB bank doubled, the excitation hold one cycle late) are caught by the
-noise row, LVS, model_inl_nominal and logic_bench. That run took 1337 s
-of wall time and 6443 core-seconds of compute on 8 cores, with `make
-datasheet` running beside it on the same machine. CI's last run, alone, on
-the commit "Model bench: the flag that drops the kick...", gave the same
-verdicts in 994 s and 6135 core-seconds (the onager configuration 5354),
-over the 6,000 core-seconds that CI aims at. The conversions at tt were
-chosen as section 8 describes; every code lies on the code expected from
-the DAC capacitance of that corner, and the model gives the same codes.
+decision time meets 4 ns at every corner. signoff/dac.toml ends SIGNOFF
+OPEN: the drawn plate passes DRC and LVS, its area is 4752 µm², and its
+top plate (benches/dac_plate.sp) is 2.2025 pF at ss_cold on the extraction,
+over 2.2 pF only by Magic's MIM term; that row stands in signoff/pending as
+a 'tool:' row. The five planted faults (C_RES a decade small, the
+comparator's outputs swapped at the abutment, bits 4 and 3 of the LSB bank
+swapped in the schematic and the drawn plate, the plate's bit-9 bus offset
+typed as bit 8's, the excitation hold one cycle late) are caught by the
+noise row, the comparator's LVS, model_inl_nominal, the plate's LVS and
+logic_bench. CI's run took 912 s of wall time and 4865 core-seconds of
+compute on 8 cores (the onager configuration 4118 core-seconds). The
+conversions at tt were chosen as section 8 describes; every code lies on
+the code expected from the DAC capacitance of that corner, and the model
+gives the same codes.
 
 | dC (fF) | Chosen as           | Code | Expected | Model | V_CM (V) |
 |---------|---------------------|------|----------|-------|----------|
-| 500.00  | end of range        | 1018 | 1018     | 1018  | 0.8680   |
-| 87.36   | bits 4 and 3        | 600  | 600      | 600   | 0.8680   |
-| −500.00 | end of range        | 5    | 5        | 5     | 0.8681   |
-| 402.27  | largest e_k > 0     | 919  | 919      | 919   | 0.8681   |
-| −399.34 | largest e_k < 0     | 107  | 107      | 107   | 0.8681   |
+| 500.00  | end of range        | 1004 | 1004     | 1004  | 0.8595   |
+| 90.00   | bits 4 and 3        | 600  | 600      | 600   | 0.8595   |
+| −500.00 | end of range        | 19   | 19       | 19    | 0.8595   |
+| 414.79  | largest e_k > 0     | 920  | 920      | 920   | 0.8595   |
+| −414.63 | largest e_k < 0     | 103  | 103      | 103   | 0.8595   |
 
 The comparator's input stage sets the reset levels of its integration
 nodes so that the charge it draws from the plates at each decision cancels
 (`doc/failures/fia-input-stage-reset-kick.rst`). Its kick on the plates of
 a ±500 fF bridge fell from 1.5 LSB to 3.9 LSB to at most 0.22 LSB, and the
-model's transfer stays within 0.18 LSB of the ideal transfer over the
+model's transfer stays within 0.17 LSB of the ideal transfer over the
 whole range at every corner. The comparator uses 1.8 pJ a decision at tt
-(decision bench), 1.12 µA of the converter's 2.40 µA, since the FIA stops
+(decision bench), 1.12 µA of the converter's supply, since the FIA stops
 once the latch has decided. The offset shift over common mode fell from
-4.06 mV to 1.76 mV but still misses at ss_cold; the attempts are in
-`doc/failures/fia-cm-shift-ss-cold.rst`. The range at ff_hot is short
+4.06 mV to 1.78 mV but still misses at ss_cold; the attempts are in
+`doc/failures/fia-cm-shift-ss-cold.rst`, whose attempt 8 traces the
+remaining shift to the drawn wiring's fixed capacitance. The drawn plate's
+first routing put 25.5 fF of fixed capacitance on TOP and missed the top
+plate on the kit's model too; the revision and the bridge unit's resize are
+in `doc/failures/plate-first-drawing.rst`. The range at ff_hot is short
 because the kit's low-MIM corner shrinks the unit by 17 %, and the
 analysis in `doc/failures/range-low-mim.rst` shows ±500 fF there out of
 reach within the 2.2 pF plate. The crossings of the specification's ranges,
@@ -285,9 +296,9 @@ parts that are not built yet.
 ## 8. Commands
 
 Two commands do all the set-up on a machine that has the tools listed below.
-The main job builds every netlist, the comparator's layout, the d_cosim
-library of the SAR logic, its synthesised netlist and the model, and runs the
-five conversions at tt:
+The main job builds every netlist, the layouts of the comparator and the
+plate, the d_cosim library of the SAR logic, its synthesised netlist and the
+model, and runs the five conversions at tt:
 
     make convert
 
@@ -303,9 +314,10 @@ weakest. It fails only when
 a simulation or a conversion fails. Whether the rows are met is left to
 `signoff`.
 
-`make layout` draws the comparator into `build/layout`, `make model`
-compiles the model's testbenches into `build/model`, and `make flow` runs
-the OpenROAD flow of the SAR logic into `build/flow` and prints its figures.
+`make layout` draws the comparator into `build/layout` and the plate into
+`build/plate`, `make model` compiles the model's testbenches into
+`build/model`, and `make flow` runs the OpenROAD flow of the SAR logic into
+`build/flow` and prints its figures.
 The tests build the same, install pytest where it is missing and run the
 project's own tests:
 

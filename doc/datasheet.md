@@ -15,7 +15,8 @@ regenerative latch with an SR output latch holds each decision. SAR logic in
 SystemVerilog runs the 16-cycle frame from a 1.6 MHz clock.
 
 The IP is delivered as xschem schematics of the leaf cells, SPICE of the
-upper levels, a Magic script that draws the comparator core, the SAR logic
+upper levels, Magic scripts that draw the comparator core (3232 µm²) and
+each side's DAC plate (4752 µm²), the SAR logic
 RTL with its OpenROAD flow script, and a real-number SystemVerilog model.
 Every figure below names the run that made it and whether it comes from the
 model, the schematic or the extracted layout. Offsets are untrimmed and left
@@ -69,21 +70,25 @@ with k the code and C_U the DAC unit (cap_mim_m3_1, 2.71 um square, about
 imbalance per code. It moves with the MIM corner and with the sensor's
 parasitic to ground, and is independent of VEXC to first order. The table
 gives the model's transfer at each corner (nominal, no mismatch, noise off),
-from `make datasheet` on 26 December 2026. Offset is the imbalance at the
-centre of code 512; the last two columns are the worst reading error over
+from `make datasheet` on 26 December 2026, on the commit "DAC plate
+drawn...". Offset is the imbalance at the centre of code 512; the last two columns are the worst reading error over
 ±400 fF before calibration (reading 1 fF a code from code 512) and after the
 two-point calibration of section 9.
 
 | Corner  | Step (fF) | First level (fF) | Last level (fF) | Offset (fF) | INL (LSB) | DNL (LSB) | Error before (fF) | After (fF) |
 |---------|-----------|------------------|-----------------|-------------|-----------|-----------|-------------------|------------|
-| tt      | 0.9874    | −504.4           | 504.7           | +0.62       | 0.038     | 0.030     | 5.7               | 0.47       |
-| ss_cold | 1.1285    | −576.6           | 576.7           | +0.62       | 0.051     | 0.030     | 46.0              | 0.12       |
-| ff_hot  | 0.8582    | −438.2           | 438.8           | +0.48       | 0.484     | 0.361     | 66.5              | 0.51       |
+| tt      | 1.0153    | −518.6           | 519.0           | +0.62       | 0.186     | 0.206     | 6.6               | 0.53       |
+| ss_cold | 1.1551    | −590.0           | 590.4           | +0.65       | 0.197     | 0.235     | 54.3              | 0.48       |
+| ff_hot  | 0.8869    | −453.1           | 453.3           | +0.50       | 0.188     | 0.266     | 51.7              | 0.52       |
 
-The transistor dac bench gives a step of 0.987 fF at tt in the sign-off run.
-The offset of about +0.6 fF comes from the two plates' slightly different
-balance levels and the comparator's offset; the kick, which gave +1.2 fF
-with the comparator before its revised input stage, no longer adds to it.
+These figures rest on the drawn plate's extraction, which carries Magic's
+plate-to-plate term in every MIM (0.615 fF a unit, section 10): it makes
+each weight about 3.7 % heavy and the LSB bank with one LSB 0.7 % heavy
+against bit 5, about 0.2 LSB of DNL where bit 5 changes. On the kit's MIM model
+the transistor dac bench gives a step of 0.987 fF at tt (step_kit), and the
+LSB bank with one LSB weighs 0.9978 of bit 5. The offset of about +0.6 fF
+comes from the two plates' slightly different balance levels and the
+comparator's offset.
 
 ![transfer at three corners](figures/transfer.png)
 
@@ -125,14 +130,16 @@ DONE      __ __ __ __ __ __ __ __ __ __ __ __ __ -- __ __ __ __
 ## 5. Electrical characteristics
 
 The table gives every row of the specification with its limit and its
-figure at each corner. Comparator rows come from the drawn comparator,
-extracted, with its n-well junction as the kit's diode model at the drawn
-area; the rest of the analog core is schematic with estimated wire loads;
-the model rows come from the real-number model with parameters measured in
-the same run. All figures are from CI's sign-off run of 26 December 2026
-(`signoff run` on signoff/onager.toml and signoff/comparator.toml in a
-clean clone of the commit "Offset bench: later common-mode points searched
-in +-1.25 mV...").
+figure at each corner. The comparator and both plates are drawn and
+simulated extracted, the comparator with its n-well junction as the kit's
+diode model at the drawn area; the excitation switch and the wiring between
+the drawn cells are schematic with estimated loads; the model rows come
+from the real-number model with parameters measured in the same run. Magic
+adds a plate-to-plate term to every MIM that the kit's model already holds
+(0.615 fF a unit on the drawn array), so the plate rows are also given on
+the kit's model (top_plate_kit and step_kit, the project's own rows). All
+figures are from CI's sign-off run of 26 December 2026 (`signoff run` on
+every configuration in a clean clone of the commit "DAC plate drawn...").
 Mismatch rows use fixed seeds: 30 for the comparator, 10 for the model.
 
 | Row                   | Limit      | tt     | ss_cold | ff_hot | Source              | Status  |
@@ -141,19 +148,21 @@ Mismatch rows use fixed seeds: 30 for the comparator, 10 for the model.
 | offset_sigma          | ≤ 4 mV     | 3.37   |         |        | extracted, 30 seeds | met     |
 | offset_sigma at 0.7 V (own) | ≤ 4 mV | 3.44 | 3.72   | 3.40   | extracted, 30 seeds | met     |
 | offset_sigma at 1.1 V (own) | ≤ 4 mV | 3.36 | 3.56   | 3.24   | extracted, 30 seeds | met     |
-| offset_cm             | ≤ 1.5 mV   | 0.94   | 1.76    | 1.45   | extracted, 30 seeds | missed at ss_cold |
+| offset_cm             | ≤ 1.5 mV   | 0.94   | 1.78    | 1.43   | extracted, 30 seeds | missed at ss_cold |
 | decision_time         | ≤ 4 ns     | 2.46   | 3.61    | 2.08   | extracted           | met     |
-| kickback (own, plan's target) | ≤ 0.25 LSB | 0.182 | 0.224 | 0.202 | extracted, ±400 fF scaled to ±500 fF | met |
-| top_plate             | ≤ 2.2 pF   | 2.089  | 2.184   | 2.002  | extracted comparator, schematic DAC | met |
-| step                  | ≤ 1 fF     | 0.987  |         |        | schematic           | met     |
-| range                 | ≥ 500 fF   | 504.4  | 576.7   | 436.6  | schematic           | missed at ff_hot, recorded out of reach |
+| kickback (own, plan's target) | ≤ 0.25 LSB | 0.174 | 0.220 | 0.188 | extracted, ±400 fF scaled to ±500 fF | met |
+| top_plate             | ≤ 2.2 pF   | 2.110  | 2.205   | 2.023  | extracted           | missed at ss_cold by Magic's MIM term |
+| top_plate_kit (own)   | ≤ 2.2 pF   | 2.087  | 2.183   | 2.001  | extracted, kit's MIM model | met |
+| step                  | ≤ 1 fF     | 1.015  |         |        | extracted           | missed by Magic's MIM term |
+| step_kit (own)        | ≤ 1 fF     | 0.987  |         |        | extracted, kit's MIM model | met |
+| range                 | ≥ 500 fF   | 518.9  | 590.5   | 451.9  | extracted           | missed at ff_hot (436.4 fF on the kit's model), recorded out of reach |
 | conversion_typical    | ≤ 2 LSB    | 0      |         |        | transistors         | met     |
 | conversion            | ≤ 2 LSB    | 0      | 1       | 0      | transistors         | met     |
-| transfer_error (own)  | ≤ 1 LSB    | 0.099  | 0.157   | 0.181  | model, whole range  | met     |
-| supply_current        | ≤ 15 µA    | 2.40   |         |        | transistors         | met     |
-| model_inl             | ≤ 1.5 LSB  | 0.45   | 0.53    | 0.74   | model, 10 seeds     | met     |
-| model_inl_nominal (own) | ≤ 1.5 LSB | 0.04 | 0.05    | 0.48   | model, nominal draw | met     |
-| model_agreement       | ≤ 1 LSB    | 0      | 1       | 0      | model and transistors | met   |
+| transfer_error (own)  | ≤ 1 LSB    | 0.083  | 0.145   | 0.166  | model, whole range  | met     |
+| supply_current        | ≤ 15 µA    | 2.50   |         |        | transistors         | met     |
+| model_inl             | ≤ 1.5 LSB  | 0.64   | 0.67    | 0.56   | model, 10 seeds     | met     |
+| model_inl_nominal (own) | ≤ 1.5 LSB | 0.19 | 0.20    | 0.19   | model, nominal draw | met     |
+| model_agreement       | ≤ 1 LSB    | 0      | 0       | 0      | model and transistors | met   |
 | logic_bench           | 0          | 0      |         |        | RTL in Icarus       | met     |
 | logic_reset           | 0          | 0      |         |        | RTL in Icarus       | met     |
 | flow_routing          | 0          | 0      |         |        | routed, sky130hd    | met     |
@@ -175,27 +184,27 @@ where the model's transition error is largest of each sign.
 
 | Corner  | dC (fF) | Chosen as       | Code | Expected | Error (LSB) | V_CM (V) | Model |
 |---------|---------|-----------------|------|----------|-------------|----------|-------|
-| tt      | 500.00  | end of range    | 1018 | 1018     | 0           | 0.8680   | 1018  |
-| tt      | 87.36   | bits 4 and 3    | 600  | 600      | 0           | 0.8680   | 600   |
-| tt      | −500.00 | end of range    | 5    | 5        | 0           | 0.8681   | 5     |
-| tt      | 402.27  | largest e_k > 0 | 919  | 919      | 0           | 0.8681   | 919   |
-| tt      | −399.34 | largest e_k < 0 | 107  | 107      | 0           | 0.8681   | 107   |
-| ss_cold | 500.00  | end of range    | 955  | 954      | +1          | 0.7467   | 955   |
-| ss_cold | 99.89   | bits 4 and 3    | 600  | 600      | 0           | 0.7467   | 600   |
-| ss_cold | −500.00 | end of range    | 68   | 69       | −1          | 0.7468   | 68    |
-| ss_cold | −459.95 | largest e_k > 0 | 103  | 104      | −1          | 0.7468   | 104   |
-| ss_cold | 458.80  | largest e_k < 0 | 918  | 918      | 0           | 0.7467   | 918   |
-| ff_hot  | 500.00  | end of range    | 1023 | 1023     | 0           | 0.9859   | 1023  |
-| ff_hot  | 75.59   | bits 4 and 3    | 600  | 600      | 0           | 0.9944   | 600   |
-| ff_hot  | −500.00 | end of range    | 0    | 0        | 0           | 0.9860   | 0     |
-| ff_hot  | −347.36 | largest e_k > 0 | 105  | 105      | 0           | 0.9945   | 105   |
-| ff_hot  | 347.33  | largest e_k < 0 | 918  | 918      | 0           | 0.9944   | 918   |
+| tt      | 500.00  | end of range    | 1004 | 1004     | 0           | 0.8595   | 1004  |
+| tt      | 90.00   | bits 4 and 3    | 600  | 600      | 0           | 0.8595   | 600   |
+| tt      | −500.00 | end of range    | 19   | 19       | 0           | 0.8595   | 19    |
+| tt      | 414.79  | largest e_k > 0 | 920  | 920      | 0           | 0.8595   | 920   |
+| tt      | −414.63 | largest e_k < 0 | 103  | 103      | 0           | 0.8595   | 103   |
+| ss_cold | 500.00  | end of range    | 944  | 944      | 0           | 0.7396   | 944   |
+| ss_cold | 102.43  | bits 4 and 3    | 600  | 600      | 0           | 0.7397   | 600   |
+| ss_cold | −500.00 | end of range    | 78   | 79       | −1          | 0.7397   | 78    |
+| ss_cold | −471.81 | largest e_k > 0 | 103  | 103      | 0           | 0.7397   | 103   |
+| ss_cold | 470.87  | largest e_k < 0 | 919  | 919      | 0           | 0.7396   | 919   |
+| ff_hot  | 500.00  | end of range    | 1023 | 1023     | 0           | 0.9778   | 1023  |
+| ff_hot  | 78.36   | bits 4 and 3    | 600  | 600      | 0           | 0.9842   | 600   |
+| ff_hot  | −500.00 | end of range    | 0    | 0        | 0           | 0.9780   | 0     |
+| ff_hot  | −360.21 | largest e_k > 0 | 104  | 104      | 0           | 0.9843   | 104   |
+| ff_hot  | 359.43  | largest e_k < 0 | 918  | 918      | 0           | 0.9842   | 918   |
 
 ## 6. Crossings
 
 Each block's shortest bench was also run at the crossings of the
-specification's ranges, with the comparator extracted (doc/crossings.rst
-lists every run). The table gives the worst figure over the six crossings.
+specification's ranges, with the comparator and the plates extracted
+(doc/crossings.rst lists every run). The table gives the worst figure over the six crossings.
 
 | Figure                    | Worst over the crossings        | Limit        |
 |---------------------------|---------------------------------|--------------|
@@ -204,8 +213,9 @@ lists every run). The table gives the worst figure over the six crossings.
 | offset sigma, 0.7 V       | 3.63 mV (ff, 125 C, 1.98 V, MIM high) | 4 mV   |
 | offset shift              | 2.03 mV (ff, 125 C, 1.98 V, MIM high) | 1.5 mV, missed |
 | kick                      | 0.29 LSB (ss, −40 C, 1.62 V, MIM low) | 0.25 LSB, plan's target, missed |
-| top plate                 | 2.1891 pF (ff, 125 C, 1.98 V, MIM high) | 2.2 pF |
-| range                     | 438.4 fF (ff, 125 C, 1.62 V)    | 500 fF, missed |
+| top plate, extracted      | 2.2105 pF (ff, 125 C, 1.98 V, MIM high) | 2.2 pF, missed by Magic's MIM term |
+| top plate, kit's MIM model | 2.1907 pF (ff, 125 C, 1.98 V, MIM high) | 2.2 pF |
+| range, kit's MIM model    | 436.7 fF (ff, 125 C, 1.62 V)    | 500 fF, missed |
 | plate dip after a mid-frame reset | −77.8 mV (ff, 125 C, 1.98 V, MIM high) | none |
 
 ## 7. Typical curves
@@ -232,7 +242,7 @@ Comparator noise and decision time against the input common mode, extracted:
 | ff_hot  | 245.3 | 235.1 | 229.4 | 227.6 | 227.6 |
 
 The table above gives the noise in µV. The converter's plates sit at
-0.866 V (tt), 0.745 V (ss_cold) and 0.98 V to 0.99 V (ff_hot).
+0.860 V (tt), 0.740 V (ss_cold) and 0.978 V to 0.984 V (ff_hot).
 
 Supply current at tt by block, from the supply bench (one conversion with
 the synthesised logic as the kit's cell transistors, mean over the frame):
@@ -240,14 +250,21 @@ VEXC feeds the sensor's excitation and the DAC drivers, and VDD the SAR
 logic (measured on its own supply branch) and the analog core (the
 comparator and the switches' gate drive, which the bench does not split
 further; the decision bench puts the comparator at 1.12 µA). The three add
-up to the 2.40 µA of the supply row: VDD 2.03 µA, of it the SAR logic
-0.98 µA, and VEXC 0.37 µA.
+up to the 2.50 µA of the supply row: VDD 2.04 µA, of it the SAR logic
+0.98 µA, and VEXC 0.46 µA. The drawn plates' bottom-plate buses load the
+drivers more than the schematic's estimates did (VEXC 0.37 µA before).
 
 ![supply current](figures/supply.png)
 
 The comparator's layout (3232 µm², DRC and LVS clean):
 
 ![comparator layout](figures/comparator_layout.png)
+
+One side's DAC plate (4752 µm², DRC and LVS clean): the LSB block, the
+bridge unit's column and the MSB block inside a ring of dummy units, the
+top switch above and the ten drivers below:
+
+![plate layout](figures/plate_layout.png)
 
 ## 8. Linearity of the locked seeds
 
@@ -256,23 +273,24 @@ divided by the root of its area (sw_mm_cmim of the installed models), about
 0.16 % for the unit. The model bench takes each seed's weights from the dac
 bench's circuit with that mismatch. The table gives the endpoint INL and
 DNL (largest magnitude, with its sign, in LSB) of each locked seed, from
-`make datasheet` of 26 December 2026 on the revised comparator; CI's
-sign-off run gave 0.19 LSB to 0.74 LSB. No seed has a missing code at any
-corner. The INL at ff_hot is larger because the comparator's offset moves
-with common mode there, and the model's plates move with the imbalance.
+`make datasheet` of 26 December 2026 on the drawn plate's extraction; CI's
+sign-off run gave 0.19 LSB to 0.67 LSB. No seed has a missing code at any
+corner. The weights are measured with the plates' leakage taken off each
+window (doc/failures/weights-leakage-ff-hot.rst), which had made the
+nominal INL at ff_hot 0.58 LSB.
 
 | seed | INL tt | DNL tt | missing tt | INL ss_cold | DNL ss_cold | missing ss_cold | INL ff_hot | DNL ff_hot | missing ff_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | -0.37 | -0.32 | none | -0.42 | -0.31 | none | -0.64 | +0.52 | none |
-| 2 | +0.19 | +0.16 | none | +0.34 | -0.17 | none | -0.54 | +0.45 | none |
-| 3 | +0.30 | -0.50 | none | -0.29 | -0.50 | none | -0.62 | +0.52 | none |
-| 4 | +0.32 | +0.22 | none | +0.41 | +0.20 | none | -0.52 | +0.53 | none |
-| 5 | +0.35 | -0.14 | none | +0.43 | -0.12 | none | -0.38 | -0.34 | none |
-| 6 | +0.45 | -0.24 | none | +0.45 | -0.24 | none | -0.44 | -0.45 | none |
-| 7 | +0.39 | -0.21 | none | +0.53 | -0.21 | none | -0.47 | +0.45 | none |
-| 8 | -0.31 | +0.22 | none | -0.29 | -0.20 | none | -0.60 | +0.51 | none |
-| 9 | -0.22 | +0.21 | none | -0.24 | +0.18 | none | -0.56 | +0.55 | none |
-| 10 | -0.40 | -0.40 | none | -0.49 | -0.41 | none | -0.74 | -0.41 | none |
+| 1 | -0.36 | -0.26 | none | -0.53 | -0.43 | none | -0.26 | -0.22 | none |
+| 2 | -0.22 | -0.20 | none | +0.47 | -0.32 | none | -0.19 | -0.16 | none |
+| 3 | +0.27 | -0.33 | none | -0.27 | -0.35 | none | +0.29 | -0.43 | none |
+| 4 | +0.61 | +0.30 | none | +0.67 | -0.31 | none | +0.53 | +0.31 | none |
+| 5 | +0.42 | -0.20 | none | +0.60 | -0.29 | none | +0.37 | -0.26 | none |
+| 6 | +0.64 | -0.39 | none | +0.57 | -0.35 | none | +0.56 | -0.48 | none |
+| 7 | +0.58 | -0.21 | none | +0.62 | -0.22 | none | +0.48 | -0.30 | none |
+| 8 | -0.30 | -0.20 | none | -0.26 | -0.21 | none | -0.29 | -0.14 | none |
+| 9 | -0.42 | -0.27 | none | -0.47 | -0.29 | none | -0.43 | -0.36 | none |
+| 10 | -0.44 | -0.36 | none | -0.54 | -0.36 | none | -0.39 | -0.32 | none |
 
 ## 9. Sensitivities and calibration
 
@@ -282,24 +300,24 @@ other parameter as measured, gives the following (`make datasheet`).
 
 | Sensor                         | Step (fF) | Step change | Offset shift (fF) |
 |--------------------------------|-----------|-------------|-------------------|
-| both parasitics 0.4 pF         | 1.0363    | +4.96 %     | +0.10             |
-| both parasitics 0.5 pF (bench) | 0.9874    |             |                   |
-| both parasitics 0.6 pF         | 0.9468    | −4.11 %     | −0.12             |
-| C_PAR,P − C_PAR,N = +10 fF     | 0.9874    | 0.00 %      | +4.60             |
-| C_PAR,P − C_PAR,N = −10 fF     | 0.9874    | 0.00 %      | −4.60             |
+| both parasitics 0.4 pF         | 1.0640    | +4.81 %     | +0.12             |
+| both parasitics 0.5 pF (bench) | 1.0153    |             |                   |
+| both parasitics 0.6 pF         | 0.9746    | −4.00 %     | −0.12             |
+| C_PAR,P − C_PAR,N = +10 fF     | 1.0153    | 0.00 %      | +4.50             |
+| C_PAR,P − C_PAR,N = −10 fF     | 1.0153    | 0.00 %      | −4.50             |
 
 A mismatch of the two parasitics moves the balance levels of the plates
-apart and reads as an offset of 0.46 fF of imbalance per fF of mismatch.
+apart and reads as an offset of 0.45 fF of imbalance per fF of mismatch.
 The gain is ratiometric to VEXC: the transistor dac bench at tt gives a step
-of 0.98770 fF, 0.98717 fF and 0.98675 fF at VEXC = VDD = 1.62 V, 1.8 V and
-1.98 V, 0.10 % over the supply range.
+of 1.01580 fF, 1.01527 fF and 1.01485 fF at VEXC = VDD = 1.62 V, 1.8 V and
+1.98 V on the extraction, 0.09 % over the supply range.
 
 Gain and offset are removed by a two-point calibration: the system applies
 two known imbalances (here −400 fF and +400 fF), reads their codes k1 and
 k2, and reads an imbalance as dC = dC1 + (k − k1) (dC2 − dC1) / (k2 − k1).
 Before calibration a reading of 1 fF a code from code 512 is off by up to
-67 fF at ff_hot; after it the worst error over ±400 fF is 0.12 fF to 0.51 fF
-at the three corners (section 3, model without mismatch).
+54 fF at ss_cold; after it the worst error over ±400 fF is 0.48 fF to
+0.53 fF at the three corners (section 3, model without mismatch).
 
 ## 10. Not met
 
@@ -308,8 +326,9 @@ figure and the notes that record its attempts.
 
 | Row              | Best figure                                  | Notes |
 |------------------|----------------------------------------------|-------|
-| range            | 436.6 fF at ff_hot (limit 500 fF); 438.4 fF to 439.2 fF at the low-MIM crossings; recorded out of reach | doc/failures/range-low-mim.rst and its three attempts |
-| offset_cm        | 1.76 mV at ss_cold, 2 of 90 samples over 1.5 mV; 1.60 mV and 2.03 mV at two crossings | doc/failures/fia-cm-shift-ss-cold.rst |
+| range            | 451.9 fF at ff_hot on the extraction, 436.4 fF on the kit's MIM model (limit 500 fF); 436.7 fF to 438.8 fF at the low-MIM crossings on the kit's model; recorded out of reach | doc/failures/range-low-mim.rst and its three attempts |
+| offset_cm        | 1.78 mV at ss_cold, 2 of 90 samples over 1.5 mV; 1.58 mV and 2.03 mV at two crossings | doc/failures/fia-cm-shift-ss-cold.rst |
+| top_plate, step (Magic's MIM term) | 2.205 pF at ss_cold and 1.015 fF at tt on the extraction; 2.183 pF and 0.987 fF on the kit's model (met) | tests/test_mim_extraction.py, doc/failures/plate-first-drawing.rst |
 | decision_time at ss, −40 C, 1.62 V, MIM low (own crossing row) | 4.06 ns (limit 4 ns) | doc/failures/fia-input-stage-reset-kick.rst |
 | kickback at two crossings (plan's target) | 0.27 LSB and 0.29 LSB (target 0.25 LSB) | doc/crossings.rst |
 | M7 gate to channel | 2.16 V at tt, up to 2.31 V at the crossings | doc/failures/fia-input-stage-reset-kick.rst |
@@ -317,7 +336,10 @@ figure and the notes that record its attempts.
 
 The range at the low MIM corner is short because that corner shrinks the
 unit by 17 %, and the unit that would reach ±500 fF there puts the high-MIM
-plate over 2.2 pF. The usable range is therefore ±436 fF over process. The
-latch's part of the noise estimate comes from the latch's schematic, and
-the extraction carries the n-well on RT only as linear capacitance, so the
-kit's junction diode is added at the drawn well area.
+plate over 2.2 pF. The usable range is therefore ±436 fF over process.
+Magic's extraction counts metal 4 over each MIM's capm as capacitance
+between the plates, which the kit's model already holds, so the drawn
+plate's extraction reads 0.615 fF a unit high; the DAC is sized to the
+kit's model. The latch's part of the noise estimate comes from the latch's
+schematic, and the extraction carries the n-well on RT only as linear
+capacitance, so the kit's junction diode is added at the drawn well area.
