@@ -78,8 +78,9 @@ from the drawn plates and comparator, extracted, in a scratch
 configuration with the six crossings on the commit "DAC plate drawn..."
 (26 December 2026): the dac bench for the top plate in reset and during
 integration, step and range, and the same deck without Magic's term
-between each MIM's two plates (plate_kit, "kit" columns), which the kit's
-model already holds (tool-mim-overlap in signoff/pending). The plate's
+between each MIM's two plates (onager/plate_kit.py on benches/dac.sp, "kit"
+columns), which the kit's model already holds (tool-mim-overlap in
+signoff/pending). The plate's
 shortest bench, benches/dac_plate.sp, gave 2.0149 pF to 2.2082 pF on the
 extraction and 1.9952 pF to 2.1885 pF on the kit's model.
 

@@ -24,8 +24,6 @@ xdrv2 CODE2 B2 VEXC VSS  dac_driver
 xdrv1 CODE1 B1 VEXC VSS  dac_driver
 xdrv0 CODE0 B0 VEXC VSS  dac_driver
 
-* ----------------------------------------------------------------------------
-* Dummy units of the drawn array, in its ring and spare slots
-* ----------------------------------------------------------------------------
-xdummy VSS VSS  sky130_fd_pr__cap_mim_m3_1 W=2.71 L=2.71 MF=1 m=62
+* The drawn array's 62 dummy units have both plates on VSS; LVS leaves such
+* shorted devices out, so they are not listed here.
 .ends plate
