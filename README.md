@@ -227,7 +227,7 @@ schematic. `doc/datasheet.md` gives each row at each corner.
 | conversion_typical   | ≤ 2 LSB     | 0 LSB      | tt                  |                    | met                    |
 | conversion           | ≤ 2 LSB     | 1 LSB      | ss_cold             | 0 to 1             | met                    |
 | transfer_error (own) | ≤ 1 LSB     | 0.166 LSB  | ff_hot              | 0.083 to 0.166     | met                    |
-| supply_current       | ≤ 15 µA     | 2.50 µA    | tt                  |                    | met                    |
+| supply_current       | ≤ 15 µA     | 2.50 µA    | tt                  | logic as the kit's cell netlists, no junctions or wiring: a low estimate | met |
 | model_inl            | ≤ 1.5 LSB   | 0.67 LSB   | ss_cold, sample 4   | 0.19 to 0.67       | met                    |
 | model_inl_nominal (own) | ≤ 1.5 LSB | 0.20 LSB  | ss_cold             | 0.19 to 0.20       | met                    |
 | model_agreement      | ≤ 1 LSB     | 0 LSB      | tt                  | 0 to 0             | met                    |

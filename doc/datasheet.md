@@ -159,7 +159,7 @@ Mismatch rows use fixed seeds: 30 for the comparator, 10 for the model.
 | conversion_typical    | ≤ 2 LSB    | 0      |         |        | transistors         | met     |
 | conversion            | ≤ 2 LSB    | 0      | 1       | 0      | transistors         | met     |
 | transfer_error (own)  | ≤ 1 LSB    | 0.083  | 0.145   | 0.166  | model, whole range  | met     |
-| supply_current        | ≤ 15 µA    | 2.50   |         |        | transistors         | met     |
+| supply_current        | ≤ 15 µA    | 2.50   |         |        | transistors; logic as the kit's cell netlists, no junctions or wiring, a low estimate | met |
 | model_inl             | ≤ 1.5 LSB  | 0.64   | 0.67    | 0.56   | model, 10 seeds     | met     |
 | model_inl_nominal (own) | ≤ 1.5 LSB | 0.19 | 0.20    | 0.19   | model, nominal draw | met     |
 | model_agreement       | ≤ 1 LSB    | 0      | 0       | 0      | model and transistors | met   |
@@ -245,13 +245,16 @@ The table above gives the noise in µV. The converter's plates sit at
 0.860 V (tt), 0.740 V (ss_cold) and 0.978 V to 0.984 V (ff_hot).
 
 Supply current at tt by block, from the supply bench (one conversion with
-the synthesised logic as the kit's cell transistors, mean over the frame):
+the synthesised logic as the kit's cell netlists, mean over the frame):
 VEXC feeds the sensor's excitation and the DAC drivers, and VDD the SAR
 logic (measured on its own supply branch) and the analog core (the
 comparator and the switches' gate drive, which the bench does not split
 further; the decision bench puts the comparator at 1.12 µA). The three add
 up to the 2.50 µA of the supply row: VDD 2.04 µA, of it the SAR logic
-0.98 µA, and VEXC 0.46 µA. The drawn plates' bottom-plate buses load the
+0.98 µA, and VEXC 0.46 µA. The kit's cell netlists carry no junction
+areas and no wiring, so the logic's 0.98 µA, and with it the 2.50 µA, is a
+low estimate; no run here has put the logic's drawn junctions and wiring
+on the supply. The drawn plates' bottom-plate buses load the
 drivers more than the schematic's estimates did (VEXC 0.37 µA before).
 
 ![supply current](figures/supply.png)
