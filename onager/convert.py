@@ -30,7 +30,29 @@ BITS_CODE = 600
 SEARCH_SHARE = 0.8
 END_FF = 500.0
 
+# A second transient codes the mid-bins of codes that leave a small residue
+# of one sign right after a decision of the other sign by half or a quarter
+# of the range. A comparator that carried its last input into the next
+# decision would miss these by 3 LSB.
+MAJOR_CODES = (
+    (258, "bit 8 set after bit 9 clear"),
+    (765, "bit 8 clear after bit 9 set"),
+    (130, "bit 7 set after bit 8 clear"),
+    (893, "bit 7 clear after bit 8 set"),
+    (642, "bit 7 set after bit 8 clear"),
+    (381, "bit 7 clear after bit 8 set"),
+)
+
 TABLE_FILE = "conversions.txt"
+MAJOR_TABLE_FILE = "major.txt"
+
+# A decision on a residue of a millivolt or two needs a short time step
+# after both clock edges: the rising one starts the comparator's reset and
+# the DAC's step, the falling one the decision. Elsewhere 2 ns is enough.
+FINE_STEP = 0.1e-9
+RISE_WINDOW = 4e-9
+FALL_WINDOW = 6e-9
+COARSE_STEP = 2e-9
 
 PLATE_NODES = {"top_p": "v(top_p)", "top_n": "v(top_n)",
                "bridge_p": "v(xa.xplate_p.bridge)", "bridge_n": "v(xa.xplate_n.bridge)"}
@@ -89,6 +111,13 @@ def bench_imbalances(weights_p, weights_n, v_cm, vexc, errors):
             middle(extremes["negative"][0], "largest e_k < 0")]
 
 
+def major_imbalances(weights_p, weights_n, v_cm, vexc, codes=MAJOR_CODES):
+    """Mid-bin imbalances of the major-transition codes with how each was
+    chosen, in run order."""
+    return [(mid_bin_imbalance(weights_p, weights_n, code, v_cm, vexc), f"{code}, {why}")
+            for code, why in codes]
+
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
@@ -110,12 +139,46 @@ def control_pwl(imbalances):
     return " ".join(f"{time:.6e} {value / 1e-12:.9f}" for time, value in points)
 
 
+def clock_edges(stop):
+    """Times at which CLK starts to rise or fall up to stop, as (time, rising)."""
+    edges = []
+    index = 0
+    while FIRST_EDGE + index * CLOCK_PERIOD / 2 < stop:
+        edges.append((FIRST_EDGE + index * CLOCK_PERIOD / 2, index % 2 == 0))
+        index += 1
+    return edges
+
+
+def fine_step_source(stop, step=FINE_STEP, rise_window=RISE_WINDOW, fall_window=FALL_WINDOW):
+    """A PWL source with a corner every step for a window after each clock
+    edge. ngspice puts a time point on every corner of a PWL source, so the
+    corners bound the step there."""
+    for window in (rise_window, fall_window):
+        if not 0 < step < window < CLOCK_PERIOD / 2:
+            raise ValueError(f"a step of {step:g} s in a window of {window:g} s does "
+                             "not fit half a clock period")
+    points = [(0.0, 0.0)]
+    for edge, rising in clock_edges(stop):
+        corners = int(round((rise_window if rising else fall_window) / step))
+        for index in range(corners + 1):
+            points.append((edge + index * step, float(index % 2)))
+    points.append((stop, 0.0))
+    lines = ["vfine fine 0 pwl("]
+    for start in range(0, len(points), 8):
+        chunk = points[start:start + 8]
+        lines.append("+ " + " ".join(f"{time:.9e} {value:g}" for time, value in chunk))
+    lines.append("+ )")
+    lines.append("rfine fine 0 1meg")
+    return lines
+
+
 def change_times(count):
     return [cycle_start(conversion, 0) + CLOCK_PERIOD / 2 + 5e-9
             for conversion in range(1, count)]
 
 
-def conversion_deck(header, netlist, root, cosim_path, imbalances, defined=frozenset()):
+def conversion_deck(header, netlist, root, cosim_path, imbalances, defined=frozenset(),
+                    fine_step=FINE_STEP):
     bits = " ".join(f"code{bit}" for bit in reversed(range(dac.BITS)))
     bits_n = " ".join(f"code_n{bit}" for bit in reversed(range(dac.BITS)))
     douts = " ".join(f"dout{bit}" for bit in reversed(range(dac.BITS)))
@@ -157,9 +220,12 @@ def conversion_deck(header, netlist, root, cosim_path, imbalances, defined=froze
         "* CMP_N sees the same kit input as CMP_P",
         "xload_n cmp_n vss vss vdd vdd cmp_n_load sky130_fd_sc_hd__buf_1",
         "",
+        "* time step: a corner every fine step just after each clock edge",
+        *fine_step_source(stop, fine_step),
+        "",
         ".save v(top_p) v(top_n) v(xa.xplate_p.bridge) v(xa.xplate_n.bridge) v(exc) v(rst_top) v(done)",
         ".save " + " ".join(f"v(dout{bit})" for bit in range(dac.BITS)),
-        f".tran 1n {stop:.6e} 0 2n",
+        f".tran {fine_step:.3e} {stop:.6e} 0 {COARSE_STEP:.3e}",
         "",
         ".control",
         "run",
@@ -353,6 +419,20 @@ def main():
         model_worst = compare_model(rows, model_codes)
         with open(os.path.join(folder, TABLE_FILE), "w") as handle:
             handle.write(table(rows, chosen))
+
+        # Major transitions, in a transient of their own
+        major = major_imbalances(weights_p, weights_n, v_cm, vexc)
+        major_runs = [imbalance for imbalance, _ in major]
+        major_folder = os.path.join(folder, "major")
+        os.makedirs(major_folder, exist_ok=True)
+        major_deck = conversion_deck(header, netlist, root, cosim_path, major_runs, defined)
+        major_values = run_ngspice(major_folder, "major", major_deck)
+        major_rows, major_worst = results(major_values, weights_p, weights_n, vexc,
+                                          major_runs, vdd)
+        compare_model(major_rows, model.model_codes(root, model_folder, parameter_path,
+                                                    [value * 1e15 for value in major_runs]))
+        with open(os.path.join(folder, MAJOR_TABLE_FILE), "w") as handle:
+            handle.write(table(major_rows, [choice for _, choice in major]))
     except (OSError, RuntimeError, ValueError) as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
@@ -380,7 +460,12 @@ def main():
         print(f"transfer_error_{sign}_code = {code}")
         print(f"transfer_error_{sign}_lsb = {error:.4f}")
     print(f"transfer_error_lsb = {abs(transfer_extremes['worst'][1]):.4f}")
+    for index, row in enumerate(major_rows, start=1):
+        print(f"major_dc_{index}_ff = {row['dc_ff']:.3f}")
+        print(f"major_code_{index} = {row['code']}")
+        print(f"major_expected_{index} = {row['expected']}")
     print(f"code_error_lsb = {worst}")
+    print(f"major_error_lsb = {major_worst}")
     print(f"model_error_lsb = {model_worst}")
     return 0
 

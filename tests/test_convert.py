@@ -93,6 +93,36 @@ def test_errors_beyond_the_search_share_are_passed_over():
     assert (picks[3][2], picks[4][2]) == (450, 620)
 
 
+def residues(code):
+    """Input minus trial level of each SAR trial, MSB first, for a binary DAC
+    and an input at mid-bin of the code."""
+    level = code + 0.5
+    kept = 0
+    out = []
+    for bit in reversed(range(dac.BITS)):
+        trial = kept | (1 << bit)
+        out.append(level - trial)
+        if level >= trial:
+            kept = trial
+    return out
+
+
+def test_major_codes_follow_a_large_decision_of_the_other_sign():
+    for code, _ in convert.MAJOR_CODES:
+        trials = residues(code)
+        first_small = next(index for index, residue in enumerate(trials) if abs(residue) <= 3)
+        before, small = trials[first_small - 1], trials[first_small]
+        assert abs(before) >= 128 - 3 and abs(small) == 2.5
+        assert before * small < 0
+
+
+def test_major_imbalances_code_to_their_codes():
+    runs = convert.major_imbalances(WEIGHTS, WEIGHTS, V_CM, VDD)
+    codes = [dac.ideal_code(WEIGHTS, WEIGHTS, dc, V_CM, VDD, 1e-12) for dc, _ in runs]
+    assert codes == [code for code, _ in convert.MAJOR_CODES]
+    assert runs[0][1] == "258, bit 8 set after bit 9 clear"
+
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
@@ -113,6 +143,42 @@ def test_conversion_deck_names_the_kit_through_pdk_root(project_root):
     library = ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     assert library in deck.splitlines()
     assert "/opt/pdk" not in deck
+
+
+def pwl_corners(lines):
+    """Times of the corners of the fine-step source."""
+    numbers = " ".join(line.lstrip("+ ") for line in lines[1:-2]).replace(")", "").split()
+    return [float(value) for value in numbers[0::2]]
+
+
+def test_fine_step_corners_follow_both_clock_edges():
+    stop = convert.frames_end(1)
+    times = pwl_corners(convert.fine_step_source(stop))
+    assert times == sorted(times) and len(set(times)) == len(times)
+    rising = convert.rising_edge(3)
+    for edge, window in ((rising, 4e-9), (rising + 625e-9 / 2, 6e-9)):
+        inside = [time for time in times if edge - 1e-13 <= time <= edge + window + 1e-13]
+        assert len(inside) == round(window / 0.1e-9) + 1
+        assert max(b - a for a, b in zip(inside, inside[1:])) == pytest.approx(0.1e-9)
+    assert times[-1] == pytest.approx(stop)
+
+
+def test_fine_step_halved_doubles_the_corners():
+    stop = convert.frames_end(1)
+    full = pwl_corners(convert.fine_step_source(stop))
+    half = pwl_corners(convert.fine_step_source(stop, 0.05e-9))
+    assert len(half) - 2 == 2 * (len(full) - 2) - len(convert.clock_edges(stop))
+
+
+def test_fine_step_longer_than_its_window_fails():
+    with pytest.raises(ValueError, match="does not fit"):
+        convert.fine_step_source(1e-6, 30e-9)
+
+
+def test_conversion_deck_sets_the_fine_step_and_the_coarse_maximum(project_root):
+    deck = convert.conversion_deck("/h", "/c", project_root, "/s", [0.0], fine_step=0.05e-9)
+    assert f".tran 5.000e-11 {convert.frames_end(1):.6e} 0 2.000e-09" in deck.splitlines()
+    assert "rfine fine 0 1meg" in deck.splitlines()
 
 
 def test_cosim_library_path_is_replaced_once():
