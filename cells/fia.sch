@@ -144,6 +144,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1500 0 0 {name=C5 model=cap_mim_m3_1 W=2 
 C {lab_pin.sym} 1400 1470 0 0 {name=l69 lab=OUTN}
 C {lab_pin.sym} 1400 1530 0 0 {name=l70 lab=VSS}
 T {same as C4} 1450 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1500 0 0 {name=MEQ L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1470 0 0 {name=lq1 lab=OUTP}
+C {lab_pin.sym} 180 1500 0 0 {name=lq2 lab=CLK}
+C {lab_pin.sym} 220 1530 0 0 {name=lq3 lab=OUTN}
+C {lab_pin.sym} 220 1500 0 0 {name=lq4 lab=VDD}
+T {equaliser: joins OUTP and OUTN for the whole reset, after the kick,} 250 1480 0 0 0.2 0.2 {}
+T {so neither the last decision nor the input of the reset is left on them;} 250 1495 0 0 0.2 0.2 {}
+T {PMOS because the nodes sit near 1.2 V in reset; gate on CLK, so it opens} 250 1510 0 0 0.2 0.2 {}
+T {before M7 and M8 close; minimum size: 300 ns to settle, and little charge} 250 1525 0 0 0.2 0.2 {}
 
 T {Gates of the series switches} 0 1700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1830 0 0 {name=ME1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

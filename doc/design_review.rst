@@ -110,10 +110,10 @@ ss_cold and ff_hot.
 
 The first cut was reviewed as built, with each comparator bench run at the
 crossings of the specification's ranges; a second reading of the revised
-plan added C10 to C14, and the review of the drawn comparator added C15,
-C16 and C20 to C26. The table gives each finding with its failing case,
-the fix made here or the reason for none, and the run or test that covers
-it. "The sign-off run" is ``signoff run signoff/onager.toml`` of
+plan added C10 to C14, the review of the drawn comparator added C15,
+C16 and C20 to C26, and conversions just past the major transitions
+added C27. The table gives each finding with its failing case, the fix
+made here or the reason for none, and the run or test that covers it. "The sign-off run" is ``signoff run signoff/onager.toml`` of
 2026-12-25 at tt, ss_cold and ff_hot, on the drawn and extracted comparator,
 whose figures the README's results table gives; the crossing runs, also
 extracted, are listed in doc/crossings.rst.
@@ -346,6 +346,11 @@ extracted, are listed in doc/crossings.rst.
        once the latch has decided.
      - supply bench (comparator share) and the decision, noise and offset
        rows.
+   * - C27
+     - The integration nodes kept the last decision through the reset,
+       and a 2.5 LSB residue after a large one coded 3 LSB off.
+     - A PMOS on CLK joins OUTP and OUTN throughout the reset.
+     - conversion_major row, every corner and crossing.
 
 3. Model runs
 -------------

@@ -193,6 +193,11 @@ proc draw_fia {} {
         fia_column $x $length $pname $pwidth $nname $nwidth $ptop $ntop $high $low
     }
 
+    # Equaliser on OUTP and OUTN, in the gap above the CLK bus. Its gate
+    # contact lands on the bus itself.
+    fia_device XMEQ pfet_01v8 0 -1.1 0 \
+        w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1
+
     # MIM capacitors; the kit cell has its plate centre 0.73 um left of
     # its origin, and C2 and C4 are mirrored
     fia_device XC1 cap_mim_m3_1   0.73 -47.0 0 w 24  l 24
@@ -216,6 +221,11 @@ proc draw_fia {} {
     layout_box nwell   9.855 -8.31 25.48  -3.5
     fia_tap n      15.05   -5.0  15.55   -3.8
     fia_tap n      24.8    -5.0  25.3    -3.8
+
+    # N-well on VDD for the equaliser, with a tap beyond each output via
+    layout_box nwell  -3.08  -1.63  3.08  -0.4
+    fia_tap n      -2.9    -1.13 -2.4    -0.71
+    fia_tap n       2.4    -1.13  2.9    -0.71
 
     # Substrate taps on VSS
     fia_tap p     -10.95 -16.3 -10.45 -14.5
@@ -380,6 +390,14 @@ proc draw_fia {} {
         fia_wire metal2 0.5 $x 0 $x -1.7
     }
     fia_wire metal2 0.5 7.25 0 7.25 [expr {$doneb - 0.15}]
+
+    # Equaliser to the output straps, its taps to the VDD straps
+    foreach side {-1 1} {
+        fia_wire metal1 0.23 [expr {$side * 0.22}] -0.92 [expr {$side * 2.0}] -0.92
+        fia_via [expr {$side * 2.0}] -0.92 1
+        fia_wire metal1 0.23 [expr {$side * 2.65}] -0.92 [expr {$side * 9.0}] -0.92
+        fia_via [expr {$side * 9.0}] -0.92 1
+    }
 
     # Metal3 trunks. The input trunks sit just outside the pairs to keep
     # the plates' wiring short.

@@ -37,7 +37,7 @@ the Makefile. The upper levels are SPICE in `netlist/`. The table lists them.
 | top_switch      | cells/top_switch.sch            | plate reset to VSS, bridge-node reset to BREF                    |
 | dac_array       | cells/dac_array.sch             | 31 MSB units, bridge unit, 31 LSB units of cap_mim_m3_1 (16.4 fF) |
 | dac_driver      | cells/dac_driver.sch            | inverter from VEXC for one bit's bottom plates                   |
-| fia             | cells/fia.sch                   | floating inverter amplifier with C_RES (kit MIM), reset kick, stop on decision |
+| fia             | cells/fia.sch                   | floating inverter amplifier with C_RES (kit MIM), reset kick, output equaliser, stop on decision |
 | latch           | cells/latch.sch                 | regenerative latch, replica-reservoir firing clock, NAND SR latch, done detector |
 | comparator      | netlist/comparator.spice        | fia and latch; drawn by layout/comparator.tcl (Magic)            |
 | comparator_wells| netlist/comparator_wells.spice  | comparator with its n-well junction as the kit's diode model     |
@@ -66,7 +66,9 @@ input pairs are common-centroid (dummy A B B A dummy, each device split into
 two fingers): one row of low-threshold PMOS in a small n-well tied to RT,
 and one row of low-threshold NMOS on the substrate with VSS taps. C_RES sits
 at the far end of the FIA over bare substrate, so no FIA signal runs under
-it. The latch is mirrored about the same axis, with its input pair next to
+it. The equaliser between OUTP and OUTN sits on the axis under the CLK
+strap, in a small n-well on VDD, with mirrored routes to the two output
+straps. The latch is mirrored about the same axis, with its input pair next to
 the axis. Its tail runs in metal2 under the latch-node tracks and the done
 detector's BN route crosses the axis high in the n-well tier, so that
 neither couples into one latch node only. Every net that a bench probes or

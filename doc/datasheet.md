@@ -11,7 +11,9 @@ by charge redistribution on the sensor's own top plates. A split 5+5 MIM DAC
 sits on each plate and is driven from the excitation supply VEXC, so the
 code is ratiometric to VEXC. A dynamic floating inverter amplifier (FIA)
 with a reservoir capacitor is the comparator's preamplifier, and a
-regenerative latch with an SR output latch holds each decision. SAR logic in
+regenerative latch with an SR output latch holds each decision. The FIA's
+outputs are joined for the whole reset, so no decision carries into the
+next. SAR logic in
 SystemVerilog runs the 16-cycle frame from a 1.6 MHz clock.
 
 The IP is delivered as xschem schematics of the leaf cells, SPICE of the
