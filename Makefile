@@ -120,7 +120,7 @@ $(FLOW_REPORT): $(FLOW_SOURCES)
 # ----------------------------------------------------------------------------
 CONVERT_TABLE := build/convert/spec/convert/tt/conversions.txt
 
-# five conversions at tt, with their codes and the model's
+# the conversions at tt, with their codes and the model's
 # signoff sim exits 1 when any row of the bench is missed, so its status is
 # not used. onager.convert writes the table only after every simulation and
 # conversion has run, and --out empties the folder first, so a missing table
@@ -128,7 +128,7 @@ CONVERT_TABLE := build/convert/spec/convert/tt/conversions.txt
 convert: all
 	signoff sim signoff/onager.toml convert --corner tt --out build/convert || true
 	@test -f $(CONVERT_TABLE) || { echo "no $(CONVERT_TABLE): a conversion or its simulation failed"; exit 1; }
-	@cat $(CONVERT_TABLE)
+	@cat $(CONVERT_TABLE) $(dir $(CONVERT_TABLE))major.txt
 
 # Datasheet curves and tables: the model at each corner, the comparator over
 # common mode, the supply and the DAC against the supply. Each signoff sim

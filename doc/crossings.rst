@@ -24,22 +24,23 @@ ff_hot_mimhigh     ff       1.98 V  125 C    high
 Runs
 ----
 
-Every figure is from the drawn comparator with the revised input stage,
-extracted (layout/comparator.tcl; doc/failures/fia-input-stage-reset-kick.rst),
-with the n-well diode of comparator_wells at the drawn area. The runs were
-made on 2026-12-26 from a copy of the working tree of the commit "Revised
-input stage restored..." with ``signoff sim CONFIG BENCH --corner NAME``,
-where CONFIG was a scratch configuration of kind models that lists these six
-corners, the comparator with its layout and the benches of
-signoff/onager.toml. The offset runs used 30 fixed-seed samples
-(``--samples 30``) and the offset bench of the commit "Offset bench: later
-common-mode points searched in a window..."; each sigma and worst shift
+The comparator and conversion figures are from the drawn comparator with
+its output equaliser (doc/failures/comparator-memory.rst) and the drawn
+plates, extracted, with the n-well diode of comparator_wells at the drawn
+area. They were run on 2026-12-26 on the commit "FIA: a minimum PMOS on
+CLK (MEQ) joins OUTP and OUTN..." with one ``signoff sim CONFIG noise
+decision kickback offset convert``, where CONFIG was a scratch
+configuration of kind models that lists these six corners, the comparator
+and the plate with their layouts and the benches of signoff/onager.toml.
+The offset runs used 30 fixed-seed samples; each sigma and worst shift
 below is the one the run printed. The dac runs came before the dac bench's
 floating pair was given a decision on the excited plates, which moves V_CM
 and so step and range by a few tenths of a percent, not the plate. The
 blocks and their benches:
 
 - fia and latch: noise, offset with mismatch, decision, kickback;
+- the converter: convert (five conversions, and six just past the major
+  transitions);
 - exc_switch and top_switch: the excitation settling trial
   (tests/cases/exc_fall.sp), unchanged since its runs on the schematic of
   commit "Kick compensation dropped for the plate", since neither switch
@@ -55,12 +56,12 @@ Comparator
 Corner          noise     decision   firing    kick      sigma       sigma       worst       M7 gate
                 (uV)      (ns)       (ns)      (LSB)     0.7 V (mV)  1.1 V (mV)  shift (mV)  (V)
 ==============  ========  =========  ========  ========  ==========  ==========  ==========  ========
-ss_hot_lv       237.7     3.980      3.03      0.13      3.51        3.42        0.98        2.01
-ff_cold_lv      183.3     2.522      1.71      0.14      3.39        3.36        1.02        2.01
-ff_hot_lv       245.5     2.856      2.05      0.27      3.34        3.30        0.76        2.00
-ss_cold_hv      166.7     2.187      1.69      0.14      3.54        3.44        1.21        2.30
-ss_cold_mimlow  192.6     4.058      2.59      0.29      3.51        3.43        1.60        2.02
-ff_hot_mimhigh  234.3     2.067      1.63      0.19      3.63        3.33        2.03        2.31
+ss_hot_lv       242.5     3.982      3.03      0.12      3.76        3.64        0.98        2.01
+ff_cold_lv      186.7     2.515      1.71      0.14      3.65        3.61        1.05        2.01
+ff_hot_lv       248.8     2.860      2.05      0.25      3.64        3.52        0.86        2.00
+ss_cold_hv      169.9     2.182      1.69      0.14      3.81        3.69        0.94        2.30
+ss_cold_mimlow  196.6     4.046      2.59      0.25      3.68        3.66        1.80        2.02
+ff_hot_mimhigh  237.3     2.069      1.63      0.18      3.96        3.65        1.35        2.31
 ==============  ========  =========  ========  ========  ==========  ==========  ==========  ========
 
 Limits: noise 300 uV (plan's target 250 uV), decision time 4 ns (target
@@ -68,7 +69,31 @@ Limits: noise 300 uV (plan's target 250 uV), decision time 4 ns (target
 4 mV (the project's rows; target 3.5 mV), kick 0.25 LSB at ±500 fF (the
 plan's target; the bench runs at ±400 fF, inside the range at every
 crossing). The firing column is the firing time at 1.1 V, the M7 gate column
-the largest gate-to-channel voltage of the reservoir switch M7.
+the largest gate-to-channel voltage of the reservoir switch M7. The kick
+at ff_hot_lv and ss_cold_mimlow is 0.2529 LSB and 0.2536 LSB.
+
+Conversions
+-----------
+
+The convert bench at each crossing: the worst code error of the five
+conversions and of the six just past the major transitions (codes 258, 765,
+130, 893, 642 and 381), against the codes expected from the DAC
+capacitance of that crossing, and the worst difference between the model's
+codes and the transistors' on the five.
+
+==============  ===========  ===========  ===========
+Corner          five (LSB)   major (LSB)  model (LSB)
+==============  ===========  ===========  ===========
+ss_hot_lv       1            1            0
+ff_cold_lv      0            0            0
+ff_hot_lv       0            0            0
+ss_cold_hv      0            0            0
+ss_cold_mimlow  0            0            0
+ff_hot_mimhigh  0            0            0
+==============  ===========  ===========  ===========
+
+Limit: 2 LSB. At ss_hot_lv the first conversion after reset codes 945 for
+946 (+500 fF) and, in the second transient, 259 for 258.
 
 Excitation and DAC
 ------------------
@@ -108,21 +133,29 @@ What missed, and where it stands
 - Top plate on the extraction at the three high-MIM crossings (2.2084 pF
   to 2.2105 pF), from Magic's plate-to-plate term: a 'tool:' row of
   signoff/pending; 2.1907 pF at most on the kit's model.
-- Offset shift at ss_cold_mimlow (1.60 mV, a row of signoff/crossings.toml)
-  and at ff_hot_mimhigh (2.03 mV): signoff/pending. The offset sigma rows
-  are met at every crossing (worst 3.63 mV at 0.7 V at ff_hot_mimhigh, over
+- Offset shift at ss_cold_mimlow (1.80 mV, a row of signoff/crossings.toml;
+  one of 30 samples over 1.5 mV): signoff/pending. The offset sigma rows
+  are met at every crossing (worst 3.96 mV at 0.7 V at ff_hot_mimhigh, over
   the plan's 3.5 mV target).
-- Decision time at ss_cold_mimlow, 4.06 ns (a row of
+- Decision time at ss_cold_mimlow, 4.05 ns (a row of
   signoff/crossings.toml): signoff/pending, with three attempts in
   doc/failures/fia-input-stage-reset-kick.rst. ss_hot_lv takes 3.98 ns.
-- Kick over the plan's 0.25 LSB at ff_hot_lv and ss_cold_mimlow (0.27 LSB
-  and 0.29 LSB): signoff/pending.
+- Kick over the plan's 0.25 LSB at ff_hot_lv and ss_cold_mimlow (0.2529 LSB
+  and 0.2536 LSB): signoff/pending.
 - M7's gate-to-channel voltage over the supply at every crossing:
   signoff/pending (fia-m7-gate).
-- Noise over the plan's 250 uV target nowhere (worst 245.5 uV).
+- Noise over the plan's 250 uV target nowhere (worst 248.8 uV).
 
 Earlier runs
 ------------
+
+The comparator before its output equaliser (commit "Revised input stage
+restored..."), drawn and extracted, gave at these crossings noise of
+166.7 uV to 245.5 uV, decision times of 2.067 ns to 4.058 ns, kicks of
+0.13 LSB to 0.29 LSB, offset sigmas up to 3.63 mV and worst shifts of
+0.76 mV to 2.03 mV. Its mismatch samples are not the present ones: the
+new device takes the 33rd place of the extraction's device order, and the
+devices after it take other draws.
 
 The comparator of the sign-off run before the revised input stage, drawn
 and extracted, gave at these crossings noise of 133.7 uV to 210.0 uV,

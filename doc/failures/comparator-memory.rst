@@ -24,8 +24,8 @@ The extracted comparator alone at tt, 0.86 V of common mode, inputs from
 and then returned to zero (a scratch deck, not kept): OUTP − OUTN was
 ±168 mV 20 ns into the reset and still ±171 mV 5 ns before the next
 decision, and the next decision's trip point moved by 25 mV toward the last
-input. At ss_cold the search range of ±30 mV did not hold the trip point.
-One LSB is about 0.9 mV.
+input. At ss_cold the search range of ±30 mV did not hold the trip point,
+and at ff_hot it moved by −2.4 mV and +1.4 mV. One LSB is about 0.9 mV.
 
 Why the benches passed
 ----------------------
@@ -63,9 +63,30 @@ the output straps, under the CLK strap, in a small n-well of its own. Each
 output carries 0.47 fF more, and the difference between them did not move
 (20.584 fF and 20.499 fF).
 
-With the same scratch deck, the difference 5 ns before the next decision
+With the same scratch deck (ngspice in its hsa compatibility mode, as
+signoff runs it), the difference 5 ns before the next decision
 is under 1 uV after ±250 mV, and the trip point lies at −0.450 mV after
 either sign against −0.443 mV after a decision on 0 V at tt; at ss_cold and
 ff_hot the two signs give the same trip point to within the search's
-resolution. The conversion_major row codes all six at tt, ss_cold and
-ff_hot.
+resolution, so the model, which decides on its present input alone, needs
+no term for it. The conversion_major row codes all six at tt, ss_cold and
+ff_hot, and within 1 LSB at the six crossings (doc/crossings.rst).
+
+Cost in offset shift
+--------------------
+
+The equaliser makes the offset shift over common mode (offset_cm) worse.
+The sign-off run's offset decks at ss_cold (30 samples) were rerun with the
+extraction from before the fix, which gave back the earlier sign-off
+figures (worst shift 1.78 mV on sample 30, sigma 3.72 mV at 0.7 V), and
+with the present extraction, its equaliser moved to the end of the netlist
+so that every other device keeps its mismatch draw: the worst shift went to
+2.19 mV (sample 30, two of 30 over 1.5 mV in both), the mean shift from
+0.61 mV to 0.70 mV and the sigma at 0.7 V to 3.82 mV. On
+the five worst samples, the equaliser's gate taken from a separate source
+that opens it 2 ns before the clock edge gave back the figures without it
+(1.86 mV for 1.78 mV on sample 30), so the added shift comes from the
+nodes being joined up to the start of integration. The comparator has no
+signal earlier than its clock to open it sooner. The sign-off run, with the
+equaliser in its drawn place, gives 1.86 mV at ss_cold (signoff/pending).
+

@@ -149,7 +149,12 @@ deviation (T_model,k − T_ideal,k) / step of the model's transition levels
 from those of an ideal comparator on the measured DAC weights, with the
 imbalance and code where it occurs. It then runs the transistor conversions
 and the model on its five imbalances, and prints the largest difference of
-their codes.
+their codes. A second transient codes the mid-bins of codes 258, 765, 130,
+893, 642 and 381 (major_error_lsb), where a residue of 2.5 LSB follows a
+decision of the other sign by a quarter or half of the range, so a
+comparator that kept its last decision would miss them by 3 LSB. Both
+transients step at most 0.1 ns for 4 ns after each rising clock edge and
+6 ns after each falling one, and at most 2 ns elsewhere.
 
 The logic has a self-checking testbench around the model
 (`benches/logic_tb.sv`: 535 conversions on mismatched weights against the
@@ -192,9 +197,9 @@ reset sets the comparator's integration nodes before the plates float.
 ## 6. Results
 
 The figures below come from `signoff run` on signoff/onager.toml,
-signoff/comparator.toml, signoff/dac.toml and signoff/crossings.toml in
-CI's run on a clean clone of the commit "DAC plate drawn..." (26 December
-2026), at tt, ss_cold and ff_hot. The comparator and the two plates are
+signoff/comparator.toml, signoff/dac.toml and signoff/crossings.toml on
+the commit "FIA: a minimum PMOS on CLK (MEQ) joins OUTP and OUTN..." (26
+December 2026), at tt, ss_cold and ff_hot. The comparator and the two plates are
 drawn and simulated extracted, the comparator with its n-well junction as
 the kit's diode model at the drawn area; the excitation switch and the
 wiring between the drawn cells are schematic with estimated loads. Magic's
@@ -212,15 +217,15 @@ schematic. `doc/datasheet.md` gives each row at each corner.
 
 | Row                  | Limit       | Worst      | Where               | Range over the run | Status                 |
 |----------------------|-------------|------------|---------------------|--------------------|------------------------|
-| noise                | ≤ 300 µV    | 228.1 µV   | ff_hot              | 195.5 to 228.1     | met                    |
-| noise_stretch        | ≤ 200 µV    | 228.1 µV   | ff_hot              | 195.5 to 228.1     | missed (stretch)       |
-| offset_sigma         | ≤ 4 mV      | 3.37 mV    | tt, 30 samples      |                    | met                    |
-| offset_sigma_stretch | ≤ 2 mV      | 3.37 mV    | tt, 30 samples      |                    | missed (stretch)       |
-| offset_sigma_0p7 (own) | ≤ 4 mV    | 3.72 mV    | ss_cold, 30 samples | 3.40 to 3.72       | met                    |
-| offset_sigma_1p1 (own) | ≤ 4 mV    | 3.56 mV    | ss_cold, 30 samples | 3.24 to 3.56       | met                    |
-| offset_cm            | ≤ 1.5 mV    | 1.78 mV    | ss_cold, sample 30  | 0.94 to 1.78       | missed, 2 of 90 over   |
-| decision_time        | ≤ 4 ns      | 3.61 ns    | ss_cold             | 2.08 to 3.61       | met                    |
-| kickback (own)       | ≤ 0.25 LSB  | 0.220 LSB  | ss_cold             | 0.174 to 0.220     | met                    |
+| noise                | ≤ 300 µV    | 230.7 µV   | ff_hot              | 201.9 to 230.7     | met                    |
+| noise_stretch        | ≤ 200 µV    | 230.7 µV   | ff_hot              | 201.9 to 230.7     | missed (stretch)       |
+| offset_sigma         | ≤ 4 mV      | 3.64 mV    | tt, 30 samples      |                    | met                    |
+| offset_sigma_stretch | ≤ 2 mV      | 3.64 mV    | tt, 30 samples      |                    | missed (stretch)       |
+| offset_sigma_0p7 (own) | ≤ 4 mV    | 3.88 mV    | ss_cold, 30 samples | 3.72 to 3.88       | met                    |
+| offset_sigma_1p1 (own) | ≤ 4 mV    | 3.78 mV    | ss_cold, 30 samples | 3.53 to 3.78       | met                    |
+| offset_cm            | ≤ 1.5 mV    | 1.86 mV    | ss_cold, sample 15  | 0.90 to 1.86       | missed, 2 of 90 over   |
+| decision_time        | ≤ 4 ns      | 3.59 ns    | ss_cold             | 2.08 to 3.59       | met                    |
+| kickback (own)       | ≤ 0.25 LSB  | 0.212 LSB  | ss_cold             | 0.174 to 0.212     | met                    |
 | top_plate            | ≤ 2.2 pF    | 2.205 pF   | ss_cold             | 2.023 to 2.205     | missed, Magic's MIM term ('tool:' row) |
 | top_plate_kit (own)  | ≤ 2.2 pF    | 2.183 pF   | ss_cold             | 2.001 to 2.183     | met                    |
 | step                 | ≤ 1 fF      | 1.015 fF   | tt                  |                    | missed, Magic's MIM term ('tool:' row) |
@@ -228,11 +233,12 @@ schematic. `doc/datasheet.md` gives each row at each corner.
 | range                | ≥ 500 fF    | 451.9 fF   | ff_hot              | 451.9 to 590.5     | recorded out of reach (436.4 fF on the kit's model) |
 | conversion_typical   | ≤ 2 LSB     | 0 LSB      | tt                  |                    | met                    |
 | conversion           | ≤ 2 LSB     | 1 LSB      | ss_cold             | 0 to 1             | met                    |
-| transfer_error (own) | ≤ 1 LSB     | 0.166 LSB  | ff_hot              | 0.083 to 0.166     | met                    |
+| conversion_major (own) | ≤ 2 LSB   | 0 LSB      | tt                  | 0 to 0             | met                    |
+| transfer_error (own) | ≤ 1 LSB     | 0.239 LSB  | ss_cold             | 0.167 to 0.239     | met                    |
 | supply_current       | ≤ 15 µA     | 2.50 µA    | tt                  | logic as the kit's cell netlists, no junctions or wiring: a low estimate | met |
-| model_inl            | ≤ 1.5 LSB   | 0.67 LSB   | ss_cold, sample 4   | 0.19 to 0.67       | met                    |
+| model_inl            | ≤ 1.5 LSB   | 0.73 LSB   | ss_cold, sample 8   | 0.27 to 0.73       | met                    |
 | model_inl_nominal (own) | ≤ 1.5 LSB | 0.20 LSB  | ss_cold             | 0.19 to 0.20       | met                    |
-| model_agreement      | ≤ 1 LSB     | 0 LSB      | tt                  | 0 to 0             | met                    |
+| model_agreement      | ≤ 1 LSB     | 1 LSB      | ss_cold             | 0 to 1             | met                    |
 | logic_bench          | 0           | 0          |                     |                    | met                    |
 | logic_reset          | 0           | 0          |                     |                    | met                    |
 | flow_routing         | 0           | 0          |                     |                    | met                    |
@@ -261,18 +267,31 @@ gives the same codes.
 | 500.00  | end of range        | 1004 | 1004     | 1004  | 0.8595   |
 | 90.00   | bits 4 and 3        | 600  | 600      | 600   | 0.8595   |
 | −500.00 | end of range        | 19   | 19       | 19    | 0.8595   |
-| 414.79  | largest e_k > 0     | 920  | 920      | 920   | 0.8595   |
-| −414.63 | largest e_k < 0     | 103  | 103      | 103   | 0.8595   |
+| 414.81  | largest e_k > 0     | 920  | 920      | 920   | 0.8595   |
+| −409.54 | largest e_k < 0     | 108  | 108      | 108   | 0.8595   |
+
+The six conversions just past the major transitions code on their codes at
+every corner (conversion_major). At tt:
+
+| dC (fF) | Placed in | After                        | Code | Expected | Model |
+|---------|-----------|------------------------------|------|----------|-------|
+| −257.37 | 258       | bit 8 set after bit 9 clear  | 258  | 258      | 258   |
+| 257.53  | 765       | bit 8 clear after bit 9 set  | 765  | 765      | 765   |
+| −387.27 | 130       | bit 7 set after bit 8 clear  | 130  | 130      | 130   |
+| 387.43  | 893       | bit 7 clear after bit 8 set  | 893  | 893      | 893   |
+| 132.49  | 642       | bit 7 set after bit 8 clear  | 642  | 642      | 642   |
+| −132.33 | 381       | bit 7 clear after bit 8 set  | 381  | 381      | 381   |
 
 The comparator's input stage sets the reset levels of its integration
 nodes so that the charge it draws from the plates at each decision cancels
 (`doc/failures/fia-input-stage-reset-kick.rst`). Its kick on the plates of
-a ±500 fF bridge fell from 1.5 LSB to 3.9 LSB to at most 0.22 LSB, and the
-model's transfer stays within 0.17 LSB of the ideal transfer over the
-whole range at every corner. The comparator uses 1.8 pJ a decision at tt
+a ±500 fF bridge is at most 0.21 LSB, and the model's transfer stays
+within 0.24 LSB of the ideal transfer over the whole range at every
+corner. An equaliser joins the integration nodes for the whole reset, so
+no decision carries into the next (`doc/failures/comparator-memory.rst`). The comparator uses 1.8 pJ a decision at tt
 (decision bench), 1.12 µA of the converter's supply, since the FIA stops
-once the latch has decided. The offset shift over common mode fell from
-4.06 mV to 1.78 mV but still misses at ss_cold; the attempts are in
+once the latch has decided. The offset shift over common mode, 1.86 mV,
+still misses at ss_cold; the attempts are in
 `doc/failures/fia-cm-shift-ss-cold.rst`, whose attempt 8 traces the
 remaining shift to the drawn wiring's fixed capacitance. The drawn plate's
 first routing put 25.5 fF of fixed capacitance on TOP and missed the top
@@ -282,9 +301,10 @@ because the kit's low-MIM corner shrinks the unit by 17 %, and the
 analysis in `doc/failures/range-low-mim.rst` shows ±500 fF there out of
 reach within the 2.2 pF plate. The crossings of the specification's ranges,
 also extracted, are listed in `doc/crossings.rst`: the decision time at the
-slow low-MIM crossing (4.06 ns) and the offset shift at two crossings miss,
+slow low-MIM crossing (4.05 ns) and the offset shift there (1.80 mV) miss,
 and stand in `signoff/pending` with the kick at two crossings and the gate
-voltage of the reservoir switch M7.
+voltage of the reservoir switch M7. Every conversion at the crossings codes
+within 1 LSB.
 
 ## 7. Sign-off
 
@@ -300,7 +320,7 @@ parts that are not built yet.
 Two commands do all the set-up on a machine that has the tools listed below.
 The main job builds every netlist, the layouts of the comparator and the
 plate, the d_cosim library of the SAR logic, its synthesised netlist and the
-model, and runs the five conversions at tt:
+model, and runs the conversions at tt:
 
     make convert
 
@@ -312,7 +332,8 @@ imbalance was chosen), which is also kept in
 4 and 3 set, the bridge nodes' worst excursion) and the mid-bins of the
 codes where the model's transition error is largest of each sign within
 0.8 of the range, so that the transistors are tried where the converter is
-weakest. It fails only when
+weakest. The six conversions just past the major transitions are tabled in
+`major.txt` beside it. It fails only when
 a simulation or a conversion fails. Whether the rows are met is left to
 `signoff`.
 

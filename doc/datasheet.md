@@ -72,23 +72,23 @@ with k the code and C_U the DAC unit (cap_mim_m3_1, 2.71 um square, about
 imbalance per code. It moves with the MIM corner and with the sensor's
 parasitic to ground, and is independent of VEXC to first order. The table
 gives the model's transfer at each corner (nominal, no mismatch, noise off),
-from `make datasheet` on 26 December 2026, on the commit "DAC plate
-drawn...". Offset is the imbalance at the centre of code 512; the last two columns are the worst reading error over
+from `make datasheet` on 26 December 2026, on the commit "FIA: a minimum
+PMOS on CLK (MEQ) joins OUTP and OUTN...". Offset is the imbalance at the centre of code 512; the last two columns are the worst reading error over
 ±400 fF before calibration (reading 1 fF a code from code 512) and after the
 two-point calibration of section 9.
 
 | Corner  | Step (fF) | First level (fF) | Last level (fF) | Offset (fF) | INL (LSB) | DNL (LSB) | Error before (fF) | After (fF) |
 |---------|-----------|------------------|-----------------|-------------|-----------|-----------|-------------------|------------|
-| tt      | 1.0153    | −518.6           | 519.0           | +0.62       | 0.186     | 0.206     | 6.6               | 0.53       |
-| ss_cold | 1.1551    | −590.0           | 590.4           | +0.65       | 0.197     | 0.235     | 54.3              | 0.48       |
-| ff_hot  | 0.8869    | −453.1           | 453.3           | +0.50       | 0.188     | 0.266     | 51.7              | 0.52       |
+| tt      | 1.0153    | −518.8           | 518.8           | +0.41       | 0.194     | 0.209     | 6.4               | 0.59       |
+| ss_cold | 1.1551    | −590.3           | 590.2           | +0.42       | 0.198     | 0.222     | 54.1              | 0.34       |
+| ff_hot  | 0.8869    | −453.1           | 453.3           | +0.47       | 0.192     | 0.269     | 51.6              | 0.49       |
 
 These figures rest on the drawn plate's extraction, which carries Magic's
 plate-to-plate term in every MIM (0.615 fF a unit, section 10): it makes
 each weight about 3.7 % heavy and the LSB bank with one LSB 0.7 % heavy
 against bit 5, about 0.2 LSB of DNL where bit 5 changes. On the kit's MIM model
 the transistor dac bench gives a step of 0.987 fF at tt (step_kit), and the
-LSB bank with one LSB weighs 0.9978 of bit 5. The offset of about +0.6 fF
+LSB bank with one LSB weighs 0.9978 of bit 5. The offset of about +0.4 fF
 comes from the two plates' slightly different balance levels and the
 comparator's offset.
 
@@ -140,19 +140,20 @@ from the real-number model with parameters measured in the same run. Magic
 adds a plate-to-plate term to every MIM that the kit's model already holds
 (0.615 fF a unit on the drawn array), so the plate rows are also given on
 the kit's model (top_plate_kit and step_kit, the project's own rows). All
-figures are from CI's sign-off run of 26 December 2026 (`signoff run` on
-every configuration in a clean clone of the commit "DAC plate drawn...").
+figures are from the sign-off run of 26 December 2026 (`signoff run` on
+every configuration, on the commit "FIA: a minimum PMOS on CLK (MEQ) joins
+OUTP and OUTN...").
 Mismatch rows use fixed seeds: 30 for the comparator, 10 for the model.
 
 | Row                   | Limit      | tt     | ss_cold | ff_hot | Source              | Status  |
 |-----------------------|------------|--------|---------|--------|---------------------|---------|
-| noise                 | ≤ 300 µV   | 199.2  | 195.5   | 228.1  | extracted, .noise estimate | met |
-| offset_sigma          | ≤ 4 mV     | 3.37   |         |        | extracted, 30 seeds | met     |
-| offset_sigma at 0.7 V (own) | ≤ 4 mV | 3.44 | 3.72   | 3.40   | extracted, 30 seeds | met     |
-| offset_sigma at 1.1 V (own) | ≤ 4 mV | 3.36 | 3.56   | 3.24   | extracted, 30 seeds | met     |
-| offset_cm             | ≤ 1.5 mV   | 0.94   | 1.78    | 1.43   | extracted, 30 seeds | missed at ss_cold |
-| decision_time         | ≤ 4 ns     | 2.46   | 3.61    | 2.08   | extracted           | met     |
-| kickback (own, plan's target) | ≤ 0.25 LSB | 0.174 | 0.220 | 0.188 | extracted, ±400 fF scaled to ±500 fF | met |
+| noise                 | ≤ 300 µV   | 202.4  | 201.9   | 230.7  | extracted, .noise estimate | met |
+| offset_sigma          | ≤ 4 mV     | 3.64   |         |        | extracted, 30 seeds | met     |
+| offset_sigma at 0.7 V (own) | ≤ 4 mV | 3.73 | 3.88   | 3.72   | extracted, 30 seeds | met     |
+| offset_sigma at 1.1 V (own) | ≤ 4 mV | 3.62 | 3.78   | 3.53   | extracted, 30 seeds | met     |
+| offset_cm             | ≤ 1.5 mV   | 0.90   | 1.86    | 0.98   | extracted, 30 seeds | missed at ss_cold |
+| decision_time         | ≤ 4 ns     | 2.46   | 3.59    | 2.08   | extracted           | met     |
+| kickback (own, plan's target) | ≤ 0.25 LSB | 0.191 | 0.212 | 0.174 | extracted, ±400 fF scaled to ±500 fF | met |
 | top_plate             | ≤ 2.2 pF   | 2.110  | 2.205   | 2.023  | extracted           | missed at ss_cold by Magic's MIM term |
 | top_plate_kit (own)   | ≤ 2.2 pF   | 2.087  | 2.183   | 2.001  | extracted, kit's MIM model | met |
 | step                  | ≤ 1 fF     | 1.015  |         |        | extracted           | missed by Magic's MIM term |
@@ -160,18 +161,19 @@ Mismatch rows use fixed seeds: 30 for the comparator, 10 for the model.
 | range                 | ≥ 500 fF   | 518.9  | 590.5   | 451.9  | extracted           | missed at ff_hot (436.4 fF on the kit's model), recorded out of reach |
 | conversion_typical    | ≤ 2 LSB    | 0      |         |        | transistors         | met     |
 | conversion            | ≤ 2 LSB    | 0      | 1       | 0      | transistors         | met     |
-| transfer_error (own)  | ≤ 1 LSB    | 0.083  | 0.145   | 0.166  | model, whole range  | met     |
+| conversion_major (own) | ≤ 2 LSB   | 0      | 0       | 0      | transistors         | met     |
+| transfer_error (own)  | ≤ 1 LSB    | 0.227  | 0.239   | 0.167  | model, whole range  | met     |
 | supply_current        | ≤ 15 µA    | 2.50   |         |        | transistors; logic as the kit's cell netlists, no junctions or wiring, a low estimate | met |
-| model_inl             | ≤ 1.5 LSB  | 0.64   | 0.67    | 0.56   | model, 10 seeds     | met     |
+| model_inl             | ≤ 1.5 LSB  | 0.68   | 0.73    | 0.55   | model, 10 seeds     | met     |
 | model_inl_nominal (own) | ≤ 1.5 LSB | 0.19 | 0.20    | 0.19   | model, nominal draw | met     |
-| model_agreement       | ≤ 1 LSB    | 0      | 0       | 0      | model and transistors | met   |
+| model_agreement       | ≤ 1 LSB    | 0      | 1       | 0      | model and transistors | met   |
 | logic_bench           | 0          | 0      |         |        | RTL in Icarus       | met     |
 | logic_reset           | 0          | 0      |         |        | RTL in Icarus       | met     |
 | flow_routing          | 0          | 0      |         |        | routed, sky130hd    | met     |
 | flow_setup            | ≥ 0 ns     | 8.91   |         |        | routed, slow and fast | met   |
 | flow_hold             | ≥ 0 ns     | 0.15   |         |        | routed, slow and fast | met   |
-| noise_stretch         | ≤ 200 µV   | 199.2  | 195.5   | 228.1  | extracted           | missed at ff_hot (stretch) |
-| offset_sigma_stretch  | ≤ 2 mV     | 3.37   |         |        | extracted, 30 seeds | missed (stretch) |
+| noise_stretch         | ≤ 200 µV   | 202.4  | 201.9   | 230.7  | extracted           | missed at every corner (stretch) |
+| offset_sigma_stretch  | ≤ 2 mV     | 3.64   |         |        | extracted, 30 seeds | missed (stretch) |
 
 The noise row is taken at the bench's common mode of 0.48 · VDD. The flow's
 slack is from one parasitic extraction used at both corners. The
@@ -189,18 +191,43 @@ where the model's transition error is largest of each sign.
 | tt      | 500.00  | end of range    | 1004 | 1004     | 0           | 0.8595   | 1004  |
 | tt      | 90.00   | bits 4 and 3    | 600  | 600      | 0           | 0.8595   | 600   |
 | tt      | −500.00 | end of range    | 19   | 19       | 0           | 0.8595   | 19    |
-| tt      | 414.79  | largest e_k > 0 | 920  | 920      | 0           | 0.8595   | 920   |
-| tt      | −414.63 | largest e_k < 0 | 103  | 103      | 0           | 0.8595   | 103   |
-| ss_cold | 500.00  | end of range    | 944  | 944      | 0           | 0.7396   | 944   |
+| tt      | 414.81  | largest e_k > 0 | 920  | 920      | 0           | 0.8595   | 920   |
+| tt      | −409.54 | largest e_k < 0 | 108  | 108      | 0           | 0.8595   | 108   |
+| ss_cold | 500.00  | end of range    | 945  | 944      | +1          | 0.7398   | 944   |
 | ss_cold | 102.43  | bits 4 and 3    | 600  | 600      | 0           | 0.7397   | 600   |
-| ss_cold | −500.00 | end of range    | 78   | 79       | −1          | 0.7397   | 78    |
-| ss_cold | −471.81 | largest e_k > 0 | 103  | 103      | 0           | 0.7397   | 103   |
-| ss_cold | 470.87  | largest e_k < 0 | 919  | 919      | 0           | 0.7396   | 919   |
+| ss_cold | −500.00 | end of range    | 79   | 79       | 0           | 0.7397   | 79    |
+| ss_cold | −471.83 | largest e_k > 0 | 103  | 103      | 0           | 0.7397   | 103   |
+| ss_cold | 472.05  | largest e_k < 0 | 920  | 920      | 0           | 0.7397   | 920   |
 | ff_hot  | 500.00  | end of range    | 1023 | 1023     | 0           | 0.9778   | 1023  |
 | ff_hot  | 78.36   | bits 4 and 3    | 600  | 600      | 0           | 0.9842   | 600   |
-| ff_hot  | −500.00 | end of range    | 0    | 0        | 0           | 0.9780   | 0     |
-| ff_hot  | −360.21 | largest e_k > 0 | 104  | 104      | 0           | 0.9843   | 104   |
-| ff_hot  | 359.43  | largest e_k < 0 | 918  | 918      | 0           | 0.9842   | 918   |
+| ff_hot  | −500.00 | end of range    | 0    | 0        | 0           | 0.9778   | 0     |
+| ff_hot  | −360.22 | largest e_k > 0 | 104  | 104      | 0           | 0.9842   | 104   |
+| ff_hot  | 357.67  | largest e_k < 0 | 916  | 916      | 0           | 0.9842   | 916   |
+
+A second transient codes the mid-bins of six codes whose small residue
+follows a decision of the other sign by a quarter or half of the range
+(conversion_major, doc/failures/comparator-memory.rst).
+
+| Corner  | dC (fF) | Placed in | After                        | Code | Expected | Error (LSB) | Model |
+|---------|---------|-----------|------------------------------|------|----------|-------------|-------|
+| tt      | −257.37 | 258       | bit 8 set after bit 9 clear  | 258  | 258      | 0           | 258   |
+| tt      | 257.53  | 765       | bit 8 clear after bit 9 set  | 765  | 765      | 0           | 765   |
+| tt      | −387.27 | 130       | bit 7 set after bit 8 clear  | 130  | 130      | 0           | 130   |
+| tt      | 387.43  | 893       | bit 7 clear after bit 8 set  | 893  | 893      | 0           | 893   |
+| tt      | 132.49  | 642       | bit 7 set after bit 8 clear  | 642  | 642      | 0           | 642   |
+| tt      | −132.33 | 381       | bit 7 clear after bit 8 set  | 381  | 381      | 0           | 381   |
+| ss_cold | −292.84 | 258       | bit 8 set after bit 9 clear  | 258  | 258      | 0           | 258   |
+| ss_cold | 293.06  | 765       | bit 8 clear after bit 9 set  | 765  | 765      | 0           | 765   |
+| ss_cold | −440.68 | 130       | bit 7 set after bit 8 clear  | 130  | 130      | 0           | 130   |
+| ss_cold | 440.90  | 893       | bit 7 clear after bit 8 set  | 893  | 893      | 0           | 893   |
+| ss_cold | 150.77  | 642       | bit 7 set after bit 8 clear  | 642  | 642      | 0           | 642   |
+| ss_cold | −150.54 | 381       | bit 7 clear after bit 8 set  | 381  | 381      | 0           | 381   |
+| ff_hot  | −224.14 | 258       | bit 8 set after bit 9 clear  | 258  | 258      | 0           | 258   |
+| ff_hot  | 224.26  | 765       | bit 8 clear after bit 9 set  | 765  | 765      | 0           | 765   |
+| ff_hot  | −337.26 | 130       | bit 7 set after bit 8 clear  | 130  | 130      | 0           | 130   |
+| ff_hot  | 337.37  | 893       | bit 7 clear after bit 8 set  | 893  | 893      | 0           | 893   |
+| ff_hot  | 115.39  | 642       | bit 7 set after bit 8 clear  | 642  | 642      | 0           | 642   |
+| ff_hot  | −115.27 | 381       | bit 7 clear after bit 8 set  | 381  | 381      | 0           | 381   |
 
 ## 6. Crossings
 
@@ -210,11 +237,12 @@ specification's ranges, with the comparator and the plates extracted
 
 | Figure                    | Worst over the crossings        | Limit        |
 |---------------------------|---------------------------------|--------------|
-| noise                     | 245.5 µV (ff, 125 C, 1.62 V)    | 300 µV       |
-| decision time             | 4.06 ns (ss, −40 C, 1.62 V, MIM low) | 4 ns, missed |
-| offset sigma, 0.7 V       | 3.63 mV (ff, 125 C, 1.98 V, MIM high) | 4 mV   |
-| offset shift              | 2.03 mV (ff, 125 C, 1.98 V, MIM high) | 1.5 mV, missed |
-| kick                      | 0.29 LSB (ss, −40 C, 1.62 V, MIM low) | 0.25 LSB, plan's target, missed |
+| noise                     | 248.8 µV (ff, 125 C, 1.62 V)    | 300 µV       |
+| decision time             | 4.05 ns (ss, −40 C, 1.62 V, MIM low) | 4 ns, missed |
+| offset sigma, 0.7 V       | 3.96 mV (ff, 125 C, 1.98 V, MIM high) | 4 mV   |
+| offset shift              | 1.80 mV (ss, −40 C, 1.62 V, MIM low) | 1.5 mV, missed |
+| kick                      | 0.254 LSB (ss, −40 C, 1.62 V, MIM low) | 0.25 LSB, plan's target, missed |
+| conversions, five and major | 1 LSB (ss, 125 C, 1.62 V)     | 2 LSB        |
 | top plate, extracted      | 2.2105 pF (ff, 125 C, 1.98 V, MIM high) | 2.2 pF, missed by Magic's MIM term |
 | top plate, kit's MIM model | 2.1907 pF (ff, 125 C, 1.98 V, MIM high) | 2.2 pF |
 | range, kit's MIM model    | 436.7 fF (ff, 125 C, 1.62 V)    | 500 fF, missed |
@@ -239,9 +267,9 @@ Comparator noise and decision time against the input common mode, extracted:
 
 | Corner  | 0.7 V | 0.8 V | 0.9 V | 1.0 V | 1.1 V |
 |---------|-------|-------|-------|-------|-------|
-| tt      | 204.5 | 199.6 | 199.3 | 200.3 | 201.8 |
-| ss_cold | 195.5 | 195.8 | 197.9 | 201.2 | 205.2 |
-| ff_hot  | 245.3 | 235.1 | 229.4 | 227.6 | 227.6 |
+| tt      | 207.3 | 203.0 | 202.5 | 203.3 | 204.8 |
+| ss_cold | 202.2 | 202.1 | 203.4 | 205.8 | 208.7 |
+| ff_hot  | 245.9 | 236.4 | 231.7 | 230.2 | 230.2 |
 
 The table above gives the noise in µV. The converter's plates sit at
 0.860 V (tt), 0.740 V (ss_cold) and 0.978 V to 0.984 V (ff_hot).
@@ -252,9 +280,9 @@ VEXC feeds the sensor's excitation and the DAC drivers, and VDD the SAR
 logic (measured on its own supply branch) and the analog core (the
 comparator and the switches' gate drive, which the bench does not split
 further; the decision bench puts the comparator at 1.12 µA). The three add
-up to the 2.50 µA of the supply row: VDD 2.04 µA, of it the SAR logic
-0.98 µA, and VEXC 0.46 µA. The kit's cell netlists carry no junction
-areas and no wiring, so the logic's 0.98 µA, and with it the 2.50 µA, is a
+up to the 2.51 µA of the supply row: VDD 2.05 µA, of it the SAR logic
+0.99 µA, and VEXC 0.46 µA. The kit's cell netlists carry no junction
+areas and no wiring, so the logic's 0.99 µA, and with it the 2.51 µA, is a
 low estimate; no run here has put the logic's drawn junctions and wiring
 on the supply. The drawn plates' bottom-plate buses load the
 drivers more than the schematic's estimates did (VEXC 0.37 µA before).
@@ -278,24 +306,24 @@ divided by the root of its area (sw_mm_cmim of the installed models), about
 0.16 % for the unit. The model bench takes each seed's weights from the dac
 bench's circuit with that mismatch. The table gives the endpoint INL and
 DNL (largest magnitude, with its sign, in LSB) of each locked seed, from
-`make datasheet` of 26 December 2026 on the drawn plate's extraction; CI's
-sign-off run gave 0.19 LSB to 0.67 LSB. No seed has a missing code at any
+`make datasheet` of 26 December 2026 on the drawn plate's extraction; the
+sign-off run gave 0.27 LSB to 0.73 LSB. No seed has a missing code at any
 corner. The weights are measured with the plates' leakage taken off each
 window (doc/failures/weights-leakage-ff-hot.rst), which had made the
 nominal INL at ff_hot 0.58 LSB.
 
 | seed | INL tt | DNL tt | missing tt | INL ss_cold | DNL ss_cold | missing ss_cold | INL ff_hot | DNL ff_hot | missing ff_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | -0.36 | -0.26 | none | -0.53 | -0.43 | none | -0.26 | -0.22 | none |
-| 2 | -0.22 | -0.20 | none | +0.47 | -0.32 | none | -0.19 | -0.16 | none |
-| 3 | +0.27 | -0.33 | none | -0.27 | -0.35 | none | +0.29 | -0.43 | none |
-| 4 | +0.61 | +0.30 | none | +0.67 | -0.31 | none | +0.53 | +0.31 | none |
-| 5 | +0.42 | -0.20 | none | +0.60 | -0.29 | none | +0.37 | -0.26 | none |
-| 6 | +0.64 | -0.39 | none | +0.57 | -0.35 | none | +0.56 | -0.48 | none |
-| 7 | +0.58 | -0.21 | none | +0.62 | -0.22 | none | +0.48 | -0.30 | none |
-| 8 | -0.30 | -0.20 | none | -0.26 | -0.21 | none | -0.29 | -0.14 | none |
-| 9 | -0.42 | -0.27 | none | -0.47 | -0.29 | none | -0.43 | -0.36 | none |
-| 10 | -0.44 | -0.36 | none | -0.54 | -0.36 | none | -0.39 | -0.32 | none |
+| 1 | -0.39 | -0.26 | none | -0.37 | -0.35 | none | -0.30 | -0.22 | none |
+| 2 | -0.42 | -0.20 | none | -0.53 | -0.32 | none | -0.33 | -0.16 | none |
+| 3 | -0.27 | -0.33 | none | -0.28 | -0.35 | none | -0.30 | -0.41 | none |
+| 4 | +0.47 | +0.29 | none | +0.43 | -0.31 | none | +0.43 | +0.30 | none |
+| 5 | +0.38 | -0.20 | none | +0.48 | -0.31 | none | +0.35 | -0.26 | none |
+| 6 | +0.39 | -0.39 | none | +0.35 | -0.35 | none | +0.35 | -0.49 | none |
+| 7 | +0.46 | -0.21 | none | +0.42 | -0.22 | none | +0.43 | -0.30 | none |
+| 8 | -0.68 | -0.19 | none | -0.73 | -0.22 | none | -0.55 | -0.14 | none |
+| 9 | -0.55 | -0.26 | none | -0.67 | -0.36 | none | -0.51 | -0.36 | none |
+| 10 | -0.35 | -0.36 | none | -0.35 | -0.37 | none | -0.32 | -0.32 | none |
 
 ## 9. Sensitivities and calibration
 
@@ -305,24 +333,24 @@ other parameter as measured, gives the following (`make datasheet`).
 
 | Sensor                         | Step (fF) | Step change | Offset shift (fF) |
 |--------------------------------|-----------|-------------|-------------------|
-| both parasitics 0.4 pF         | 1.0640    | +4.81 %     | +0.12             |
+| both parasitics 0.4 pF         | 1.0641    | +4.81 %     | −0.00             |
 | both parasitics 0.5 pF (bench) | 1.0153    |             |                   |
-| both parasitics 0.6 pF         | 0.9746    | −4.00 %     | −0.12             |
-| C_PAR,P − C_PAR,N = +10 fF     | 1.0153    | 0.00 %      | +4.50             |
+| both parasitics 0.6 pF         | 0.9747    | −4.00 %     | +0.02             |
+| C_PAR,P − C_PAR,N = +10 fF     | 1.0153    | 0.00 %      | +4.51             |
 | C_PAR,P − C_PAR,N = −10 fF     | 1.0153    | 0.00 %      | −4.50             |
 
 A mismatch of the two parasitics moves the balance levels of the plates
 apart and reads as an offset of 0.45 fF of imbalance per fF of mismatch.
 The gain is ratiometric to VEXC: the transistor dac bench at tt gives a step
-of 1.01580 fF, 1.01527 fF and 1.01485 fF at VEXC = VDD = 1.62 V, 1.8 V and
+of 1.01584 fF, 1.01531 fF and 1.01490 fF at VEXC = VDD = 1.62 V, 1.8 V and
 1.98 V on the extraction, 0.09 % over the supply range.
 
 Gain and offset are removed by a two-point calibration: the system applies
 two known imbalances (here −400 fF and +400 fF), reads their codes k1 and
 k2, and reads an imbalance as dC = dC1 + (k − k1) (dC2 − dC1) / (k2 − k1).
 Before calibration a reading of 1 fF a code from code 512 is off by up to
-54 fF at ss_cold; after it the worst error over ±400 fF is 0.48 fF to
-0.53 fF at the three corners (section 3, model without mismatch).
+54 fF at ss_cold; after it the worst error over ±400 fF is 0.34 fF to
+0.59 fF at the three corners (section 3, model without mismatch).
 
 ## 10. Not met
 
@@ -332,12 +360,12 @@ figure and the notes that record its attempts.
 | Row              | Best figure                                  | Notes |
 |------------------|----------------------------------------------|-------|
 | range            | 451.9 fF at ff_hot on the extraction, 436.4 fF on the kit's MIM model (limit 500 fF); 436.7 fF to 438.8 fF at the low-MIM crossings on the kit's model; recorded out of reach | doc/failures/range-low-mim.rst and its three attempts |
-| offset_cm        | 1.78 mV at ss_cold, 2 of 90 samples over 1.5 mV; 1.58 mV and 2.03 mV at two crossings | doc/failures/fia-cm-shift-ss-cold.rst |
+| offset_cm        | 1.86 mV at ss_cold, 2 of 90 samples over 1.5 mV; 1.80 mV at ss, −40 C, 1.62 V with MIM low | doc/failures/fia-cm-shift-ss-cold.rst |
 | top_plate, step (Magic's MIM term) | 2.205 pF at ss_cold and 1.015 fF at tt on the extraction; 2.183 pF and 0.987 fF on the kit's model (met) | tests/test_mim_extraction.py, doc/failures/plate-first-drawing.rst |
-| decision_time at ss, −40 C, 1.62 V, MIM low (own crossing row) | 4.06 ns (limit 4 ns) | doc/failures/fia-input-stage-reset-kick.rst |
-| kickback at two crossings (plan's target) | 0.27 LSB and 0.29 LSB (target 0.25 LSB) | doc/crossings.rst |
+| decision_time at ss, −40 C, 1.62 V, MIM low (own crossing row) | 4.05 ns (limit 4 ns) | doc/failures/fia-input-stage-reset-kick.rst |
+| kickback at two crossings (plan's target) | 0.253 LSB and 0.254 LSB (target 0.25 LSB) | doc/crossings.rst |
 | M7 gate to channel | 2.16 V at tt, up to 2.31 V at the crossings | doc/failures/fia-input-stage-reset-kick.rst |
-| noise_stretch, offset_sigma_stretch | 228.1 µV and 3.37 mV (stretch, gates nothing) | |
+| noise_stretch, offset_sigma_stretch | 230.7 µV and 3.64 mV (stretch, gates nothing) | |
 
 The range at the low MIM corner is short because that corner shrinks the
 unit by 17 %, and the unit that would reach ±500 fF there puts the high-MIM
