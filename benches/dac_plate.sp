@@ -74,6 +74,8 @@ vrb xcmp.rb 0 0
 
 * tolerances for the extracted comparator: doc/failures/gear-idle-timestep.rst
 .options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17 gmin=1e-11
+* KLU, the faster solver on a netlist of this size
+.options klu
 .tran 1n 3.3u
 
 .control

@@ -159,6 +159,8 @@ xneg vdd vexc vss s_rst s_elo s_ehi s_clk bridge_frame imbalance={-d_c} code={co
 * the idle comparator floats to where every device is off; see
 * doc/failures/gear-idle-timestep.rst for these tolerances (no rshunt here)
 .options method=gear reltol=1e-4 abstol=1e-10 gmin=1e-11
+* KLU, the faster solver on a netlist of this size
+.options klu
 .tran 1n {t_stop}
 
 * ----------------------------------------------------------------------------

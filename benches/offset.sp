@@ -79,7 +79,7 @@ foreach vcm 0.7 0.8 0.9 1.0 1.1
       let vn = $vcm - $middle * 0.5e-3
       alter vip dc = $&vp
       alter vin dc = $&vn
-      tran 50p 19n
+      tran 50p 19n 0 0.1n
       let decision = v(qp)[length(v(qp)) - 1] - v(qn)[length(v(qn)) - 1]
       if decision > 0
         set high = "$middle"

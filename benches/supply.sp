@@ -62,6 +62,8 @@ vlogic vdd vdd_logic 0
 * the idle comparator floats to where every device is off; see
 * doc/failures/gear-idle-timestep.rst for these tolerances
 .options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12 gmin=1e-11
+* KLU, the faster solver on a netlist of this size
+.options klu
 * The first frame reads 0.4 % above the second, because its DOUT changes from
 * the reset value, and a 10 ns largest step 0.2 % below 2 ns (tt, 2.40 uA),
 * so one frame is simulated, at under half the time of two.

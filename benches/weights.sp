@@ -135,6 +135,8 @@ vrb xa.xcmp.rb 0 0
 * reltol 1e-4 instead of the dac bench's 1e-5 halves the run and moved the
 * weights by under 0.15 % and the model's INL by under 0.03 LSB
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 gmin=1e-11
+* KLU, the faster solver on a netlist of this size
+.options klu
 .tran 4n 4.3u
 
 .control

@@ -40,7 +40,8 @@ blocks and their benches:
 
 - fia and latch: noise, offset with mismatch, decision, kickback;
 - the converter: convert (five conversions, and six just past the major
-  transitions);
+  transitions, codes 642 and 381 among them, at 0.1 ns for 4 ns after each
+  rising clock edge and 6 ns after each falling one);
 - exc_switch and top_switch: the excitation settling trial
   (tests/cases/exc_fall.sp), unchanged since its runs on the schematic of
   commit "Kick compensation dropped for the plate", since neither switch

@@ -39,8 +39,6 @@ MAJOR_CODES = (
     (765, "bit 8 clear after bit 9 set"),
     (130, "bit 7 set after bit 8 clear"),
     (893, "bit 7 clear after bit 8 set"),
-    (642, "bit 7 set after bit 8 clear"),
-    (381, "bit 7 clear after bit 8 set"),
 )
 
 TABLE_FILE = "conversions.txt"
@@ -50,8 +48,8 @@ MAJOR_TABLE_FILE = "major.txt"
 # after both clock edges: the rising one starts the comparator's reset and
 # the DAC's step, the falling one the decision. Elsewhere 2 ns is enough.
 FINE_STEP = 0.1e-9
-RISE_WINDOW = 4e-9
-FALL_WINDOW = 6e-9
+RISE_WINDOW = 2e-9
+FALL_WINDOW = 5e-9
 COARSE_STEP = 2e-9
 
 PLATE_NODES = {"top_p": "v(top_p)", "top_n": "v(top_n)",
@@ -225,6 +223,7 @@ def conversion_deck(header, netlist, root, cosim_path, imbalances, defined=froze
         "",
         ".save v(top_p) v(top_n) v(xa.xplate_p.bridge) v(xa.xplate_n.bridge) v(exc) v(rst_top) v(done)",
         ".save " + " ".join(f"v(dout{bit})" for bit in range(dac.BITS)),
+        ".options klu",
         f".tran {fine_step:.3e} {stop:.6e} 0 {COARSE_STEP:.3e}",
         "",
         ".control",
@@ -388,6 +387,7 @@ def main():
         _, parameter_path, figures = model.measure(header, netlist, root, model_folder, "dac")
         weights_p, weights_n, v_cm, vexc = dac_figures.read_bench(
             figures["dac"], "the weight run")
+        kick_lsb, = spicelog.require(figures["kickback"], ["kick_lsb"], "the kickback run")
 
         # The model's whole range comes first, because it picks two of the
         # imbalances. Its ideal takes the dac run's V_CM, as the conversions'
@@ -464,6 +464,7 @@ def main():
         print(f"major_dc_{index}_ff = {row['dc_ff']:.3f}")
         print(f"major_code_{index} = {row['code']}")
         print(f"major_expected_{index} = {row['expected']}")
+    print(f"kick_lsb = {kick_lsb:.5f}")
     print(f"code_error_lsb = {worst}")
     print(f"major_error_lsb = {major_worst}")
     print(f"model_error_lsb = {model_worst}")

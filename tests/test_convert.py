@@ -156,7 +156,7 @@ def test_fine_step_corners_follow_both_clock_edges():
     times = pwl_corners(convert.fine_step_source(stop))
     assert times == sorted(times) and len(set(times)) == len(times)
     rising = convert.rising_edge(3)
-    for edge, window in ((rising, 4e-9), (rising + 625e-9 / 2, 6e-9)):
+    for edge, window in ((rising, 2e-9), (rising + 625e-9 / 2, 5e-9)):
         inside = [time for time in times if edge - 1e-13 <= time <= edge + window + 1e-13]
         assert len(inside) == round(window / 0.1e-9) + 1
         assert max(b - a for a, b in zip(inside, inside[1:])) == pytest.approx(0.1e-9)

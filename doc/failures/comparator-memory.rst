@@ -34,22 +34,25 @@ The convert bench's five imbalances never put a residue of a few LSB of the
 other sign right after a large decision, the model decides on its present
 input alone, the offset bench resets for 6 ns after decisions on inputs of
 a millivolt or less, and the decision bench alternates ±1 mV. The convert
-bench now runs a second transient on the mid-bins of codes 258, 765, 130,
-893, 642 and 381, each a residue of 2.5 LSB after a decision of the other
-sign by a quarter or half of the range (row conversion_major). Before the
-fix it missed by 3 LSB at tt (258) and at ss_cold (258, 765, 130 and 642),
-and coded all six at ff_hot.
+bench now runs a second transient on the mid-bins of codes 258, 765, 130
+and 893, each a residue of 2.5 LSB after a decision of the other sign by a
+quarter or half of the range (row conversion_major). Before the fix, with
+642 and 381 as well, it missed by 3 LSB at tt (258) and at ss_cold (258,
+765, 130 and 642), and coded all six at ff_hot. 642 and 381 were dropped
+to keep CI within its compute, since 130 and 893 try the same pair of
+decisions under the other value of bit 9.
 
 Time step
 ---------
 
 With the convert bench's earlier step (1 ns, at most 2 ns) a residue of a
 few millivolts could be decided wrongly. Both transients now take 0.1 ns
-steps for 4 ns after each rising clock edge and 6 ns after each falling
-one, from a PWL source whose corners ngspice must land on. On two frames at
-tt (codes 258 and 765), halving the step moved the plates' difference at
-each trial by under 4 uV, and windows of 10 ns and 20 ns by under 9 uV;
-the codes did not move.
+steps for 2 ns after each rising clock edge and 5 ns after each falling
+one, from a PWL source whose corners ngspice must land on, and at most
+2 ns elsewhere. On four frames at tt (codes 258, 765, 130 and 893 with the
+equaliser), halving the step moved the plates' difference at each trial by
+under 10 uV, and windows of 4 ns and 6 ns by under 20 uV; the codes did not
+move. The first windows (4 ns and 6 ns) cost a third more CI compute.
 
 Fix
 ---
@@ -69,8 +72,8 @@ is under 1 uV after ±250 mV, and the trip point lies at −0.450 mV after
 either sign against −0.443 mV after a decision on 0 V at tt; at ss_cold and
 ff_hot the two signs give the same trip point to within the search's
 resolution, so the model, which decides on its present input alone, needs
-no term for it. The conversion_major row codes all six at tt, ss_cold and
-ff_hot, and within 1 LSB at the six crossings (doc/crossings.rst).
+no term for it. The conversion_major row codes its codes at tt, ss_cold
+and ff_hot, and within 1 LSB at the six crossings (doc/crossings.rst).
 
 Cost in offset shift
 --------------------

@@ -40,6 +40,9 @@ bcmp  cmp_src 0 v = {vdd} * u({target} - v(code))
 rcmp  cmp_src cmp 10k
 ccmp  cmp 0 50f
 
+* KLU, the faster solver on the logic's transistors
+.options klu
+
 .control
 set num_threads=1
 save clk rst_top exc_hi exc_lo comp_clk done c9 n9 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0

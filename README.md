@@ -134,7 +134,7 @@ on V(TOP_P) − V(TOP_N) plus the kick, against the offset at the plates'
 common mode (linear between 0.7 V and 1.1 V), with a seeded noise source
 that the bench sets (+noise_uv, 0 for every row). The kick's even part is a
 fixed error and its odd part grows with the imbalance, as measured at
-±400 fF by the kickback bench and scaled.
+±400 fF by the kickback deck and scaled.
 
 No parameter is typed in. The model bench (`onager/model.py`) runs the
 weights deck (`benches/weights.sp`, the dac bench's pair of plates without
@@ -149,12 +149,13 @@ deviation (T_model,k − T_ideal,k) / step of the model's transition levels
 from those of an ideal comparator on the measured DAC weights, with the
 imbalance and code where it occurs. It then runs the transistor conversions
 and the model on its five imbalances, and prints the largest difference of
-their codes. A second transient codes the mid-bins of codes 258, 765, 130,
-893, 642 and 381 (major_error_lsb), where a residue of 2.5 LSB follows a
-decision of the other sign by a quarter or half of the range, so a
-comparator that kept its last decision would miss them by 3 LSB. Both
-transients step at most 0.1 ns for 4 ns after each rising clock edge and
-6 ns after each falling one, and at most 2 ns elsewhere.
+their codes. A second transient codes the mid-bins of codes 258, 765, 130
+and 893 (major_error_lsb), where a residue of 2.5 LSB follows a decision of
+the other sign by a quarter or half of the range, so a comparator that kept
+its last decision would miss them by 3 LSB. Both transients step at most
+0.1 ns for 2 ns after each rising clock edge and 5 ns after each falling
+one, and at most 2 ns elsewhere. The kick of the kickback deck that it runs
+for the model is the kickback row's figure (kick_lsb).
 
 The logic has a self-checking testbench around the model
 (`benches/logic_tb.sv`: 535 conversions on mismatched weights against the
@@ -256,8 +257,8 @@ comparator's outputs swapped at the abutment, bits 4 and 3 of the LSB bank
 swapped in the schematic and the drawn plate, the plate's bit-9 bus offset
 typed as bit 8's, the excitation hold one cycle late) are caught by the
 noise row, the comparator's LVS, model_inl_nominal, the plate's LVS and
-logic_bench. CI's run took 912 s of wall time and 4865 core-seconds of
-compute on 8 cores (the onager configuration 4118 core-seconds). The
+logic_bench. `.ci/run` prints the wall time and the compute of each stage;
+CI must stay within 40 minutes and 6000 core-seconds. The
 conversions at tt were chosen as section 8 describes; every code lies on
 the code expected from the DAC capacitance of that corner, and the model
 gives the same codes.
@@ -270,7 +271,7 @@ gives the same codes.
 | 414.81  | largest e_k > 0     | 920  | 920      | 920   | 0.8595   |
 | −409.54 | largest e_k < 0     | 108  | 108      | 108   | 0.8595   |
 
-The six conversions just past the major transitions code on their codes at
+The four conversions just past the major transitions code on their codes at
 every corner (conversion_major). At tt:
 
 | dC (fF) | Placed in | After                        | Code | Expected | Model |
@@ -279,8 +280,6 @@ every corner (conversion_major). At tt:
 | 257.53  | 765       | bit 8 clear after bit 9 set  | 765  | 765      | 765   |
 | −387.27 | 130       | bit 7 set after bit 8 clear  | 130  | 130      | 130   |
 | 387.43  | 893       | bit 7 clear after bit 8 set  | 893  | 893      | 893   |
-| 132.49  | 642       | bit 7 set after bit 8 clear  | 642  | 642      | 642   |
-| −132.33 | 381       | bit 7 clear after bit 8 set  | 381  | 381      | 381   |
 
 The comparator's input stage sets the reset levels of its integration
 nodes so that the charge it draws from the plates at each decision cancels
@@ -332,7 +331,7 @@ imbalance was chosen), which is also kept in
 4 and 3 set, the bridge nodes' worst excursion) and the mid-bins of the
 codes where the model's transition error is largest of each sign within
 0.8 of the range, so that the transistors are tried where the converter is
-weakest. The six conversions just past the major transitions are tabled in
+weakest. The four conversions just past the major transitions are tabled in
 `major.txt` beside it. It fails only when
 a simulation or a conversion fails. Whether the rows are met is left to
 `signoff`.

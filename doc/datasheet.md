@@ -204,7 +204,7 @@ where the model's transition error is largest of each sign.
 | ff_hot  | −360.22 | largest e_k > 0 | 104  | 104      | 0           | 0.9842   | 104   |
 | ff_hot  | 357.67  | largest e_k < 0 | 916  | 916      | 0           | 0.9842   | 916   |
 
-A second transient codes the mid-bins of six codes whose small residue
+A second transient codes the mid-bins of four codes whose small residue
 follows a decision of the other sign by a quarter or half of the range
 (conversion_major, doc/failures/comparator-memory.rst).
 
@@ -214,20 +214,14 @@ follows a decision of the other sign by a quarter or half of the range
 | tt      | 257.53  | 765       | bit 8 clear after bit 9 set  | 765  | 765      | 0           | 765   |
 | tt      | −387.27 | 130       | bit 7 set after bit 8 clear  | 130  | 130      | 0           | 130   |
 | tt      | 387.43  | 893       | bit 7 clear after bit 8 set  | 893  | 893      | 0           | 893   |
-| tt      | 132.49  | 642       | bit 7 set after bit 8 clear  | 642  | 642      | 0           | 642   |
-| tt      | −132.33 | 381       | bit 7 clear after bit 8 set  | 381  | 381      | 0           | 381   |
 | ss_cold | −292.84 | 258       | bit 8 set after bit 9 clear  | 258  | 258      | 0           | 258   |
 | ss_cold | 293.06  | 765       | bit 8 clear after bit 9 set  | 765  | 765      | 0           | 765   |
 | ss_cold | −440.68 | 130       | bit 7 set after bit 8 clear  | 130  | 130      | 0           | 130   |
 | ss_cold | 440.90  | 893       | bit 7 clear after bit 8 set  | 893  | 893      | 0           | 893   |
-| ss_cold | 150.77  | 642       | bit 7 set after bit 8 clear  | 642  | 642      | 0           | 642   |
-| ss_cold | −150.54 | 381       | bit 7 clear after bit 8 set  | 381  | 381      | 0           | 381   |
 | ff_hot  | −224.14 | 258       | bit 8 set after bit 9 clear  | 258  | 258      | 0           | 258   |
 | ff_hot  | 224.26  | 765       | bit 8 clear after bit 9 set  | 765  | 765      | 0           | 765   |
 | ff_hot  | −337.26 | 130       | bit 7 set after bit 8 clear  | 130  | 130      | 0           | 130   |
 | ff_hot  | 337.37  | 893       | bit 7 clear after bit 8 set  | 893  | 893      | 0           | 893   |
-| ff_hot  | 115.39  | 642       | bit 7 set after bit 8 clear  | 642  | 642      | 0           | 642   |
-| ff_hot  | −115.27 | 381       | bit 7 clear after bit 8 set  | 381  | 381      | 0           | 381   |
 
 ## 6. Crossings
 
