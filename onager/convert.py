@@ -46,11 +46,11 @@ MAJOR_TABLE_FILE = "major.txt"
 
 # A decision on a residue of a millivolt or two needs a short time step
 # after both clock edges: the rising one starts the comparator's reset and
-# the DAC's step, the falling one the decision. Elsewhere 2 ns is enough.
+# the DAC's step, the falling one the decision. Elsewhere 5 ns is enough.
 FINE_STEP = 0.1e-9
 RISE_WINDOW = 2e-9
 FALL_WINDOW = 5e-9
-COARSE_STEP = 2e-9
+COARSE_STEP = 5e-9
 
 PLATE_NODES = {"top_p": "v(top_p)", "top_n": "v(top_n)",
                "bridge_p": "v(xa.xplate_p.bridge)", "bridge_n": "v(xa.xplate_n.bridge)"}

@@ -177,7 +177,7 @@ def test_fine_step_longer_than_its_window_fails():
 
 def test_conversion_deck_sets_the_fine_step_and_the_coarse_maximum(project_root):
     deck = convert.conversion_deck("/h", "/c", project_root, "/s", [0.0], fine_step=0.05e-9)
-    assert f".tran 5.000e-11 {convert.frames_end(1):.6e} 0 2.000e-09" in deck.splitlines()
+    assert f".tran 5.000e-11 {convert.frames_end(1):.6e} 0 5.000e-09" in deck.splitlines()
     assert "rfine fine 0 1meg" in deck.splitlines()
 
 

@@ -49,10 +49,10 @@ With the convert bench's earlier step (1 ns, at most 2 ns) a residue of a
 few millivolts could be decided wrongly. Both transients now take 0.1 ns
 steps for 2 ns after each rising clock edge and 5 ns after each falling
 one, from a PWL source whose corners ngspice must land on, and at most
-2 ns elsewhere. On four frames at tt (codes 258, 765, 130 and 893 with the
-equaliser), halving the step moved the plates' difference at each trial by
-under 10 uV, and windows of 4 ns and 6 ns by under 20 uV; the codes did not
-move. The first windows (4 ns and 6 ns) cost a third more CI compute.
+5 ns elsewhere. On four frames at tt (codes 258, 765, 130 and 893 with the
+equaliser), halving the fine step moved the plates' difference at each
+trial by under 10 uV, windows of 4 ns and 6 ns by under 20 uV, and 2 ns in
+place of 5 ns elsewhere by under 20 uV; the codes did not move.
 
 Fix
 ---

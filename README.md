@@ -154,7 +154,7 @@ and 893 (major_error_lsb), where a residue of 2.5 LSB follows a decision of
 the other sign by a quarter or half of the range, so a comparator that kept
 its last decision would miss them by 3 LSB. Both transients step at most
 0.1 ns for 2 ns after each rising clock edge and 5 ns after each falling
-one, and at most 2 ns elsewhere. The kick of the kickback deck that it runs
+one, and at most 5 ns elsewhere. The kick of the kickback deck that it runs
 for the model is the kickback row's figure (kick_lsb).
 
 The logic has a self-checking testbench around the model
@@ -199,8 +199,8 @@ reset sets the comparator's integration nodes before the plates float.
 
 The figures below come from `signoff run` on signoff/onager.toml,
 signoff/comparator.toml, signoff/dac.toml and signoff/crossings.toml on
-the commit "FIA: a minimum PMOS on CLK (MEQ) joins OUTP and OUTN..." (26
-December 2026), at tt, ss_cold and ff_hot. The comparator and the two plates are
+CI's run on a clean clone of the commit "CI compute back under its
+limit..." (26 December 2026), at tt, ss_cold and ff_hot. The comparator and the two plates are
 drawn and simulated extracted, the comparator with its n-well junction as
 the kit's diode model at the drawn area; the excitation switch and the
 wiring between the drawn cells are schematic with estimated loads. Magic's
@@ -226,7 +226,7 @@ schematic. `doc/datasheet.md` gives each row at each corner.
 | offset_sigma_1p1 (own) | ≤ 4 mV    | 3.78 mV    | ss_cold, 30 samples | 3.53 to 3.78       | met                    |
 | offset_cm            | ≤ 1.5 mV    | 1.86 mV    | ss_cold, sample 15  | 0.90 to 1.86       | missed, 2 of 90 over   |
 | decision_time        | ≤ 4 ns      | 3.59 ns    | ss_cold             | 2.08 to 3.59       | met                    |
-| kickback (own)       | ≤ 0.25 LSB  | 0.212 LSB  | ss_cold             | 0.174 to 0.212     | met                    |
+| kickback (own)       | ≤ 0.25 LSB  | 0.212 LSB  | ss_cold             | 0.178 to 0.212     | met                    |
 | top_plate            | ≤ 2.2 pF    | 2.205 pF   | ss_cold             | 2.023 to 2.205     | missed, Magic's MIM term ('tool:' row) |
 | top_plate_kit (own)  | ≤ 2.2 pF    | 2.183 pF   | ss_cold             | 2.001 to 2.183     | met                    |
 | step                 | ≤ 1 fF      | 1.015 fF   | tt                  |                    | missed, Magic's MIM term ('tool:' row) |
@@ -235,10 +235,10 @@ schematic. `doc/datasheet.md` gives each row at each corner.
 | conversion_typical   | ≤ 2 LSB     | 0 LSB      | tt                  |                    | met                    |
 | conversion           | ≤ 2 LSB     | 1 LSB      | ss_cold             | 0 to 1             | met                    |
 | conversion_major (own) | ≤ 2 LSB   | 0 LSB      | tt                  | 0 to 0             | met                    |
-| transfer_error (own) | ≤ 1 LSB     | 0.239 LSB  | ss_cold             | 0.167 to 0.239     | met                    |
+| transfer_error (own) | ≤ 1 LSB     | 0.239 LSB  | ss_cold             | 0.166 to 0.239     | met                    |
 | supply_current       | ≤ 15 µA     | 2.50 µA    | tt                  | logic as the kit's cell netlists, no junctions or wiring: a low estimate | met |
-| model_inl            | ≤ 1.5 LSB   | 0.73 LSB   | ss_cold, sample 8   | 0.27 to 0.73       | met                    |
-| model_inl_nominal (own) | ≤ 1.5 LSB | 0.20 LSB  | ss_cold             | 0.19 to 0.20       | met                    |
+| model_inl            | ≤ 1.5 LSB   | 0.72 LSB   | ss_cold, sample 8   | 0.27 to 0.72       | met                    |
+| model_inl_nominal (own) | ≤ 1.5 LSB | 0.21 LSB  | ff_hot              | 0.19 to 0.21       | met                    |
 | model_agreement      | ≤ 1 LSB     | 1 LSB      | ss_cold             | 0 to 1             | met                    |
 | logic_bench          | 0           | 0          |                     |                    | met                    |
 | logic_reset          | 0           | 0          |                     |                    | met                    |
@@ -267,9 +267,9 @@ gives the same codes.
 |---------|---------------------|------|----------|-------|----------|
 | 500.00  | end of range        | 1004 | 1004     | 1004  | 0.8595   |
 | 90.00   | bits 4 and 3        | 600  | 600      | 600   | 0.8595   |
-| −500.00 | end of range        | 19   | 19       | 19    | 0.8595   |
-| 414.81  | largest e_k > 0     | 920  | 920      | 920   | 0.8595   |
-| −409.54 | largest e_k < 0     | 108  | 108      | 108   | 0.8595   |
+| −500.00 | end of range        | 19   | 19       | 19    | 0.8596   |
+| 413.79  | largest e_k > 0     | 919  | 919      | 919   | 0.8595   |
+| −413.63 | largest e_k < 0     | 104  | 104      | 104   | 0.8596   |
 
 The four conversions just past the major transitions code on their codes at
 every corner (conversion_major). At tt:
@@ -300,7 +300,7 @@ because the kit's low-MIM corner shrinks the unit by 17 %, and the
 analysis in `doc/failures/range-low-mim.rst` shows ±500 fF there out of
 reach within the 2.2 pF plate. The crossings of the specification's ranges,
 also extracted, are listed in `doc/crossings.rst`: the decision time at the
-slow low-MIM crossing (4.05 ns) and the offset shift there (1.80 mV) miss,
+slow low-MIM crossing (4.05 ns) and the offset shift there (1.78 mV) miss,
 and stand in `signoff/pending` with the kick at two crossings and the gate
 voltage of the reservoir switch M7. Every conversion at the crossings codes
 within 1 LSB.

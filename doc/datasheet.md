@@ -140,9 +140,9 @@ from the real-number model with parameters measured in the same run. Magic
 adds a plate-to-plate term to every MIM that the kit's model already holds
 (0.615 fF a unit on the drawn array), so the plate rows are also given on
 the kit's model (top_plate_kit and step_kit, the project's own rows). All
-figures are from the sign-off run of 26 December 2026 (`signoff run` on
-every configuration, on the commit "FIA: a minimum PMOS on CLK (MEQ) joins
-OUTP and OUTN...").
+figures are from CI's sign-off run of 26 December 2026 (`signoff run` on
+every configuration in a clean clone of the commit "CI compute back under
+its limit...").
 Mismatch rows use fixed seeds: 30 for the comparator, 10 for the model.
 
 | Row                   | Limit      | tt     | ss_cold | ff_hot | Source              | Status  |
@@ -151,9 +151,9 @@ Mismatch rows use fixed seeds: 30 for the comparator, 10 for the model.
 | offset_sigma          | ≤ 4 mV     | 3.64   |         |        | extracted, 30 seeds | met     |
 | offset_sigma at 0.7 V (own) | ≤ 4 mV | 3.73 | 3.88   | 3.72   | extracted, 30 seeds | met     |
 | offset_sigma at 1.1 V (own) | ≤ 4 mV | 3.62 | 3.78   | 3.53   | extracted, 30 seeds | met     |
-| offset_cm             | ≤ 1.5 mV   | 0.90   | 1.86    | 0.98   | extracted, 30 seeds | missed at ss_cold |
+| offset_cm             | ≤ 1.5 mV   | 0.90   | 1.86    | 1.02   | extracted, 30 seeds | missed at ss_cold |
 | decision_time         | ≤ 4 ns     | 2.46   | 3.59    | 2.08   | extracted           | met     |
-| kickback (own, plan's target) | ≤ 0.25 LSB | 0.191 | 0.212 | 0.174 | extracted, ±400 fF scaled to ±500 fF | met |
+| kickback (own, plan's target) | ≤ 0.25 LSB | 0.191 | 0.212 | 0.178 | extracted, ±400 fF scaled to ±500 fF | met |
 | top_plate             | ≤ 2.2 pF   | 2.110  | 2.205   | 2.023  | extracted           | missed at ss_cold by Magic's MIM term |
 | top_plate_kit (own)   | ≤ 2.2 pF   | 2.087  | 2.183   | 2.001  | extracted, kit's MIM model | met |
 | step                  | ≤ 1 fF     | 1.015  |         |        | extracted           | missed by Magic's MIM term |
@@ -162,10 +162,10 @@ Mismatch rows use fixed seeds: 30 for the comparator, 10 for the model.
 | conversion_typical    | ≤ 2 LSB    | 0      |         |        | transistors         | met     |
 | conversion            | ≤ 2 LSB    | 0      | 1       | 0      | transistors         | met     |
 | conversion_major (own) | ≤ 2 LSB   | 0      | 0       | 0      | transistors         | met     |
-| transfer_error (own)  | ≤ 1 LSB    | 0.227  | 0.239   | 0.167  | model, whole range  | met     |
+| transfer_error (own)  | ≤ 1 LSB    | 0.227  | 0.239   | 0.166  | model, whole range  | met     |
 | supply_current        | ≤ 15 µA    | 2.50   |         |        | transistors; logic as the kit's cell netlists, no junctions or wiring, a low estimate | met |
-| model_inl             | ≤ 1.5 LSB  | 0.68   | 0.73    | 0.55   | model, 10 seeds     | met     |
-| model_inl_nominal (own) | ≤ 1.5 LSB | 0.19 | 0.20    | 0.19   | model, nominal draw | met     |
+| model_inl             | ≤ 1.5 LSB  | 0.68   | 0.72    | 0.55   | model, 10 seeds     | met     |
+| model_inl_nominal (own) | ≤ 1.5 LSB | 0.19 | 0.20    | 0.21   | model, nominal draw | met     |
 | model_agreement       | ≤ 1 LSB    | 0      | 1       | 0      | model and transistors | met   |
 | logic_bench           | 0          | 0      |         |        | RTL in Icarus       | met     |
 | logic_reset           | 0          | 0      |         |        | RTL in Icarus       | met     |
@@ -190,18 +190,18 @@ where the model's transition error is largest of each sign.
 |---------|---------|-----------------|------|----------|-------------|----------|-------|
 | tt      | 500.00  | end of range    | 1004 | 1004     | 0           | 0.8595   | 1004  |
 | tt      | 90.00   | bits 4 and 3    | 600  | 600      | 0           | 0.8595   | 600   |
-| tt      | −500.00 | end of range    | 19   | 19       | 0           | 0.8595   | 19    |
-| tt      | 414.81  | largest e_k > 0 | 920  | 920      | 0           | 0.8595   | 920   |
-| tt      | −409.54 | largest e_k < 0 | 108  | 108      | 0           | 0.8595   | 108   |
+| tt      | −500.00 | end of range    | 19   | 19       | 0           | 0.8596   | 19    |
+| tt      | 413.79  | largest e_k > 0 | 919  | 919      | 0           | 0.8595   | 919   |
+| tt      | −413.63 | largest e_k < 0 | 104  | 104      | 0           | 0.8596   | 104   |
 | ss_cold | 500.00  | end of range    | 945  | 944      | +1          | 0.7398   | 944   |
 | ss_cold | 102.43  | bits 4 and 3    | 600  | 600      | 0           | 0.7397   | 600   |
 | ss_cold | −500.00 | end of range    | 79   | 79       | 0           | 0.7397   | 79    |
-| ss_cold | −471.83 | largest e_k > 0 | 103  | 103      | 0           | 0.7397   | 103   |
+| ss_cold | −471.82 | largest e_k > 0 | 103  | 103      | 0           | 0.7398   | 103   |
 | ss_cold | 472.05  | largest e_k < 0 | 920  | 920      | 0           | 0.7397   | 920   |
 | ff_hot  | 500.00  | end of range    | 1023 | 1023     | 0           | 0.9778   | 1023  |
-| ff_hot  | 78.36   | bits 4 and 3    | 600  | 600      | 0           | 0.9842   | 600   |
+| ff_hot  | 78.36   | bits 4 and 3    | 600  | 600      | 0           | 0.9843   | 600   |
 | ff_hot  | −500.00 | end of range    | 0    | 0        | 0           | 0.9778   | 0     |
-| ff_hot  | −360.22 | largest e_k > 0 | 104  | 104      | 0           | 0.9842   | 104   |
+| ff_hot  | −360.21 | largest e_k > 0 | 104  | 104      | 0           | 0.9842   | 104   |
 | ff_hot  | 357.67  | largest e_k < 0 | 916  | 916      | 0           | 0.9842   | 916   |
 
 A second transient codes the mid-bins of four codes whose small residue
@@ -214,13 +214,13 @@ follows a decision of the other sign by a quarter or half of the range
 | tt      | 257.53  | 765       | bit 8 clear after bit 9 set  | 765  | 765      | 0           | 765   |
 | tt      | −387.27 | 130       | bit 7 set after bit 8 clear  | 130  | 130      | 0           | 130   |
 | tt      | 387.43  | 893       | bit 7 clear after bit 8 set  | 893  | 893      | 0           | 893   |
-| ss_cold | −292.84 | 258       | bit 8 set after bit 9 clear  | 258  | 258      | 0           | 258   |
-| ss_cold | 293.06  | 765       | bit 8 clear after bit 9 set  | 765  | 765      | 0           | 765   |
-| ss_cold | −440.68 | 130       | bit 7 set after bit 8 clear  | 130  | 130      | 0           | 130   |
+| ss_cold | −292.83 | 258       | bit 8 set after bit 9 clear  | 258  | 258      | 0           | 258   |
+| ss_cold | 293.07  | 765       | bit 8 clear after bit 9 set  | 765  | 765      | 0           | 765   |
+| ss_cold | −440.67 | 130       | bit 7 set after bit 8 clear  | 130  | 130      | 0           | 130   |
 | ss_cold | 440.90  | 893       | bit 7 clear after bit 8 set  | 893  | 893      | 0           | 893   |
 | ff_hot  | −224.14 | 258       | bit 8 set after bit 9 clear  | 258  | 258      | 0           | 258   |
 | ff_hot  | 224.26  | 765       | bit 8 clear after bit 9 set  | 765  | 765      | 0           | 765   |
-| ff_hot  | −337.26 | 130       | bit 7 set after bit 8 clear  | 130  | 130      | 0           | 130   |
+| ff_hot  | −337.25 | 130       | bit 7 set after bit 8 clear  | 130  | 130      | 0           | 130   |
 | ff_hot  | 337.37  | 893       | bit 7 clear after bit 8 set  | 893  | 893      | 0           | 893   |
 
 ## 6. Crossings
@@ -301,7 +301,7 @@ divided by the root of its area (sw_mm_cmim of the installed models), about
 bench's circuit with that mismatch. The table gives the endpoint INL and
 DNL (largest magnitude, with its sign, in LSB) of each locked seed, from
 `make datasheet` of 26 December 2026 on the drawn plate's extraction; the
-sign-off run gave 0.27 LSB to 0.73 LSB. No seed has a missing code at any
+sign-off run gave 0.27 LSB to 0.72 LSB. No seed has a missing code at any
 corner. The weights are measured with the plates' leakage taken off each
 window (doc/failures/weights-leakage-ff-hot.rst), which had made the
 nominal INL at ff_hot 0.58 LSB.
@@ -354,7 +354,7 @@ figure and the notes that record its attempts.
 | Row              | Best figure                                  | Notes |
 |------------------|----------------------------------------------|-------|
 | range            | 451.9 fF at ff_hot on the extraction, 436.4 fF on the kit's MIM model (limit 500 fF); 436.7 fF to 438.8 fF at the low-MIM crossings on the kit's model; recorded out of reach | doc/failures/range-low-mim.rst and its three attempts |
-| offset_cm        | 1.86 mV at ss_cold, 2 of 90 samples over 1.5 mV; 1.80 mV at ss, −40 C, 1.62 V with MIM low | doc/failures/fia-cm-shift-ss-cold.rst |
+| offset_cm        | 1.86 mV at ss_cold, 2 of 90 samples over 1.5 mV; 1.78 mV at ss, −40 C, 1.62 V with MIM low | doc/failures/fia-cm-shift-ss-cold.rst |
 | top_plate, step (Magic's MIM term) | 2.205 pF at ss_cold and 1.015 fF at tt on the extraction; 2.183 pF and 0.987 fF on the kit's model (met) | tests/test_mim_extraction.py, doc/failures/plate-first-drawing.rst |
 | decision_time at ss, −40 C, 1.62 V, MIM low (own crossing row) | 4.05 ns (limit 4 ns) | doc/failures/fia-input-stage-reset-kick.rst |
 | kickback at two crossings (plan's target) | 0.253 LSB and 0.254 LSB (target 0.25 LSB) | doc/crossings.rst |
