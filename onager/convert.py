@@ -409,30 +409,29 @@ def main():
         cosim_path = os.path.join(run_folder, "sar_logic_cosim.spice")
         with open(cosim_path, "w") as handle:
             handle.write(cosim)
-        deck = conversion_deck(header, netlist, root, cosim_path, imbalances, defined)
-        values = run_ngspice(run_folder, "convert", deck)
 
-        rows, worst = results(values, weights_p, weights_n, vexc, imbalances, vdd)
+        def transient(run_folder, name, runs, choices, table_file):
+            """One transistor transient of these conversions, judged and
+            tabled beside the model's codes."""
+            os.makedirs(run_folder, exist_ok=True)
+            deck = conversion_deck(header, netlist, root, cosim_path, runs, defined)
+            values = run_ngspice(run_folder, name, deck)
+            rows, worst = results(values, weights_p, weights_n, vexc, runs, vdd)
+            model_worst = compare_model(rows, model.model_codes(
+                root, model_folder, parameter_path, [value * 1e15 for value in runs]))
+            with open(os.path.join(folder, table_file), "w") as handle:
+                handle.write(table(rows, choices))
+            return values, rows, worst, model_worst
+
+        values, rows, worst, model_worst = transient(run_folder, "convert", imbalances,
+                                                     chosen, TABLE_FILE)
         levels = extremes(values, len(imbalances))
-        model_codes = model.model_codes(root, model_folder, parameter_path,
-                                        [value * 1e15 for value in imbalances])
-        model_worst = compare_model(rows, model_codes)
-        with open(os.path.join(folder, TABLE_FILE), "w") as handle:
-            handle.write(table(rows, chosen))
 
         # Major transitions, in a transient of their own
         major = major_imbalances(weights_p, weights_n, v_cm, vexc)
-        major_runs = [imbalance for imbalance, _ in major]
-        major_folder = os.path.join(folder, "major")
-        os.makedirs(major_folder, exist_ok=True)
-        major_deck = conversion_deck(header, netlist, root, cosim_path, major_runs, defined)
-        major_values = run_ngspice(major_folder, "major", major_deck)
-        major_rows, major_worst = results(major_values, weights_p, weights_n, vexc,
-                                          major_runs, vdd)
-        compare_model(major_rows, model.model_codes(root, model_folder, parameter_path,
-                                                    [value * 1e15 for value in major_runs]))
-        with open(os.path.join(folder, MAJOR_TABLE_FILE), "w") as handle:
-            handle.write(table(major_rows, [choice for _, choice in major]))
+        _, major_rows, major_worst, _ = transient(
+            os.path.join(folder, "major"), "major", [imbalance for imbalance, _ in major],
+            [choice for _, choice in major], MAJOR_TABLE_FILE)
     except (OSError, RuntimeError, ValueError) as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
