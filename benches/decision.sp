@@ -58,7 +58,15 @@ xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
 + v(xdut.xcore.xlatch_di2) v(xdut.xcore.xlatch_t) v(xdut.xcore.xlatch_bn) v(xdut.xcore.xlatch_bp)
 + v(xdut.xcore.xlatch_sn) v(xdut.xcore.xlatch_sp) v(xdut.xcore.xfia_g7) v(xdut.xcore.xfia_kick)
 + v(xdut.xcore.xfia_r) v(xdut.xcore.doneb)
-.tran 0.5n 3.75u
+* Time step: the control section below puts a PWL corner every 40 ps from
+* 0.2 ns before each rising clock edge to 6 ns after it, where the
+* decisions are timed; ngspice lands on every corner, so the steps there stay
+* near 20 ps. The 0.5 ns steps elsewhere had put the time 36 ps short at
+* ss, 1.62 V, 125 C; corners every 20 ps with 0.25 ns elsewhere move it by
+* under 2 ps.
+vfine fine 0 pwl(0 0 3.75u 0)
+rfine fine 0 1meg
+.tran 0.5n 3.75u 0 0.5n
 
 * ----------------------------------------------------------------------------
 * Decision times, clock at 50 % to output at 50 %, at 0.7 V and 1.1 V with
@@ -66,6 +74,23 @@ xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
 * drops of the series switches M7 and M8 at the firing
 * ----------------------------------------------------------------------------
 .control
+* corners of vfine: the setup decision at 50 ns and the comparator clock's
+* rising edges at 312.5 ns + k * 625 ns
+let fine = 40e-12
+let per_edge = 156
+let corners = vector(2 * (7 * per_edge + 2)) * 0
+let k = 0
+foreach edge 49.8e-9 312.3e-9 937.3e-9 1562.3e-9 2187.3e-9 2812.3e-9 3437.3e-9
+  let j = 0
+  while j < per_edge
+    let corners[2 * k + 2] = $edge + j * fine
+    let j = j + 1
+    let k = k + 1
+  end
+end
+let corners[2 * k + 2] = 3.75e-6
+alter @vfine[pwl] = corners
+unlet corners fine per_edge j k
 run
 let half = supply / 2
 * a failed measure keeps the preset value, which the check below catches
