@@ -29,7 +29,7 @@ cn  inn 0 {c_plate}
 * Clock through a kit buffer; a short first decision sets up the reset
 * state that the judged second one starts from
 * ----------------------------------------------------------------------------
-vck s_ck 0 pwl(0 0 1n 0 1.2n {vdd} 5n {vdd} 5.2n 0 11n 0 11.2n {vdd})
+vck s_ck 0 pwl(0 0 0.2n 0 0.4n {vdd} 4.2n {vdd} 4.4n 0 10.2n 0 10.4n {vdd})
 rck s_ck ck_m 1k
 xck ck_m vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
@@ -79,7 +79,7 @@ foreach vcm 0.7 0.8 0.9 1.0 1.1
       let vn = $vcm - $middle * 0.5e-3
       alter vip dc = $&vp
       alter vin dc = $&vn
-      tran 50p 19n 0 0.1n
+      tran 50p 16.2n 0 0.1n
       let decision = v(qp)[length(v(qp)) - 1] - v(qn)[length(v(qn)) - 1]
       if decision > 0
         set high = "$middle"
@@ -114,12 +114,12 @@ let vp = 0.9 + offsets[2] * 0.5e-3
 let vn = 0.9 - offsets[2] * 0.5e-3
 alter vip dc = $&vp
 alter vin dc = $&vn
-tran 20p 19n
+tran 20p 16.2n
 * a failed measure keeps the preset value, which the checks catch
 let v_top = 1e99
 let v_bottom = 1e99
-meas tran v_top find v(xdut.rt) when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=11n
-meas tran v_bottom find v(xdut.rb) when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=11n
+meas tran v_top find v(xdut.rt) when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=10.2n
+meas tran v_bottom find v(xdut.rb) when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=10.2n
 if v_top >= 1e99
   echo "offset: measure v_top failed"
   let failed = failed + 1
