@@ -155,31 +155,31 @@ T {precharge, minimum size} 2250 630 0 0 0.2 0.2 {}
 T {Buffers} 0 770 0 0 0.3 0.3 {}
 T {LN and LP each see one small inverter whatever the SR state, so the} 0 790 0 0 0.2 0.2 {}
 T {state cannot bias the next decision} 0 805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=MBN1 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=MBN1 L=0.15 W=2.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 870 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 180 900 0 0 {name=l94 lab=LN}
 C {lab_pin.sym} 220 930 0 0 {name=l95 lab=BN}
 C {lab_pin.sym} 220 900 0 0 {name=l96 lab=VDD}
-T {W=1.68, twice the first cut: the latch nodes drive the SR path sooner} 250 880 0 0 0.2 0.2 {}
+T {W=2.52, three times MBN2: trips early on a falling LN and drives the SR path sooner} 250 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1050 0 0 {name=MBN2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1020 0 0 {name=l97 lab=BN}
 C {lab_pin.sym} 180 1050 0 0 {name=l98 lab=LN}
 C {lab_pin.sym} 220 1080 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 220 1050 0 0 {name=l100 lab=VSS}
-T {half the PMOS width} 250 1030 0 0 0.2 0.2 {}
+T {a third of the PMOS width} 250 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=MBN3 L=0.15 W=2.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 580 900 0 0 {name=l102 lab=BN}
 C {lab_pin.sym} 620 930 0 0 {name=l103 lab=SN}
 C {lab_pin.sym} 620 900 0 0 {name=l104 lab=VDD}
-T {1.5 times the first stage} 650 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1050 0 0 {name=MBN4 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as wide as MBN1} 650 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1050 0 0 {name=MBN4 L=0.15 W=2.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1020 0 0 {name=l105 lab=SN}
 C {lab_pin.sym} 580 1050 0 0 {name=l106 lab=BN}
 C {lab_pin.sym} 620 1080 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 620 1050 0 0 {name=l108 lab=VSS}
-T {1.5 times the first stage} 650 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 900 0 0 {name=MBP1 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {as wide as its PMOS: SN falls fast and opens MS1} 650 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 900 0 0 {name=MBP1 L=0.15 W=2.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 870 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 980 900 0 0 {name=l110 lab=LP}
 C {lab_pin.sym} 1020 930 0 0 {name=l111 lab=BP}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 1380 900 0 0 {name=l118 lab=BP}
 C {lab_pin.sym} 1420 930 0 0 {name=l119 lab=SP}
 C {lab_pin.sym} 1420 900 0 0 {name=l120 lab=VDD}
 T {same as MBN3} 1450 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1050 0 0 {name=MBP4 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1050 0 0 {name=MBP4 L=0.15 W=2.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1020 0 0 {name=l121 lab=SP}
 C {lab_pin.sym} 1380 1050 0 0 {name=l122 lab=BP}
 C {lab_pin.sym} 1420 1080 0 0 {name=l123 lab=VSS}
@@ -205,32 +205,32 @@ C {lab_pin.sym} 1420 1050 0 0 {name=l124 lab=VSS}
 T {same as MBN4} 1450 1030 0 0 0.2 0.2 {}
 T {NAND SR latch} 0 1170 0 0 0.3 0.3 {}
 T {SN low sets QP high, SP low sets QN high, both high in reset hold the decision} 0 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1300 0 0 {name=MS1 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1300 0 0 {name=MS1 L=0.15 W=2.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1270 0 0 {name=l125 lab=VDD}
 C {lab_pin.sym} 180 1300 0 0 {name=l126 lab=SN}
 C {lab_pin.sym} 220 1330 0 0 {name=l127 lab=QP}
 C {lab_pin.sym} 220 1300 0 0 {name=l128 lab=VDD}
-T {drives the logic's input cell and the wire} 250 1280 0 0 0.2 0.2 {}
-T {within 0.2 ns} 250 1295 0 0 0.2 0.2 {}
+T {2.52 um: pulls QP up into the logic's input cell,} 250 1280 0 0 0.2 0.2 {}
+T {the wire and the other NAND in about 0.07 ns at ss, 125 C, 1.62 V} 250 1295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1300 0 0 {name=MS2 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1270 0 0 {name=l129 lab=VDD}
 C {lab_pin.sym} 580 1300 0 0 {name=l130 lab=QN}
 C {lab_pin.sym} 620 1330 0 0 {name=l131 lab=QP}
 C {lab_pin.sym} 620 1300 0 0 {name=l132 lab=VDD}
-T {same as MS1} 650 1280 0 0 0.2 0.2 {}
+T {1.26 um, holds QP high} 650 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1450 0 0 {name=MS3 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1420 0 0 {name=l133 lab=QP}
 C {lab_pin.sym} 180 1450 0 0 {name=l134 lab=SN}
 C {lab_pin.sym} 220 1480 0 0 {name=l135 lab=X1}
 C {lab_pin.sym} 220 1450 0 0 {name=l136 lab=VSS}
-T {same as MS1} 250 1430 0 0 0.2 0.2 {}
+T {1.26 um, pulls QP low after QN has risen} 250 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=MS4 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1570 0 0 {name=l137 lab=X1}
 C {lab_pin.sym} 180 1600 0 0 {name=l138 lab=QN}
 C {lab_pin.sym} 220 1630 0 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 220 1600 0 0 {name=l140 lab=VSS}
-T {same as MS1} 250 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=MS5 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {same as MS3} 250 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=MS5 L=0.15 W=2.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1270 0 0 {name=l141 lab=VDD}
 C {lab_pin.sym} 980 1300 0 0 {name=l142 lab=SP}
 C {lab_pin.sym} 1020 1330 0 0 {name=l143 lab=QN}
@@ -241,19 +241,19 @@ C {lab_pin.sym} 1420 1270 0 0 {name=l145 lab=VDD}
 C {lab_pin.sym} 1380 1300 0 0 {name=l146 lab=QP}
 C {lab_pin.sym} 1420 1330 0 0 {name=l147 lab=QN}
 C {lab_pin.sym} 1420 1300 0 0 {name=l148 lab=VDD}
-T {same as MS1} 1450 1280 0 0 0.2 0.2 {}
+T {same as MS2} 1450 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1450 0 0 {name=MS7 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1420 0 0 {name=l149 lab=QN}
 C {lab_pin.sym} 980 1450 0 0 {name=l150 lab=SP}
 C {lab_pin.sym} 1020 1480 0 0 {name=l151 lab=X2}
 C {lab_pin.sym} 1020 1450 0 0 {name=l152 lab=VSS}
-T {same as MS1} 1050 1430 0 0 0.2 0.2 {}
+T {same as MS3} 1050 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=MS8 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1570 0 0 {name=l153 lab=X2}
 C {lab_pin.sym} 980 1600 0 0 {name=l154 lab=QP}
 C {lab_pin.sym} 1020 1630 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 1020 1600 0 0 {name=l156 lab=VSS}
-T {same as MS1} 1050 1580 0 0 0.2 0.2 {}
+T {same as MS3} 1050 1580 0 0 0.2 0.2 {}
 T {Decision detector} 0 1800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1930 0 0 {name=MDN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1900 0 0 {name=lx1 lab=VDD}

@@ -660,15 +660,15 @@ proc latch_half {s devices nets trackNode trackOutput} {
     latch_fet $pair      nfet_01v8_lvt 4    0.3  [expr {$s * 2.2}]  $latch::r0    -1 -1
     latch_fet $cross     nfet_01v8     3    0.15 [expr {$s * 4.4}]  $latch::r0    -1  1
     latch_fet $firstn    nfet_01v8     0.84 0.15 [expr {$s * 8.8}]  $latch::r0    -1  1
-    latch_fet $secondn   nfet_01v8     1.26 0.15 [expr {$s * 11.0}] $latch::r0    -1  1
+    latch_fet $secondn   nfet_01v8     2.52 0.15 [expr {$s * 11.0}] $latch::r0    -1  1
     latch_fet $precharge pfet_01v8     0.42 0.15 [expr {$s * 2.2}]  $latch::r1low  1 -1
     latch_fet $load      pfet_01v8     1    0.15 [expr {$s * 4.4}]  $latch::r1low  1 -1
     latch_fet $reset     pfet_01v8     0.42 0.15 [expr {$s * 6.6}]  $latch::r1low  1 -1
-    latch_fet $firstp    pfet_01v8     1.68 0.15 [expr {$s * 8.8}]  $latch::r1low  1 -1
+    latch_fet $firstp    pfet_01v8     2.52 0.15 [expr {$s * 8.8}]  $latch::r1low  1 -1
     latch_fet $secondp   pfet_01v8     2.52 0.15 [expr {$s * 11.0}] $latch::r1low  1 -1
 
     # tier 2 devices
-    latch_fet $nandp     pfet_01v8     1.26 0.15 [expr {$s * 9.6}]  $latch::r1high -1  1
+    latch_fet $nandp     pfet_01v8     2.52 0.15 [expr {$s * 9.6}]  $latch::r1high -1  1
     latch_fet $feedbackp pfet_01v8     1.26 0.15 [expr {$s * 11.8}] $latch::r1high -1  1
     latch_fet $nandn     nfet_01v8     1.26 0.15 [expr {$s * 9.6}]  $latch::r2      1 -1
     latch_fet $feedbackn nfet_01v8     1.26 0.15 [expr {$s * 11.8}] $latch::r2      1 -1
@@ -783,6 +783,9 @@ proc draw_latch {} {
     layout_box metal1 -$side 1.2   -13.0  23.23
     layout_box metal1 13.0   1.2   $side  23.23
     layout_box nwell  -12.855 9.12 12.855 16.62
+    # The QP-side NAND PMOS, 2.52 um wide, rises above this well; a bridge
+    # joins its well to that of MT3P beside it, 0.9 um away
+    layout_box nwell  -8.6 16.5 -7.6 17.88
 
     # supply straps
     foreach s {-1 1} {
