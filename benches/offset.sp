@@ -42,6 +42,9 @@ xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
 
 * tolerances for the idle phase: doc/failures/gear-idle-timestep.rst
 .options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12 gmin=1e-11
+* KLU: the same offsets at every common-mode point on 8 samples at tt and 8
+* at ss_cold as the default solver, in less time
+.options klu
 .save v(qp) v(qn) v(clk) v(xdut.rt) v(xdut.rb) v(xdut.xcore.xlatch_clkd)
 
 .control
