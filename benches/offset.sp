@@ -112,12 +112,13 @@ foreach vcm 0.7 0.8 0.9 1.0 1.1
   let point = point + 1
 end
 
-* reservoir droop at latch time, 0.9 V and balanced
+* reservoir droop at latch time, 0.9 V and balanced, on the bisection's
+* steps (20 ps steps moved it by under 0.2 mV)
 let vp = 0.9 + offsets[2] * 0.5e-3
 let vn = 0.9 - offsets[2] * 0.5e-3
 alter vip dc = $&vp
 alter vin dc = $&vn
-tran 20p 16.2n
+tran 50p 16.2n 0 0.1n
 * a failed measure keeps the preset value, which the checks catch
 let v_top = 1e99
 let v_bottom = 1e99
