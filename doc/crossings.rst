@@ -25,11 +25,12 @@ Runs
 ----
 
 The comparator and conversion figures are from the drawn comparator with
-its output equaliser (doc/failures/comparator-memory.rst) and the drawn
+its output equaliser (doc/failures/comparator-memory.rst) and its widened
+latch output path (doc/failures/decision-slow-hot.rst) and the drawn
 plates, extracted, with the n-well diode of comparator_wells at the drawn
-area. They were run on 2026-12-26 on the commit "FIA: a minimum PMOS on
-CLK (MEQ) joins OUTP and OUTN..." with one ``signoff sim CONFIG noise
-decision kickback offset convert``, where CONFIG was a scratch
+area. They were run on 2026-12-26 on the commit "Latch output path sized
+for speed..." with one ``signoff sim CONFIG noise decision kickback
+offset convert``, where CONFIG was a scratch
 configuration of kind models that lists these six corners, the comparator
 and the plate with their layouts and the benches of signoff/onager.toml.
 The offset runs used 30 fixed-seed samples; each sigma and worst shift
@@ -39,9 +40,9 @@ and so step and range by a few tenths of a percent, not the plate. The
 blocks and their benches:
 
 - fia and latch: noise, offset with mismatch, decision, kickback;
-- the converter: convert (five conversions, and six just past the major
-  transitions, codes 642 and 381 among them, at 0.1 ns for 4 ns after each
-  rising clock edge and 6 ns after each falling one);
+- the converter: convert (five conversions, and four just past the major
+  transitions, at 0.1 ns for 2 ns after each rising clock edge and 5 ns
+  after each falling one);
 - exc_switch and top_switch: the excitation settling trial
   (tests/cases/exc_fall.sp), unchanged since its runs on the schematic of
   commit "Kick compensation dropped for the plate", since neither switch
@@ -57,12 +58,12 @@ Comparator
 Corner          noise     decision   firing    kick      sigma       sigma       worst       M7 gate
                 (uV)      (ns)       (ns)      (LSB)     0.7 V (mV)  1.1 V (mV)  shift (mV)  (V)
 ==============  ========  =========  ========  ========  ==========  ==========  ==========  ========
-ss_hot_lv       242.5     3.982      3.03      0.12      3.76        3.64        0.98        2.01
-ff_cold_lv      186.7     2.515      1.71      0.14      3.65        3.61        1.05        2.01
-ff_hot_lv       248.8     2.860      2.05      0.25      3.64        3.52        0.86        2.00
-ss_cold_hv      169.9     2.182      1.69      0.14      3.81        3.69        0.94        2.30
-ss_cold_mimlow  196.6     4.046      2.59      0.25      3.68        3.66        1.80        2.02
-ff_hot_mimhigh  237.3     2.069      1.63      0.18      3.96        3.65        1.35        2.31
+ss_hot_lv       242.4     3.922      3.04      0.12      4.30        4.25        0.94        2.01
+ff_cold_lv      186.6     2.462      1.72      0.14      4.18        4.16        0.90        2.00
+ff_hot_lv       248.6     2.800      2.06      0.25      4.13        4.13        0.94        2.00
+ss_cold_hv      169.8     2.121      1.70      0.14      4.33        4.27        0.86        2.30
+ss_cold_mimlow  196.5     3.986      2.60      0.25      4.32        4.26        1.66        2.02
+ff_hot_mimhigh  237.1     2.012      1.63      0.18      4.30        4.16        1.62        2.31
 ==============  ========  =========  ========  ========  ==========  ==========  ==========  ========
 
 Limits: noise 300 uV (plan's target 250 uV), decision time 4 ns (target
@@ -71,14 +72,20 @@ Limits: noise 300 uV (plan's target 250 uV), decision time 4 ns (target
 plan's target; the bench runs at ±400 fF, inside the range at every
 crossing). The firing column is the firing time at 1.1 V, the M7 gate column
 the largest gate-to-channel voltage of the reservoir switch M7. The kick
-at ff_hot_lv and ss_cold_mimlow is 0.2529 LSB and 0.2536 LSB.
+at ff_hot_lv and ss_cold_mimlow is 0.2528 LSB and 0.2535 LSB. The decision
+bench takes steps of about 20 ps around each clock edge
+(doc/failures/decision-slow-hot.rst); with its earlier 0.5 ns steps the
+comparator before the widened output path read 3.982 ns at ss_hot_lv and
+4.046 ns at ss_cold_mimlow, and 4.018 ns and 4.086 ns with the present
+steps. The offsets are drawn on other mismatch values than the earlier
+runs below (doc/failures/offset-sigma-draws.rst).
 
 Conversions
 -----------
 
 The convert bench at each crossing: the worst code error of the five
-conversions and of the six just past the major transitions (codes 258, 765,
-130, 893, 642 and 381), against the codes expected from the DAC
+conversions and of the four just past the major transitions (codes 258,
+765, 130 and 893), against the codes expected from the DAC
 capacitance of that crossing, and the worst difference between the model's
 codes and the transistors' on the five.
 
@@ -134,21 +141,29 @@ What missed, and where it stands
 - Top plate on the extraction at the three high-MIM crossings (2.2084 pF
   to 2.2105 pF), from Magic's plate-to-plate term: a 'tool:' row of
   signoff/pending; 2.1907 pF at most on the kit's model.
-- Offset shift at ss_cold_mimlow (1.80 mV, a row of signoff/crossings.toml;
-  one of 30 samples over 1.5 mV): signoff/pending. The offset sigma rows
-  are met at every crossing (worst 3.96 mV at 0.7 V at ff_hot_mimhigh, over
-  the plan's 3.5 mV target).
-- Decision time at ss_cold_mimlow, 4.05 ns (a row of
-  signoff/crossings.toml): signoff/pending, with three attempts in
-  doc/failures/fia-input-stage-reset-kick.rst. ss_hot_lv takes 3.98 ns.
-- Kick over the plan's 0.25 LSB at ff_hot_lv and ss_cold_mimlow (0.2529 LSB
-  and 0.2536 LSB): signoff/pending.
+- Offset shift at ss_cold_mimlow (1.66 mV, a row of signoff/crossings.toml)
+  and at ff_hot_mimhigh (1.62 mV), one of 30 samples over 1.5 mV at each:
+  signoff/pending.
+- Offset sigma over 4 mV at every crossing (4.13 mV to 4.33 mV at 0.7 V,
+  4.13 mV to 4.27 mV at 1.1 V), as at the sign-off corners on the same
+  draws: signoff/pending, doc/failures/offset-sigma-draws.rst.
+- Kick over the plan's 0.25 LSB at ff_hot_lv and ss_cold_mimlow (0.2528 LSB
+  and 0.2535 LSB): signoff/pending.
 - M7's gate-to-channel voltage over the supply at every crossing:
   signoff/pending (fia-m7-gate).
-- Noise over the plan's 250 uV target nowhere (worst 248.8 uV).
+- Noise over the plan's 250 uV target nowhere (worst 248.6 uV).
 
 Earlier runs
 ------------
+
+The comparator before its latch output path was widened (commit "FIA: a
+minimum PMOS on CLK (MEQ) joins OUTP and OUTN..."), drawn and extracted,
+gave at these crossings noise of 169.9 uV to 248.8 uV, decision times of
+2.069 ns to 4.046 ns with the decision bench's earlier 0.5 ns steps, kicks
+of 0.12 LSB to 0.25 LSB (0.2529 LSB and 0.2536 LSB at ff_hot_lv and
+ss_cold_mimlow), offset sigmas of 3.52 mV to 3.96 mV and worst shifts of
+0.86 mV to 1.80 mV, and every conversion within 1 LSB, with six codes
+just past the major transitions (642 and 381 besides the present four).
 
 The comparator before its output equaliser (commit "Revised input stage
 restored..."), drawn and extracted, gave at these crossings noise of

@@ -111,8 +111,8 @@ ss_cold and ff_hot.
 The first cut was reviewed as built, with each comparator bench run at the
 crossings of the specification's ranges; a second reading of the revised
 plan added C10 to C14, the review of the drawn comparator added C15,
-C16 and C20 to C26, and conversions just past the major transitions
-added C27. The table gives each finding with its failing case, the fix
+C16 and C20 to C26, conversions just past the major transitions added
+C27, and the decision bench with a converged step C28. The table gives each finding with its failing case, the fix
 made here or the reason for none, and the run or test that covers it. "The sign-off run" is ``signoff run signoff/onager.toml`` of
 2026-12-25 at tt, ss_cold and ff_hot, on the drawn and extracted comparator,
 whose figures the README's results table gives; the crossing runs, also
@@ -351,6 +351,12 @@ extracted, are listed in doc/crossings.rst.
        and a 2.5 LSB residue after a large one coded 3 LSB off.
      - A PMOS on CLK joins OUTP and OUTN throughout the reset.
      - conversion_major row, every corner and crossing.
+   * - C28
+     - At ss, 125 C, 1.62 V the decision took 4.02 ns once the decision
+       bench's step converged.
+     - Wider output buffers and SR set PMOS; the firing window is
+       unchanged.
+     - decision_time rows at every corner and two crossings.
 
 3. Model runs
 -------------

@@ -197,10 +197,11 @@ reset sets the comparator's integration nodes before the plates float.
 
 ## 6. Results
 
-The figures below come from `signoff run` on signoff/onager.toml,
-signoff/comparator.toml, signoff/dac.toml and signoff/crossings.toml on
-CI's run on a clean clone of the commit "CI compute back under its
-limit..." (26 December 2026), at tt, ss_cold and ff_hot. The comparator and the two plates are
+The figures below come from `signoff run signoff/onager.toml` of 26
+December 2026 on the commit "Offset bench on KLU...", at tt, ss_cold and
+ff_hot; what is said of signoff/comparator.toml, signoff/dac.toml and
+signoff/crossings.toml comes from CI's run on a clean clone of the same
+day. The comparator and the two plates are
 drawn and simulated extracted, the comparator with its n-well junction as
 the kit's diode model at the drawn area; the excitation switch and the
 wiring between the drawn cells are schematic with estimated loads. Magic's
@@ -218,14 +219,14 @@ schematic. `doc/datasheet.md` gives each row at each corner.
 
 | Row                  | Limit       | Worst      | Where               | Range over the run | Status                 |
 |----------------------|-------------|------------|---------------------|--------------------|------------------------|
-| noise                | ≤ 300 µV    | 230.7 µV   | ff_hot              | 201.9 to 230.7     | met                    |
-| noise_stretch        | ≤ 200 µV    | 230.7 µV   | ff_hot              | 201.9 to 230.7     | missed (stretch)       |
-| offset_sigma         | ≤ 4 mV      | 3.64 mV    | tt, 30 samples      |                    | met                    |
-| offset_sigma_stretch | ≤ 2 mV      | 3.64 mV    | tt, 30 samples      |                    | missed (stretch)       |
-| offset_sigma_0p7 (own) | ≤ 4 mV    | 3.88 mV    | ss_cold, 30 samples | 3.72 to 3.88       | met                    |
-| offset_sigma_1p1 (own) | ≤ 4 mV    | 3.78 mV    | ss_cold, 30 samples | 3.53 to 3.78       | met                    |
-| offset_cm            | ≤ 1.5 mV    | 1.86 mV    | ss_cold, sample 15  | 0.90 to 1.86       | missed, 2 of 90 over   |
-| decision_time        | ≤ 4 ns      | 3.59 ns    | ss_cold             | 2.08 to 3.59       | met                    |
+| noise                | ≤ 300 µV    | 230.5 µV   | ff_hot              | 201.8 to 230.5     | met                    |
+| noise_stretch        | ≤ 200 µV    | 230.5 µV   | ff_hot              | 201.8 to 230.5     | missed (stretch)       |
+| offset_sigma         | ≤ 4 mV      | 4.18 mV    | tt, 30 samples      |                    | missed                 |
+| offset_sigma_stretch | ≤ 2 mV      | 4.18 mV    | tt, 30 samples      |                    | missed (stretch)       |
+| offset_sigma_0p7 (own) | ≤ 4 mV    | 4.46 mV    | ss_cold, 30 samples | 4.15 to 4.46       | missed at every corner |
+| offset_sigma_1p1 (own) | ≤ 4 mV    | 4.34 mV    | ss_cold, 30 samples | 4.09 to 4.34       | missed at every corner |
+| offset_cm            | ≤ 1.5 mV    | 1.70 mV    | ss_cold, sample 1   | 0.86 to 1.70       | missed, 1 of 90 over   |
+| decision_time        | ≤ 4 ns      | 3.52 ns    | ss_cold             | 2.03 to 3.52       | met                    |
 | kickback (own)       | ≤ 0.25 LSB  | 0.212 LSB  | ss_cold             | 0.178 to 0.212     | met                    |
 | top_plate            | ≤ 2.2 pF    | 2.205 pF   | ss_cold             | 2.023 to 2.205     | missed, Magic's MIM term ('tool:' row) |
 | top_plate_kit (own)  | ≤ 2.2 pF    | 2.183 pF   | ss_cold             | 2.001 to 2.183     | met                    |
@@ -235,10 +236,10 @@ schematic. `doc/datasheet.md` gives each row at each corner.
 | conversion_typical   | ≤ 2 LSB     | 0 LSB      | tt                  |                    | met                    |
 | conversion           | ≤ 2 LSB     | 1 LSB      | ss_cold             | 0 to 1             | met                    |
 | conversion_major (own) | ≤ 2 LSB   | 0 LSB      | tt                  | 0 to 0             | met                    |
-| transfer_error (own) | ≤ 1 LSB     | 0.239 LSB  | ss_cold             | 0.166 to 0.239     | met                    |
-| supply_current       | ≤ 15 µA     | 2.50 µA    | tt                  | logic as the kit's cell netlists, no junctions or wiring: a low estimate | met |
-| model_inl            | ≤ 1.5 LSB   | 0.72 LSB   | ss_cold, sample 8   | 0.27 to 0.72       | met                    |
-| model_inl_nominal (own) | ≤ 1.5 LSB | 0.21 LSB  | ff_hot              | 0.19 to 0.21       | met                    |
+| transfer_error (own) | ≤ 1 LSB     | 0.244 LSB  | tt                  | 0.173 to 0.244     | met                    |
+| supply_current       | ≤ 15 µA     | 2.52 µA    | tt                  | logic as the kit's cell netlists, no junctions or wiring: a low estimate | met |
+| model_inl            | ≤ 1.5 LSB   | 0.91 LSB   | ss_cold, sample 7   | 0.23 to 0.91       | met                    |
+| model_inl_nominal (own) | ≤ 1.5 LSB | 0.20 LSB  | ss_cold             | 0.19 to 0.20       | met                    |
 | model_agreement      | ≤ 1 LSB     | 1 LSB      | ss_cold             | 0 to 1             | met                    |
 | logic_bench          | 0           | 0          |                     |                    | met                    |
 | logic_reset          | 0           | 0          |                     |                    | met                    |
@@ -266,10 +267,10 @@ gives the same codes.
 | dC (fF) | Chosen as           | Code | Expected | Model | V_CM (V) |
 |---------|---------------------|------|----------|-------|----------|
 | 500.00  | end of range        | 1004 | 1004     | 1004  | 0.8595   |
-| 90.00   | bits 4 and 3        | 600  | 600      | 600   | 0.8595   |
+| 90.00   | bits 4 and 3        | 600  | 600      | 600   | 0.8596   |
 | −500.00 | end of range        | 19   | 19       | 19    | 0.8596   |
-| 413.79  | largest e_k > 0     | 919  | 919      | 919   | 0.8595   |
-| −413.63 | largest e_k < 0     | 104  | 104      | 104   | 0.8596   |
+| 414.81  | largest e_k > 0     | 920  | 920      | 920   | 0.8596   |
+| −414.65 | largest e_k < 0     | 103  | 103      | 103   | 0.8596   |
 
 The four conversions just past the major transitions code on their codes at
 every corner (conversion_major). At tt:
@@ -288,8 +289,8 @@ a ±500 fF bridge is at most 0.21 LSB, and the model's transfer stays
 within 0.24 LSB of the ideal transfer over the whole range at every
 corner. An equaliser joins the integration nodes for the whole reset, so
 no decision carries into the next (`doc/failures/comparator-memory.rst`). The comparator uses 1.8 pJ a decision at tt
-(decision bench), 1.12 µA of the converter's supply, since the FIA stops
-once the latch has decided. The offset shift over common mode, 1.86 mV,
+(decision bench), 1.14 µA of the converter's supply, since the FIA stops
+once the latch has decided. The offset shift over common mode, 1.70 mV,
 still misses at ss_cold; the attempts are in
 `doc/failures/fia-cm-shift-ss-cold.rst`, whose attempt 8 traces the
 remaining shift to the drawn wiring's fixed capacitance. The drawn plate's
@@ -299,11 +300,21 @@ in `doc/failures/plate-first-drawing.rst`. The range at ff_hot is short
 because the kit's low-MIM corner shrinks the unit by 17 %, and the
 analysis in `doc/failures/range-low-mim.rst` shows ±500 fF there out of
 reach within the 2.2 pF plate. The crossings of the specification's ranges,
-also extracted, are listed in `doc/crossings.rst`: the decision time at the
-slow low-MIM crossing (4.05 ns) and the offset shift there (1.78 mV) miss,
-and stand in `signoff/pending` with the kick at two crossings and the gate
-voltage of the reservoir switch M7. Every conversion at the crossings codes
-within 1 LSB.
+also extracted, are listed in `doc/crossings.rst`: the decision time
+meets 4 ns at every crossing (3.99 ns at the slow low-MIM crossing, 3.92 ns
+at ss, 125 C, 1.62 V, `doc/failures/decision-slow-hot.rst`); the offset
+shift at the slow low-MIM crossing (1.66 mV) and at the fast high-MIM one
+(1.62 mV) misses, and stands in `signoff/pending` with the kick at two
+crossings, the offset sigma and the gate voltage of the reservoir switch
+M7. Every conversion at the crossings codes within 1 LSB.
+
+The offset sigma rows missed at every corner on this run (4.09 mV to
+4.46 mV) after passing on the extraction before the latch's output path
+was widened (3.53 mV to 3.88 mV). That change moved no sample's offset: the
+extraction numbered the comparator's devices anew, and the kit draws its
+mismatch values in netlist order, so each seed drew other values. The two
+sets of draws put the comparator's offset sigma at about 4 mV, at the
+limit rather than under it (`doc/failures/offset-sigma-draws.rst`).
 
 ## 7. Sign-off
 
