@@ -153,7 +153,7 @@ C {lab_pin.sym} 2220 680 0 0 {name=l91 lab=DI2}
 C {lab_pin.sym} 2220 650 0 0 {name=l92 lab=VDD}
 T {precharge, minimum size} 2250 630 0 0 0.2 0.2 {}
 T {Buffers} 0 770 0 0 0.3 0.3 {}
-T {LN and LP each see one small inverter whatever the SR state, so the} 0 790 0 0 0.2 0.2 {}
+T {LN and LP each see one inverter whatever the SR state, so the} 0 790 0 0 0.2 0.2 {}
 T {state cannot bias the next decision} 0 805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=MBN1 L=0.15 W=2.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 870 0 0 {name=l93 lab=VDD}

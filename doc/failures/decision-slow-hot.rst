@@ -15,7 +15,7 @@ corner every 40 ps from 0.2 ns before each rising clock edge to 6 ns after
 it, which ngspice must land on, so the steps there stay near 20 ps:
 
 =====================================  ==========  ==============
-Steps (ss_hot_lv, extracted)           ss_hot_lv   ss_cold_mimlow
+Steps (extracted, before the fix)      ss_hot_lv   ss_cold_mimlow
 =====================================  ==========  ==============
 0.5 ns everywhere (the old deck)       3.982 ns    4.046 ns
 corners every 40 ps, 0.5 ns elsewhere  4.018 ns    4.086 ns
@@ -45,16 +45,18 @@ SP to QN (SR latch)            0.13 ns
 
 The window sets the FIA's gain, and the replica makes it long where the
 FIA's own current is low, so the window is what the FIA needs at that
-corner; the 0.98 ns after it had been sized for equal loads on LN and LP
-(doc/failures/latch-sr-hysteresis.rst), not for speed.
+corner. The output path behind the latch, 0.98 ns of the time, had been
+sized for equal loads on LN and LP (doc/failures/latch-sr-hysteresis.rst),
+not for speed.
 
 Attempts
 --------
 
 Each was first run with the widths changed in the extracted netlist of
-the drawn comparator: the decision bench at the corners and crossings, the
-offset bench on 16 samples at ss_cold and the kickback bench at the two
-crossings where the kick misses.
+the drawn comparator: the decision bench at tt, ss_cold, ff_hot, ss_hot_lv
+and ss_cold_mimlow (attempt 3 also at ff_hot_lv, ff_cold_lv and
+ss_cold_hv), the offset bench on 16 samples at ss_cold, and for attempts 2
+and 3 the kickback bench at the two crossings where the kick misses.
 
 1. Shorter window, MR2 at 0.5 um instead of 0.42 um: 3.63 ns at
    ss_hot_lv, 3.82 ns at ss_cold_mimlow, but the worst offset shift of the
