@@ -16,7 +16,7 @@ order of the netlist, and Magic's extraction numbers the devices of the
 drawn comparator anew when a device changes: the widened devices come from
 other generated cells, and the extraction listed devices X20 to X47 in
 another order. Each seed's sample therefore gives most devices other
-draws. The circuit change itself moves no offset:
+draws. The circuit change itself moved no offset of the samples tried:
 
 - On the extraction before the change, with the new widths written into
   its netlist, the offsets of 16 samples at ss_cold were those of the old

@@ -310,9 +310,11 @@ M7. Every conversion at the crossings codes within 1 LSB.
 
 The offset sigma rows missed at every corner on this run (4.09 mV to
 4.46 mV) after passing on the extraction before the latch's output path
-was widened (3.53 mV to 3.88 mV). That change moved no sample's offset: the
-extraction numbered the comparator's devices anew, and the kit draws its
-mismatch values in netlist order, so each seed drew other values. The two
+was widened (3.53 mV to 3.88 mV). That change moved no offset of the
+samples tried with and without it on one extraction (16 and 8 samples at
+ss_cold, on the extraction before and after it): the extraction numbered
+the comparator's devices anew, and the kit draws its mismatch values in
+netlist order, so each seed drew other values. The two
 sets of draws put the comparator's offset sigma at about 4 mV, at the
 limit rather than under it (`doc/failures/offset-sigma-draws.rst`).
 
