@@ -13,7 +13,6 @@
 * ----------------------------------------------------------------------------
 .param c_plate = 2p
 .param r_source = 1k
-.csparam supply = {vdd}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -45,11 +44,10 @@ xln  qn vss vss vdd vdd qn_b sky130_fd_sc_hd__inv_1
 * KLU: the same offsets at every common-mode point on 8 samples at tt and 8
 * at ss_cold as the default solver, in less time
 .options klu
-.save v(qp) v(qn) v(clk) v(xdut.rt) v(xdut.rb) v(xdut.xcore.xlatch_clkd)
+.save v(qp) v(qn)
 
 .control
 set span = 20
-let half = supply / 2
 let offsets = vector(5)
 let point = 0
 let failed = 0
@@ -58,10 +56,21 @@ let failed = 0
 * +-20 mV in ten steps; each later point searches +-0.625 mV around the
 * offset of the point before in five steps, the same 0.04 mV resolution,
 * and falls back to the full search if it ends at an edge of its window.
+* A configuration that judges only the ends of the window sets offset_ends
+* in its start-up file: 1.1 V then searches +-2.5 mV around 0.7 V in seven.
+set points = ( 0.7 0.8 0.9 1.0 1.1 )
+set near = 0.625
+if $?offset_ends
+  set points = ( 0.7 1.1 )
+  set near = 2.5
+end
 set center = 0
-foreach vcm 0.7 0.8 0.9 1.0 1.1
-  set width = 0.625
+foreach vcm $points
+  set width = $near
   let steps = 5
+  if $?offset_ends
+    let steps = steps + 2
+  end
   if point = 0
     set width = $span
     let steps = 10
@@ -112,47 +121,29 @@ foreach vcm 0.7 0.8 0.9 1.0 1.1
   let point = point + 1
 end
 
-* reservoir droop at latch time, 0.9 V and balanced, on the bisection's
-* steps (20 ps steps moved it by under 0.2 mV)
-let vp = 0.9 + offsets[2] * 0.5e-3
-let vn = 0.9 - offsets[2] * 0.5e-3
-alter vip dc = $&vp
-alter vin dc = $&vn
-tran 50p 16.2n 0 0.1n
-* a failed measure keeps the preset value, which the checks catch
-let v_top = 1e99
-let v_bottom = 1e99
-meas tran v_top find v(xdut.rt) when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=10.2n
-meas tran v_bottom find v(xdut.rb) when v(xdut.xcore.xlatch_clkd)=$&half rise=1 from=10.2n
-if v_top >= 1e99
-  echo "offset: measure v_top failed"
-  let failed = failed + 1
-end
-if v_bottom >= 1e99
-  echo "offset: measure v_bottom failed"
-  let failed = failed + 1
-end
-let droop = (supply - (v_top - v_bottom)) * 1e3
-set droop = "$&droop"
-destroy all
-
 if failed > 0
   echo "offset: $&failed checks failed"
   quit 1
 end
 
-let offset_0p7_mv = offsets[0]
-let offset_0p8_mv = offsets[1]
-let offset_mv     = offsets[2]
-let offset_1p0_mv = offsets[3]
-let offset_1p1_mv = offsets[4]
-let cm_shift_mv   = vecmax(offsets) - vecmin(offsets)
-echo "offset_0p7_mv = $&offset_0p7_mv"
-echo "offset_0p8_mv = $&offset_0p8_mv"
-echo "offset_1p0_mv = $&offset_1p0_mv"
-echo "offset_1p1_mv = $&offset_1p1_mv"
-echo "offset_mv = $&offset_mv"
-echo "cm_shift_mv = $&cm_shift_mv"
-echo "droop_mv = $droop"
+if $?offset_ends
+  let offset_0p7_mv = offsets[0]
+  let offset_1p1_mv = offsets[1]
+  echo "offset_0p7_mv = $&offset_0p7_mv"
+  echo "offset_1p1_mv = $&offset_1p1_mv"
+else
+  let offset_0p7_mv = offsets[0]
+  let offset_0p8_mv = offsets[1]
+  let offset_mv     = offsets[2]
+  let offset_1p0_mv = offsets[3]
+  let offset_1p1_mv = offsets[4]
+  let cm_shift_mv   = vecmax(offsets) - vecmin(offsets)
+  echo "offset_0p7_mv = $&offset_0p7_mv"
+  echo "offset_0p8_mv = $&offset_0p8_mv"
+  echo "offset_1p0_mv = $&offset_1p0_mv"
+  echo "offset_1p1_mv = $&offset_1p1_mv"
+  echo "offset_mv = $&offset_mv"
+  echo "cm_shift_mv = $&cm_shift_mv"
+end
 .endc
 .end

@@ -36,11 +36,10 @@ A standard deviation taken over 30 samples is itself uncertain by about
 at tt at 0.9 V, and 3.88 mV and 4.46 mV at ss_cold at 0.7 V; pooled over
 the 60 samples, about 3.9 mV and 4.2 mV. The comparator's offset sits at
 the 4 mV limit, not under it with margin, and which set of draws a layout
-revision happens to get decides the rows. No run here has split the
-offset between the FIA's input pairs and the latch behind them. A larger
-input pair would lower the pairs' share but adds gate capacitance to
-plates that already sit at the top_plate limit at ss_cold; it was not
-attempted here. The rows stand unmet in signoff/pending.
+revision happens to get decides the rows. The split of the offset between
+the FIA's input pairs and the latch, the equaliser's part and three
+attempts at a larger input pair are in doc/failures/offset-sigma-input-pair.rst.
+The rows stand unmet in signoff/pending.
 
 Figures: ``signoff run signoff/onager.toml`` of 26 December 2026 on the
 commit "Offset bench on KLU..." (sign-off corners) and ``signoff sim`` of
