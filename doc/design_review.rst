@@ -112,7 +112,8 @@ The first cut was reviewed as built, with each comparator bench run at the
 crossings of the specification's ranges; a second reading of the revised
 plan added C10 to C14, the review of the drawn comparator added C15,
 C16 and C20 to C26, conversions just past the major transitions added
-C27, and the decision bench with a converged step C28. The table gives each finding with its failing case, the fix
+C27, the decision bench with a converged step C28, and the split of the
+offset sigma between the devices C29. The table gives each finding with its failing case, the fix
 made here or the reason for none, and the run or test that covers it. "The sign-off run" is ``signoff run signoff/onager.toml`` of
 2026-12-25 at tt, ss_cold and ff_hot, on the drawn and extracted comparator,
 whose figures the README's results table gives; the crossing runs, also
@@ -357,6 +358,16 @@ extracted, are listed in doc/crossings.rst.
      - Wider output buffers and SR set PMOS; the firing window is
        unchanged.
      - decision_time rows at every corner and two crossings.
+   * - C29
+     - On a set of 30 draws the offset sigma reached 4.46 mV at ss_cold;
+       the devices' shares put it at about 4.1 mV there, 3.1 mV of it
+       from the FIA's input NMOS pair.
+     - None: a larger input pair costs plate capacitance that the
+       top_plate row does not leave, and the three attempts broke the
+       kick, the decision time or the offset shift
+       (doc/failures/offset-sigma-input-pair.rst).
+     - offset sigma rows extracted in signoff/onager.toml, on the
+       schematic in signoff/schematic.toml; signoff/pending.
 
 3. Model runs
 -------------
