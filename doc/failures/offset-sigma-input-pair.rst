@@ -19,8 +19,8 @@ devices in its own order. A standard deviation over 30 samples is itself
 uncertain by about 13 %. The comparator's own sigma, taken from each
 device's share below, is about 3.8 mV at tt and 4.1 mV at ss_cold, so some
 sets of 30 draws pass and others miss. Figures here are from the schematic
-unless they say otherwise, run on 27 December 2026
-with scratch decks that are not kept.
+unless they say otherwise, run on 27 December 2026 with scratch decks that
+are not kept.
 
 Each device's share
 -------------------
@@ -72,7 +72,7 @@ MEQ moved behind the latch (the draws of "removed")    3.14 mV
 On the same draws the equaliser lowers the sigma. Without it, the reset
 leaves OUTP and OUTN apart by an amount set through the input pair, and that
 difference adds to the NMOS pair's share: the NMOS slope goes from 0.79 to
-1.05 (the device shares above, on this bench, after the +10 mV decision).
+1.05 (the method above, on this bench, after the +10 mV decision).
 The equaliser is kept as it is.
 
 The offset bench resets for 6 ns between its setup decision and the
@@ -96,18 +96,20 @@ without the PMOS.
 
 1. Both pairs 1.25 times wider (NMOS W = 10 um, PMOS W = 3 um). The shares
    give 3.65 mV and 3.42 mV at ss_cold. The plate grows by 12.1 fF, which
-   takes the crossing to its limit, and the kick (kickback deck) goes from
+   on the crossing's 2.1885 pF would make 2.2006 pF, over the limit, and
+   the kick (kickback deck) goes from
    0.016, 0.170 and 0.206 LSB to 0.023, 0.215 and 0.253 LSB at tt, ss_cold
    and ff_hot. With PMOS W = 3.8 um the kick falls to 0.10, 0.17 and
    0.19 LSB, but the plate grows by 17.4 fF. Left out, not drawn.
 
-2. NMOS W = 9 um, PMOS W = 3.4 um (plate +7.2 fF, kick 0.088, 0.158 and
-   0.194 LSB), with the latch tail at W = 4 um to keep the decision time.
-   The shares give 3.71 mV and 3.53 mV at ss_cold (with the tail at
-   W = 3 um). A wider latch input pair (W = 8 um) took another 0.1 mV off on
-   the schematic, but its tier of the drawn latch has no room for it. Drawn and extracted (DRC and LVS
-   clean), the decision at ss, -40 C, 1.62 V with the low MIM corner took
-   4.202 ns (3.986 ns before). At 1.1 V of common mode the larger NMOS pair
+2. NMOS W = 9 um, PMOS W = 3.4 um (plate +7.2 fF), with the latch tail at
+   W = 4 um to keep the decision time. With the tail at W = 3 um the
+   shares give 3.71 mV and 3.53 mV at ss_cold and the kick 0.088, 0.158
+   and 0.194 LSB. A wider latch input pair (W = 8 um) took another 0.1 mV
+   off on the schematic, but its tier of the drawn latch has no room for
+   it. Drawn and extracted (DRC and LVS clean), the decision took 3.853 ns
+   at ss, 125 C, 1.62 V (3.922 ns before) but 4.202 ns at ss, -40 C,
+   1.62 V with the low MIM corner (3.986 ns before). At 1.1 V of common mode the larger NMOS pair
    drains the integration nodes through the floating SN during the reset:
    they start the decision at 0.886 V, not near 1.04 V as at 0.7 V, and
    reach the latch at 0.75 V, where its low-threshold input pair is slow.
