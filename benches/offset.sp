@@ -126,22 +126,17 @@ if failed > 0
   quit 1
 end
 
-if $?offset_ends
-  let offset_0p7_mv = offsets[0]
-  let offset_1p1_mv = offsets[1]
-  echo "offset_0p7_mv = $&offset_0p7_mv"
-  echo "offset_1p1_mv = $&offset_1p1_mv"
-else
-  let offset_0p7_mv = offsets[0]
+let offset_0p7_mv = offsets[0]
+let offset_1p1_mv = offsets[point - 1]
+echo "offset_0p7_mv = $&offset_0p7_mv"
+echo "offset_1p1_mv = $&offset_1p1_mv"
+if $?offset_ends = 0
   let offset_0p8_mv = offsets[1]
   let offset_mv     = offsets[2]
   let offset_1p0_mv = offsets[3]
-  let offset_1p1_mv = offsets[4]
   let cm_shift_mv   = vecmax(offsets) - vecmin(offsets)
-  echo "offset_0p7_mv = $&offset_0p7_mv"
   echo "offset_0p8_mv = $&offset_0p8_mv"
   echo "offset_1p0_mv = $&offset_1p0_mv"
-  echo "offset_1p1_mv = $&offset_1p1_mv"
   echo "offset_mv = $&offset_mv"
   echo "cm_shift_mv = $&cm_shift_mv"
 end

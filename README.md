@@ -321,8 +321,8 @@ netlist order, so each seed drew other values. The two
 sets of draws put the comparator's offset sigma at about 4 mV, at the
 limit rather than under it (`doc/failures/offset-sigma-draws.rst`). On the
 schematic, which the specification names for this row,
-`signoff/schematic.toml` runs the offset bench at ss_cold and ff_hot at 0.7 V and 1.1 V on 30
-samples and gives 3.36 mV to 3.58 mV. Each device's share of the offset,
+`signoff/schematic.toml` runs the offset bench at ss_cold and ff_hot at
+0.7 V and 1.1 V on 30 samples and gives 3.36 mV to 3.58 mV. Each device's share of the offset,
 taken with a gate source of 10 mV and the kit's mismatch coefficients, puts
 the comparator's sigma at about 3.8 mV at tt and 4.1 mV at ss_cold, most of
 it from the FIA's input NMOS pair. Three attempts at a larger input pair
