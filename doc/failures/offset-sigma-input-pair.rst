@@ -3,8 +3,8 @@ Offset sigma at the input pair's matching limit
 
 The offset sigma rows miss on the extracted comparator (4.09 mV to 4.46 mV
 over 30 samples, doc/failures/offset-sigma-draws.rst) and pass on the
-schematic in signoff/schematic.toml (offset bench, seeds 1 to 30, searched
-at 0.7 V and 1.1 V only):
+schematic in signoff/schematic.toml on their own draws (offset bench, seeds
+1 to 30, searched at 0.7 V and 1.1 V only):
 
 ========  ========  ========
 Corner    0.7 V     1.1 V
@@ -13,14 +13,17 @@ ss_cold   3.58 mV   3.51 mV
 ff_hot    3.58 mV   3.36 mV
 ========  ========  ========
 
-The two netlists draw other mismatch values for the same seed, because the
-extraction splits every input device into two fingers and numbers the
-devices in its own order. A standard deviation over 30 samples is itself
-uncertain by about 13 %. The comparator's own sigma, taken from each
-device's share below, is about 3.8 mV at tt and 4.1 mV at ss_cold, so some
-sets of 30 draws pass and others miss. Figures here are from the schematic
-unless they say otherwise, run on 27 December 2026 with scratch decks that
-are not kept.
+Other sets of 30 draws of the same schematic, with its devices in another
+netlist order, miss at ss_cold and ff_hot at 0.7 V. The kit draws its
+mismatch values device by device in netlist order. The schematic and the
+extraction draw other values for the same seed, because the extraction
+splits every input device into two fingers and numbers the devices in its
+own order. A standard deviation over 30 samples is itself uncertain by
+about 13 % for normally distributed offsets. The comparator's own sigma,
+taken from each device's share below, is about 3.8 mV at tt and 4.1 mV at
+ss_cold, so some sets of 30 draws pass and others miss. Figures here are
+from the schematic unless they say otherwise, run on 27 December 2026 with
+scratch decks that are not kept.
 
 Each device's share
 -------------------
@@ -129,10 +132,11 @@ without the PMOS.
 Status
 ------
 
-The comparator is left as built. The offset sigma rows on the extraction
-stay in signoff/pending with the figures of doc/failures/offset-sigma-draws.rst,
-and the schematic rows of signoff/schematic.toml pass. By the shares above,
-twice the gate area on both FIA pairs would bring the total at ss_cold to
-about 3.2 mV, which is about 40 fF more on each plate where the top_plate
-row leaves 11.5 fF. The other way is a trim, which the specification leaves
-to later work.
+The comparator is left as built. The offset sigma rows on the extraction stay
+in signoff/pending with the figures of doc/failures/offset-sigma-draws.rst. The
+schematic rows of signoff/schematic.toml pass on their own draws; other sets of
+30 draws miss, so the offset sigma stands unmet on the schematic too. By the
+shares above, twice the gate area on both FIA pairs would bring the total at
+ss_cold to about 3.2 mV, which is about 40 fF more on each plate where the
+top_plate row leaves 11.5 fF. The other way is a trim, which the specification
+leaves to later work.

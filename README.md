@@ -261,8 +261,10 @@ noise row, the comparator's LVS, model_inl_nominal, the plate's LVS and
 logic_bench. signoff/schematic.toml (its `signoff run` of 27 December 2026)
 ends SIGNOFF PASS: the offset sigma of the comparator's schematic at 0.7 V
 and 1.1 V is 3.58 mV and 3.51 mV at ss_cold and 3.58 mV and 3.36 mV at
-ff_hot (limit 4 mV). `.ci/run` prints the wall time and the compute of each
-stage; CI must stay within 40 minutes and 6000 core-seconds. The
+ff_hot (limit 4 mV), on its own draws only; other sets of 30 draws of the
+same schematic miss at ss_cold and ff_hot at 0.7 V, so the row stands unmet
+(the end of this section). `.ci/run` prints the wall time and the compute
+of each stage; CI must stay within 40 minutes and 6000 core-seconds. The
 conversions at tt were chosen as section 8 describes; every code lies on
 the code expected from the DAC capacitance of that corner, and the model
 gives the same codes.
@@ -321,13 +323,13 @@ netlist order, so each seed drew other values. The two
 sets of draws put the comparator's offset sigma at about 4 mV, at the
 limit rather than under it (`doc/failures/offset-sigma-draws.rst`). On the
 schematic, which the specification names for this row,
-`signoff/schematic.toml` runs the offset bench at ss_cold and ff_hot at
-0.7 V and 1.1 V on 30 samples and gives 3.36 mV to 3.58 mV. Each device's share of the offset,
-taken with a gate source of 10 mV and the kit's mismatch coefficients, puts
-the comparator's sigma at about 3.8 mV at tt and 4.1 mV at ss_cold, most of
-it from the FIA's input NMOS pair. Three attempts at a larger input pair
-were left out for the kick, the top plate, the decision time or the offset
-shift (`doc/failures/offset-sigma-input-pair.rst`).
+`signoff/schematic.toml` meets the limit on its own draws only, as above.
+Each device's share of the offset, taken with a gate source of 10 mV and
+the kit's mismatch coefficients, puts the comparator's sigma at about
+3.8 mV at tt and 4.1 mV at ss_cold, most of it from the FIA's input NMOS
+pair. Three attempts at a larger input pair were left out for the kick,
+the top plate, the decision time or the offset shift
+(`doc/failures/offset-sigma-input-pair.rst`).
 
 ## 7. Sign-off
 

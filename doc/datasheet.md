@@ -150,7 +150,7 @@ Mismatch rows use fixed seeds: 30 for the comparator, 10 for the model.
 | offset_sigma          | ≤ 4 mV     | 4.18   |         |        | extracted, 30 seeds | missed  |
 | offset_sigma at 0.7 V (own) | ≤ 4 mV | 4.22 | 4.46   | 4.15   | extracted, 30 seeds | missed at every corner |
 | offset_sigma at 1.1 V (own) | ≤ 4 mV | 4.18 | 4.34   | 4.09   | extracted, 30 seeds | missed at every corner |
-| offset_sigma at 0.7 V, 1.1 V (own) | ≤ 4 mV |   | 3.58, 3.51 | 3.58, 3.36 | schematic, 30 seeds, signoff/schematic.toml of 27 December 2026 | met |
+| offset_sigma at 0.7 V, 1.1 V (own) | ≤ 4 mV |   | 3.58, 3.51 | 3.58, 3.36 | schematic, 30 seeds, signoff/schematic.toml of 27 December 2026 | met on these draws only; other sets of 30 draws of the same schematic miss at ss_cold and ff_hot at 0.7 V |
 | offset_cm             | ≤ 1.5 mV   | 0.86   | 1.70    | 1.19   | extracted, 30 seeds | missed at ss_cold |
 | decision_time         | ≤ 4 ns     | 2.40   | 3.52    | 2.03   | extracted           | met     |
 | kickback (own, plan's target) | ≤ 0.25 LSB | 0.191 | 0.212 | 0.178 | extracted, ±400 fF scaled to ±500 fF | met |
@@ -362,7 +362,7 @@ figure and the notes that record its attempts.
 |------------------|----------------------------------------------|-------|
 | range            | 451.9 fF at ff_hot on the extraction, 436.4 fF on the kit's MIM model (limit 500 fF); 436.7 fF to 438.8 fF at the low-MIM crossings on the kit's model; recorded out of reach | doc/failures/range-low-mim.rst and its three attempts |
 | offset_cm        | 1.70 mV at ss_cold, 1 of 90 samples over 1.5 mV; 1.66 mV at ss, −40 C, 1.62 V with MIM low and 1.62 mV at ff, 125 C, 1.98 V with MIM high | doc/failures/fia-cm-shift-ss-cold.rst |
-| offset_sigma, and at 0.7 V and 1.1 V (own) | 4.18 mV at tt; 4.09 mV to 4.46 mV over the corners at 0.7 V and 1.1 V; 4.13 mV to 4.33 mV at the crossings (limit 4 mV); 3.53 mV to 3.88 mV on the mismatch draws before the latch's output path was widened; 3.36 mV to 3.58 mV on the schematic; about 3.8 mV at tt and 4.1 mV at ss_cold from each device's share | doc/failures/offset-sigma-draws.rst, doc/failures/offset-sigma-input-pair.rst and its three attempts |
+| offset_sigma, and at 0.7 V and 1.1 V (own) | 4.18 mV at tt; 4.09 mV to 4.46 mV over the corners at 0.7 V and 1.1 V; 4.13 mV to 4.33 mV at the crossings (limit 4 mV); 3.53 mV to 3.88 mV on the mismatch draws before the latch's output path was widened; 3.36 mV to 3.58 mV on the schematic on its own draws, where other sets of 30 draws miss; about 3.8 mV at tt and 4.1 mV at ss_cold from each device's share | doc/failures/offset-sigma-draws.rst, doc/failures/offset-sigma-input-pair.rst and its three attempts |
 | top_plate, step (Magic's MIM term) | 2.205 pF at ss_cold and 1.015 fF at tt on the extraction; 2.183 pF and 0.987 fF on the kit's model (met) | tests/test_mim_extraction.py, doc/failures/plate-first-drawing.rst |
 | kickback at two crossings (plan's target) | 0.253 LSB and 0.254 LSB (target 0.25 LSB) | doc/crossings.rst |
 | M7 gate to channel | 2.16 V at tt, up to 2.31 V at the crossings | doc/failures/fia-input-stage-reset-kick.rst |
